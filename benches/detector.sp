@@ -1,0 +1,51 @@
+* Detector thresholds
+
+.include ../ip/gl_detector.sp
+
+* Supplies
+* The loads have their own supply, so the VDDH source carries the detector alone.
+vvddh vddh 0 {vdd}
+vload vload 0 {vdd}
+
+* VDDL triangle
+* VDDL moves at 20 mV/us through the windows that hold the thresholds, so the comparator lag adds about 3 mV, and at 200 mV/us elsewhere.
+vramp ramp 0 pwl(0 0 5u 0 6.4u 0.28 18.4u 0.52 18.9u 0.62 33.9u 0.92 35.3u 1.2
++ 38.3u 1.2 39.7u 0.92 54.7u 0.62 55.2u 0.52 67.2u 0.28 68.6u 0 69u 0)
+rsource ramp vddl 100
+
+xdut vddl valid boost vddh 0 gl_detector
+
+* VALID load
+xvload vload_y valid vload 0 sg13g2_inv_1
+cvalid_wire valid 0 10f
+
+* BOOST load, eight lanes
+xbload1 bload_y1 boost vload 0 sg13g2_inv_1
+xbload2 bload_y2 boost vload 0 sg13g2_inv_1
+xbload3 bload_y3 boost vload 0 sg13g2_inv_1
+xbload4 bload_y4 boost vload 0 sg13g2_inv_1
+xbload5 bload_y5 boost vload 0 sg13g2_inv_1
+xbload6 bload_y6 boost vload 0 sg13g2_inv_1
+xbload7 bload_y7 boost vload 0 sg13g2_inv_1
+xbload8 bload_y8 boost vload 0 sg13g2_inv_1
+cboost_wire boost 0 30f
+
+.csparam half={vdd/2}
+
+.control
+save v(vddl) v(valid) v(boost) i(vvddh)
+tran 50n 69u
+
+* Measure the thresholds after the start-up settling
+meas tran rise_v find v(vddl) when v(valid)=$&half rise=1 td=5u
+meas tran fall_v find v(vddl) when v(valid)=$&half fall=1 td=38.3u
+meas tran boost_off_v find v(vddl) when v(boost)=$&half fall=1 td=5u
+meas tran boost_on_v find v(vddl) when v(boost)=$&half rise=1 td=38.3u
+
+* Measure the supply current on the VDDL 1.2 V plateau
+meas tran idd_avg avg i(vvddh) from=36.5u to=38u
+let idd_ua = -idd_avg*1e6
+echo "idd_ua = $&idd_ua"
+.endc
+
+.end

@@ -1,0 +1,28 @@
+* Guelift bank
+
+.subckt gl_bank IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 ISO OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7
++ VALID VDDL VDDH VSS
+
+* VDDL detector
+XDET VDDL VALID BOOST VDDH VSS gl_detector
+
+* enable, EN = VALID AND NOT ISO, buffered to eight lanes
+XENG en_gate ISO VALID VDDH VSS sg13g2_nor2b_1
+XENB EN en_gate VDDH VSS sg13g2_buf_2
+
+* lanes
+XL0 IN0 EN BOOST OUT0 VDDL VDDH VSS gl_lane
+XL1 IN1 EN BOOST OUT1 VDDL VDDH VSS gl_lane
+XL2 IN2 EN BOOST OUT2 VDDL VDDH VSS gl_lane
+XL3 IN3 EN BOOST OUT3 VDDL VDDH VSS gl_lane
+XL4 IN4 EN BOOST OUT4 VDDL VDDH VSS gl_lane
+XL5 IN5 EN BOOST OUT5 VDDL VDDH VSS gl_lane
+XL6 IN6 EN BOOST OUT6 VDDL VDDH VSS gl_lane
+XL7 IN7 EN BOOST OUT7 VDDL VDDH VSS gl_lane
+
+* wire estimates along the lane row
+XWEN EN VSS cparasitic c=25f
+XWBOOST BOOST VSS cparasitic c=25f
+XWVALID VALID VSS cparasitic c=5f
+XWGATE en_gate VSS cparasitic c=2f
+.ends gl_bank

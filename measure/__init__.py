@@ -1,0 +1,1 @@
+"""Guelift bench measurements."""

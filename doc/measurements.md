@@ -1,0 +1,79 @@
+# Bench measurements
+
+The package `measure/` turns the waveforms of a Guelift bench into the figures that signoff judges. Each bench is a plain ngspice deck that writes its waveforms with `write waves.raw`, and signoff then runs the bench's `post` command from the project root with `SIGNOFF_DIR` set to the run folder. The command reads `waves.raw` (and, for the stress figure, `run.sp` and `cells.spice`) from that folder and prints each figure as a line `name = number`.
+
+The measurements need Python 3.11 and NumPy, and nothing else.
+
+## Figures
+
+| Bench | Command | Figure | Unit | Meaning |
+|---|---|---|---|---|
+| pattern | `python3 -m measure.levels pattern --start T` | `worst_pct` | % of VDDH | Largest distance of a settled output from the rail that its input asks for |
+| iso_off, iso_ramp | `python3 -m measure.levels isolation --start T` | `worst_pct` | % of VDDH | Largest excursion of any output from 0 V |
+| stress | `python3 -m measure.stress` | `peak_v` | V | Highest voltage across any two terminals of any MOS device |
+| stress | `python3 -m measure.stress` | `over_1v32_ns` | ns | Longest continuous time that one terminal pair of one device stays above 1.321 V |
+| wake | `python3 -m measure.wake --start-level 0.5 --allowance 5e-9` | `wake_ns` | ns | Time from VDDL rising through 0.5 V until every output follows its input |
+| duty | `python3 -m measure.duty --start T` | `distortion_pts` | points | Output duty cycle less input duty cycle |
+| duty | `python3 -m measure.duty --start T` | `rise_ns`, `fall_ns` | ns | Mean delay from an input edge to the output edge of the same direction |
+
+Times and levels on the command line are in seconds and volts, and SPICE suffixes are accepted (`--start 100n`). When `--start` is left out, the measurement covers the whole run.
+
+## Vectors
+
+The bank benches (pattern, iso_off, iso_ramp and wake) must write these vectors, either as `v(name)` or as `name`:
+
+| Vector | Meaning |
+|---|---|
+| `in0` to `in7` | Lane inputs, in the VDDL domain |
+| `out0` to `out7` | Lane outputs, in the VDDH domain |
+| `vddl`, `vddh` | The two supplies |
+
+The duty bench writes `in`, `out`, `vddl` and `vddh` for its one lane. The stress bench must write the voltage of every node that a MOS terminal touches, so it is simplest to write every vector.
+
+An input is high while it is above half of the instantaneous VDDL, and an output is high while it is above half of the instantaneous VDDH. Edges are found at these thresholds by linear interpolation between time points.
+
+## Output levels
+
+For each lane, the pattern measurement finds the input edges after `--start`. It samples the output at the last time point before each next input edge and at the end of the run, where the output must have settled to the rail that the input asks for (VDDH for a high input, 0 V for a low one). The error of a sample is its distance from that rail as a percentage of VDDH at that instant, and `worst_pct` is the largest error over every lane and sample. A lane with fewer than three input edges after `--start` cannot be measured.
+
+The isolation measurement takes the largest |v(out)| over every output from `--start` to the end, as a percentage of the final value of VDDH.
+
+The measurement prints the lane, time and level of the worst sample on a line that begins with `worst:`.
+
+## Device stress
+
+The stress measurement reads `run.sp`, follows its `.include` cards (including `cells.spice`), and flattens the hierarchy from the top-level instances. Every instance of `sg13_lv_nmos`, `sg13_lv_pmos`, `sg13_hv_nmos` or `sg13_hv_pmos`, and every `M` element, is a MOS device with terminals in the order drain, gate, source and bulk. A node inside an instance is named as ngspice names it (`xdut.x1.node`), a subcircuit port takes its parent's node, and nodes `0` and `gnd` are 0 V. Model libraries (`.lib`), control sections, parameters, options and comments are ignored, and the kit's other devices (`cap_cmim`, `rhigh`, `cparasitic` and the like) and XSPICE instances are skipped.
+
+Over the whole run, the measurement takes |V| for every terminal pair (gs, gd, ds, gb, db and sb) of every device. `peak_v` is the highest value at any instant. `over_1v32_ns` is the longest continuous time that any one pair stays above 1.321 V, which is the 1.32 V limit plus the solver's own 1 mV accuracy, with the crossings found by linear interpolation. It is 0 when no pair exceeds 1.321 V. The worst device, pair and time are printed on lines that begin with `worst:` and `longest:`.
+
+## Wake-up
+
+The wake measurement starts at the first time that VDDL rises through `--start-level`. For each lane it finds the intervals in which the output's level differs from the input's. An interval that begins at an input edge and ends within `--allowance` is ordinary propagation and is ignored, and every other interval counts, including one that is open at the start of the run or begins with an output glitch. `wake_ns` is the end of the last counted interval less the start, floored at 0, so outputs that already follow at the crossing give 0.
+
+## Duty-cycle distortion
+
+The duty measurement takes every whole input period (rising edge to rising edge) after `--start`, and pairs each input edge with the first output edge of the same direction that follows it. `distortion_pts` is the output duty cycle less the input duty cycle over these periods, in percentage points, and is positive when the output's high time is longer. A 3 ns rising delay and a 1 ns falling delay on a 50 MHz clock therefore give -10 points. `rise_ns` and `fall_ns` are the mean delays of the rising and falling edges.
+
+## When a figure cannot be measured
+
+A measurement that cannot produce its figure prints no figure, writes the reason on stderr after `cannot measure:`, and exits with code 1, so signoff fails the run. These cases fail:
+
+| Measurement | Failure |
+|---|---|
+| Every one | `SIGNOFF_DIR` unset, `waves.raw` missing, empty, truncated or garbled, a needed vector missing or not finite, more or fewer than one transient plot |
+| Output levels | A lane with fewer than three input edges after `--start`, VDDH below 0.1 V |
+| Device stress | A line that cannot be parsed, an included file that is missing, an instance of an undefined subcircuit or with the wrong number of nodes, a bare OSDI (`N`) instance, no MOS device, a MOS terminal missing from `waves.raw` |
+| Wake-up | No rise of VDDL through the start level, an output that still disagrees with its input at the end of the run |
+| Duty-cycle distortion | Fewer than three whole periods, an output that misses an input edge |
+
+## Running by hand
+
+You can run a measurement from the project root on any run folder that signoff left under `build/signoff/`, for example:
+
+```
+SIGNOFF_DIR=path/to/run/folder python3 -m measure.levels pattern --start 100n
+```
+
+Progress lines begin with the module's name, the detail lines with `worst:` or `longest:`, and only the figures contain ` = `.
+
+The tests are in `tests/test_measure_*.py`. Run them from the project root with `python3 -m pytest tests/test_measure_*.py`. They write their own raw files, and two of them also run ngspice, one on a resistor-capacitor step and one on a kit inverter pair (which needs `PDK_ROOT`), to check the reader and the node names against real output.
