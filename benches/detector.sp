@@ -11,7 +11,8 @@ vload vload 0 {vdd}
 * VDDL moves at 20 mV/us through the windows that hold the thresholds, so the comparator lag adds about 3 mV, and at 200 mV/us elsewhere.
 vramp ramp 0 pwl(0 0 5u 0 6.4u 0.28 18.4u 0.52 18.9u 0.62 33.9u 0.92 35.3u 1.2
 + 38.3u 1.2 39.7u 0.92 54.7u 0.62 55.2u 0.52 67.2u 0.28 68.6u 0 69u 0)
-rsource ramp vddl 100
+* The VDDL pin loads only gates, so the 1 kohm source adds about 30 ps.
+rsource ramp vddl 1k
 
 xdut vddl valid boost vddh 0 gl_detector
 
@@ -29,6 +30,10 @@ xbload6 bload_y6 boost vload 0 sg13g2_inv_1
 xbload7 bload_y7 boost vload 0 sg13g2_inv_1
 xbload8 bload_y8 boost vload 0 sg13g2_inv_1
 cboost_wire boost 0 30f
+
+* Solver charge tolerance
+* The default 10 fC lets the step control miss edges on fF nodes, and some runs then stopped with a timestep too small.
+.option chgtol=1e-15
 
 .csparam half={vdd/2}
 

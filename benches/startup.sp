@@ -7,7 +7,7 @@
 vvddh vddh 0 pwl(0 0 10u {vdd})
 vload vload 0 pwl(0 0 10u {vdd})
 vvddl vddl_source 0 {vddl}
-rsource vddl_source vddl 100
+rsource vddl_source vddl 1k
 
 xdut vddl valid boost vddh 0 gl_detector
 
@@ -25,6 +25,10 @@ xbload6 bload_y6 boost vload 0 sg13g2_inv_1
 xbload7 bload_y7 boost vload 0 sg13g2_inv_1
 xbload8 bload_y8 boost vload 0 sg13g2_inv_1
 cboost_wire boost 0 30f
+
+* Solver charge tolerance
+* The default 10 fC lets the step control miss edges on fF nodes, and some runs then stopped with a timestep too small.
+.option chgtol=1e-15
 
 .csparam half={vdd/2}
 .csparam expect_high={vddl > 0.6}

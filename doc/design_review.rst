@@ -72,6 +72,7 @@ that held, with the change made and the test or run that now covers it. No limit
        offset, and a 100 ns lag lets VDDL reach 1.01 V with the kick on: 1.01 x 1.4 + 0.05 = 1.46 V. The
        stress rows have no mismatch samples, so they see the nominal trip and pass.
      - Misses stress_peak on parts with offset
-     - The BOOST tap is at about 0.64 VDDH. The trip with offset is then about 0.66 to 0.88 V, the worst
-       peak about 1.42 V, and the kick still covers VDDL 0.6 V.
+     - The BOOST tap is at 31/49 of VDDH (0.633). The detector bench gave a trip of 0.660 to 0.863 V over
+       the five corners, both VDDH ends and 16 mismatch samples (schematic), so the kick still covers
+       VDDL 0.6 V and the plan's peak stays under 1.42 V.
      - detector prints the BOOST trip at every corner with 16 mismatch samples; stress

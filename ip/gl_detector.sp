@@ -64,26 +64,10 @@ xmr2c pbias nbias rsrc VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=
 xmr2d pbias nbias rsrc VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one of four units matched to xmr1
 xmr3 nbias pbias VDDH VDDH sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror unit, long for output resistance
 xmr4 pbias pbias VDDH VDDH sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror unit, the reference for every PMOS source
-xrr01 rsrc rr01 VSS rhigh w=0.5u l=14.7u $ twenty divider units, 0.96 Mohm sets 55 nA
-xrr02 rr01 rr02 VSS rhigh w=0.5u l=14.7u
-xrr03 rr02 rr03 VSS rhigh w=0.5u l=14.7u
-xrr04 rr03 rr04 VSS rhigh w=0.5u l=14.7u
-xrr05 rr04 rr05 VSS rhigh w=0.5u l=14.7u
-xrr06 rr05 rr06 VSS rhigh w=0.5u l=14.7u
-xrr07 rr06 rr07 VSS rhigh w=0.5u l=14.7u
-xrr08 rr07 rr08 VSS rhigh w=0.5u l=14.7u
-xrr09 rr08 rr09 VSS rhigh w=0.5u l=14.7u
-xrr10 rr09 rr10 VSS rhigh w=0.5u l=14.7u
-xrr11 rr10 rr11 VSS rhigh w=0.5u l=14.7u
-xrr12 rr11 rr12 VSS rhigh w=0.5u l=14.7u
-xrr13 rr12 rr13 VSS rhigh w=0.5u l=14.7u
-xrr14 rr13 rr14 VSS rhigh w=0.5u l=14.7u
-xrr15 rr14 rr15 VSS rhigh w=0.5u l=14.7u
-xrr16 rr15 rr16 VSS rhigh w=0.5u l=14.7u
-xrr17 rr16 rr17 VSS rhigh w=0.5u l=14.7u
-xrr18 rr17 rr18 VSS rhigh w=0.5u l=14.7u
-xrr19 rr18 rr19 VSS rhigh w=0.5u l=14.7u
-xrr20 rr19 VSS VSS rhigh w=0.5u l=14.7u
+xrr1 rsrc rr1 VSS rhigh w=0.5u l=73.5u $ four 240 kohm units, 0.96 Mohm sets 55 nA
+xrr2 rr1 rr2 VSS rhigh w=0.5u l=73.5u
+xrr3 rr2 rr3 VSS rhigh w=0.5u l=73.5u
+xrr4 rr3 VSS VSS rhigh w=0.5u l=73.5u
 xcpb pbias VDDH cap_cmim w=10u l=10u $ 150 fF, large against the pbias gate load
 
 * Start-up
@@ -112,11 +96,11 @@ xmvr2 vdiode refv vsrc vsrc sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd
 xmvn1 vdiode vdiode VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 4 um2 for matching, the mirror dominates the offset
 xmvn2 vout1 vdiode VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to xmvn1
 xmvc1 vdiode vdiode VSS VSS sg13_lv_nmos w=0.3u l=2.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 1/8 of the mirror, kept on both sides for symmetry
-xmvc2 vout1 vout1 VSS VSS sg13_lv_nmos w=0.3u l=2.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clamps vout1 about 60 mV above balance
-xmvn3 vcmp vout1 VSS VSS sg13_lv_nmos w=1.6u l=0.5u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ matches xmvp3 at mirror balance, short for low vout1 load
+xmvc2 vout1 vout1 VSS VSS sg13_lv_nmos w=0.3u l=2.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clamps vout1 about 90 mV above balance
+xmvn3 vcmp vout1 VSS VSS sg13_lv_nmos w=1.6u l=0.5u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ trips against xmvp3 near mirror balance, short for a light vout1
 xmvp3 vcmp pbias VDDH VDDH sg13_lv_pmos w=1.5u l=1u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 140 nA pull-up sets the rising edge of vcmp
 * Bleed vcmp low from a low tap, so that VALID reads low while the bias is off.
-xmvk vcmp tap06 VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ a few nA, under 5% of xmvp3 at every corner
+xmvk vcmp tap06 VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 3 nA at tt and under 10% of xmvp3 at every corner
 
 * VALID output
 xivn1 validb vcmp VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ skewed low so vcmp trips early on its slow rise
@@ -151,7 +135,7 @@ xmbp3 bcmp pbias VDDH VDDH sg13_lv_pmos w=1.5u l=1u as=0.51p ad=0.51p ps=3.68u p
 * BOOST hysteresis
 * While BOOST is high a small extra current into bout1 holds it, which moves the off trip up by a few mV.
 * The current goes to VSS while BOOST is low, so its source never floats.
-xmbh bhyst pbias VDDH VDDH sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 8 nA, about 5 mV of hysteresis
+xmbh bhyst pbias VDDH VDDH sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 8 nA, about 6 mV of hysteresis
 xmbs bout1 boostn bhyst VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch
 xmbd VSS boost_int bhyst VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch
 
@@ -236,24 +220,8 @@ xcs40 tap45 VSS cparasitic c=0.2f
 xcs41 tap46 VSS cparasitic c=0.2f
 xcs42 tap47 VSS cparasitic c=0.2f
 xcs43 tap48 VSS cparasitic c=0.2f
-xcs44 rr01 VSS cparasitic c=0.2f
-xcs45 rr02 VSS cparasitic c=0.2f
-xcs46 rr03 VSS cparasitic c=0.2f
-xcs47 rr04 VSS cparasitic c=0.2f
-xcs48 rr05 VSS cparasitic c=0.2f
-xcs49 rr06 VSS cparasitic c=0.2f
-xcs50 rr07 VSS cparasitic c=0.2f
-xcs51 rr08 VSS cparasitic c=0.2f
-xcs52 rr09 VSS cparasitic c=0.2f
-xcs53 rr10 VSS cparasitic c=0.2f
-xcs54 rr11 VSS cparasitic c=0.2f
-xcs55 rr12 VSS cparasitic c=0.2f
-xcs56 rr13 VSS cparasitic c=0.2f
-xcs57 rr14 VSS cparasitic c=0.2f
-xcs58 rr15 VSS cparasitic c=0.2f
-xcs59 rr16 VSS cparasitic c=0.2f
-xcs60 rr17 VSS cparasitic c=0.2f
-xcs61 rr18 VSS cparasitic c=0.2f
-xcs62 rr19 VSS cparasitic c=0.2f
+xcs44 rr1 VSS cparasitic c=0.5f
+xcs45 rr2 VSS cparasitic c=0.5f
+xcs46 rr3 VSS cparasitic c=0.5f
 
 .ends gl_detector

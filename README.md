@@ -26,7 +26,7 @@ RESULTS_TABLE
 | gl_sequencer | rtl/gl_sequencer.sv | clk rst_n sleep_req valid iso sleep_ack ready | VDDH logic |
 | gl_sequencer_cosim | ip/gl_sequencer_cosim.sp | CLK RST_N SLEEP_REQ VALID ISO SLEEP_ACK READY VDDH VSS | the sequencer inside ngspice through d_cosim |
 
-The lane gates its input with EN (a NAND2 of IN and EN), so an isolated lane ignores its input and its latch is cleared to the output-low state by an NMOS driven from VDDH. Each pull-down gate is precharged from its input by a PMOS and held at 0 V by an NMOS pair. A kick starts once the gate has charged, lifts it through a cap_cmim, and ends when the output has followed. The kick acts only while the detector's BOOST output is high, that is while VDDL is below about 0.64 VDDH, so no device is overstressed at VDDL 1.2 V. The detector compares VDDL with taps of an rhigh divider from VDDH: VALID near VDDH/3 with hysteresis from a switched tap, and BOOST near 0.64 VDDH.
+The lane gates its input with EN (a NAND2 of IN and EN), so an isolated lane ignores its input and its latch is cleared to the output-low state by an NMOS driven from VDDH. Each pull-down gate is precharged from its input by a PMOS and held at 0 V by an NMOS pair. A kick starts once the gate has charged, lifts it through a cap_cmim, and ends when the output has followed. The kick acts only while the detector's BOOST output is high, that is while VDDL is below 0.633 VDDH, so the kick is off at VDDL 1.2 V. The detector compares VDDL with taps of an rhigh divider of 49 equal units from VDDH: VALID at 17/49 or 16/49 of VDDH, switched by VALID for hysteresis, and BOOST at 31/49 (0.633 VDDH) with a small steered-current hysteresis.
 
 ## Sequencer
 
