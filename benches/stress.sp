@@ -14,8 +14,9 @@ VISO iso_src 0 pwl(0 0 2660n 0 2660.1n {vdd} 3100n {vdd} 3100.1n 0)
 XISO iso iso_src vddh_bench 0 sg13g2_buf_1
 
 * lanes 0 and 1 toggle in antiphase every 20 ns, the others hold a level
+* Start both sources low, because a 1.2 V input on an unpowered driver stops the operating point at ss_cold.
 VT0 toggle0 0 pulse(0 1.2 10n 100p 100p 19.9n 40n)
-VT1 toggle1 0 pulse(1.2 0 10n 100p 100p 19.9n 40n)
+VT1 toggle1 0 pulse(0 1.2 30n 100p 100p 19.9n 40n)
 XD0 in0 toggle0 vddl 0 sg13g2_inv_1
 XD1 in1 toggle1 vddl 0 sg13g2_inv_1
 XD2 in2 0 vddl 0 sg13g2_inv_1
@@ -24,6 +25,9 @@ XD4 in4 0 vddl 0 sg13g2_inv_1
 XD5 in5 vddl vddl 0 sg13g2_inv_1
 XD6 in6 0 vddl 0 sg13g2_inv_1
 XD7 in7 vddl vddl 0 sg13g2_inv_1
+
+* Hint the operating point with VDDL at 0 V, where the gmin and source steps fail at ss_cold
+.nodeset v(valid)=0 v(xdut.boost)={vdd} v(iso)=0
 
 * bank under test
 XDUT in0 in1 in2 in3 in4 in5 in6 in7 iso out0 out1 out2 out3 out4 out5 out6 out7 valid vddl vddh 0 gl_bank

@@ -14,3 +14,5 @@ Three causes were found.
 - An earlier version of the bench raised VDDL to 1.2 V in 100 ns with the lanes live. That is outside the macro's operating assumption (1 V/us while the lanes are live), and gave 1.69 V on a boosted gate. The bench now holds ISO high through that rise, as the sequencer does.
 
 The first two are open. A fix needs the rail-spanning stack nodes driven from the side that stays on, and either slower VDDL edges into the limiters or more capacitance on the latch nodes.
+
+In the CI run of 2026-12-20 the stress rows gave 1.638 V at worst (sf_cold, VDDH 1.32 V) and 947 ns above 1.321 V (tt, VDDH 1.32 V). At VDDH 1.08 V the hot corners stayed under 1.36 V and 0.06 ns.
