@@ -20,8 +20,8 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 4c
 |---|---|---|---|---|
 | function_typ | 10% of VDDH | 0.0018% | tt, VDDL 1.2 V | met |
 | function | 10% of VDDH | 100.5% | sf_cold, VDDH 1.08 V, VDDL 0.5 V | missed (also at ss_cold) |
-| stress_peak | 1.45 V | 1.638 V | sf_cold, VDDH 1.32 V | missed; ss_cold gave no value |
-| stress_sustained | 1 ns | 947 ns | tt, VDDH 1.32 V | missed; ss_cold gave no value |
+| stress_peak | 1.45 V | 1.638 V | sf_cold, VDDH 1.32 V | missed; ss_cold gave no value (see below) |
+| stress_sustained | 1 ns | 947 ns | tt, VDDH 1.32 V | missed; ss_cold gave no value (see below) |
 | delay_rise | 5 ns | 7.48 ns at tt, 17.6 ns at sf_cold | VDDL 0.5 V, 12 samples | missed; no edge at ss_cold |
 | delay_fall | 5 ns | 7.44 ns at tt, 14.6 ns at sf_cold | VDDL 0.5 V, 12 samples | missed; no edge at ss_cold |
 | duty_distortion | 5 points | -2.86 points | sf_cold, VDDL 0.6 V | met |
@@ -37,6 +37,8 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 4c
 | sequencer_bench | 0 failures | 0 | Icarus | met |
 | sequencer_reset | 0 unknown outputs | 0 | Icarus | met |
 | model_delay, sequencer_setup, sequencer_hold, sequencer_route | | | | not built yet |
+
+The stress runs at ss_cold stopped in the operating point in that run. The stress bench now raises VDDH from 0 V before the VDDL sweep (doc/notes/stress-operating-point.md). The stress bench alone at ss_cold and VDDH 1.32 V then gave 1.645 V and 962 ns, and at VDDH 1.08 V, with the first part of that fix, 1.4645 V and 372 ns. The whole of CI has not been run again since.
 
 The lane delays at VDDL 0.5 V, over 12 mismatch samples at each VDDH end, with BOOST high and, for comparison, low:
 
