@@ -14,7 +14,7 @@ Guelift is an eight-lane up-level-shifter hard macro on IHP SG13G2. Each lane ca
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 4cd4b5e, on 2026-12-20, which took 2163 s (36 minutes) on 8 cores. Every circuit was simulated as a schematic with junction areas and wire estimates; no layout has been drawn or extracted yet. The last line of that run was SIGNOFF OPEN: every row that failed is on the pending list.
+Unless a paragraph says otherwise, every figure below comes from one run of `.ci/run` on a clean clone of commit 4cd4b5e, on 2026-12-20, which took 2163 s (36 minutes) on 8 cores. Every circuit was simulated as a schematic with junction areas and wire estimates; no layout has been drawn or extracted yet. The last line of that run was SIGNOFF OPEN: every row that failed is on the pending list.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
