@@ -1,7 +1,5 @@
 # Sequencer co-simulation build
 
-COSIM_DEFAULT_GOAL := $(.DEFAULT_GOAL)
-
 COSIM_DIR := build/cosim
 COSIM_SOURCES := rtl/gl_sequencer.sv rtl/gl_sequencer_cosim.sv
 
@@ -12,6 +10,3 @@ cosim: $(COSIM_DIR)/gl_sequencer_cosim.vvp
 $(COSIM_DIR)/gl_sequencer_cosim.vvp: $(COSIM_SOURCES)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s gl_sequencer_cosim -o $@ $(COSIM_SOURCES)
-
-# Leave the including Makefile's default goal as it was
-.DEFAULT_GOAL := $(COSIM_DEFAULT_GOAL)

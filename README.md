@@ -22,8 +22,8 @@ Unless a paragraph says otherwise, every figure below comes from one run of `.ci
 | function | 10% of VDDH | 100.5% | sf_cold, VDDH 1.08 V, VDDL 0.5 V | missed (also at ss_cold) |
 | stress_peak | 1.45 V | 1.638 V | sf_cold, VDDH 1.32 V | missed; ss_cold gave no value (see below) |
 | stress_sustained | 1 ns | 947 ns | tt, VDDH 1.32 V | missed; ss_cold gave no value (see below) |
-| delay_rise | 5 ns | 7.48 ns at tt, 17.6 ns at sf_cold | VDDL 0.5 V, 12 samples | missed; no edge at ss_cold |
-| delay_fall | 5 ns | 7.44 ns at tt, 14.6 ns at sf_cold | VDDL 0.5 V, 12 samples | missed; no edge at ss_cold |
+| delay_rise | 5 ns | 7.68 ns at tt, 17.6 ns at sf_cold | VDDL 0.5 V, 12 samples | missed; no edge at ss_cold |
+| delay_fall | 5 ns | 8.11 ns at tt, 14.6 ns at sf_cold | VDDL 0.5 V, 12 samples | missed; no edge at ss_cold |
 | duty_distortion | 5 points | -2.86 points | sf_cold, VDDL 0.6 V | met |
 | lane_static_high | 50 nA | 19.3 nA | ff_hot, VDDL 0.5 V | met |
 | lane_static_low | 50 nA | 18.5 nA | ff_hot, VDDL 0.5 V | met |

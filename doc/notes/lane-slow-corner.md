@@ -2,7 +2,7 @@
 
 At ss_cold and VDDL 0.5 V the lane does not follow 10 ns pulses (delay bench by hand, schematic). With a 120 ns period the rising delay was 57 ns and the falling edge did not finish. At sf_cold it gave 13.0 ns rising and 15.2 ns falling at VDDH 1.08 V, and with mismatch samples the lane stuck with its output high.
 
-A chain of plain inverters (NMOS 1 um, PMOS 1.6 um, each driving the next) takes 7.9 ns a stage at ss_cold and VDDL 0.5 V, 2.1 ns at sf_cold and 0.9 ns at tt. The NMOS gives 0.026, 0.71 and 5.9 uA/um there at a gate voltage of 0.4, 0.5 and 0.6 V, so a stage switches only once its input is nearly at the rail. The lane has at least two VDDL stages before the latch (the input NAND, which the isolation needs, and the A inverter that charges GA through the precharge PMOS), and the kick comes after GA has charged. The plan's budget of four VDDL stages in 2.0 ns is about fifteen times short of what the devices give.
+A chain of plain inverters (NMOS 1 um, PMOS 1.6 um, each driving the next, a scratch deck run by hand, schematic) takes 7.9 ns a stage at ss_cold and VDDL 0.5 V, 2.1 ns at sf_cold and 0.9 ns at tt. The NMOS gives 0.026, 0.71 and 5.9 uA/um there at a gate voltage of 0.4, 0.5 and 0.6 V, so a stage switches only once its input is nearly at the rail. The lane has at least two VDDL stages before the latch (the input NAND, which the isolation needs, and the A inverter that charges GA through the precharge PMOS), and the kick comes after GA has charged. The plan's budget of four VDDL stages in 2.0 ns is about fifteen times short of what the devices give.
 
 Four versions were tried at the slow corners.
 
