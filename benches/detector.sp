@@ -6,6 +6,7 @@
 * The loads have their own supply, so the VDDH source carries the detector alone.
 vvddh vddh 0 {vdd}
 vload vload 0 {vdd}
+vlanes vlanes 0 {vdd}
 
 * VDDL triangle
 * VDDL moves at 20 mV/us through the windows that hold the thresholds, so the comparator lag adds about 3 mV, and at 200 mV/us elsewhere.
@@ -14,7 +15,7 @@ vramp ramp 0 pwl(0 0 5u 0 6.4u 0.28 18.4u 0.52 18.9u 0.62 33.9u 0.92 35.3u 1.2
 * The VDDL pin loads only gates, so the 1 kohm source adds about 30 ps.
 rsource ramp vddl 1k
 
-xdut vddl valid boost vddh 0 gl_detector
+xdut vddl valid boost vddh 0 pbias nbias vcasp vcasn gl_detector
 
 * VALID load
 xvload vload_y valid vload 0 sg13g2_inv_1
@@ -31,6 +32,29 @@ xbload7 bload_y7 boost vload 0 sg13g2_inv_1
 xbload8 bload_y8 boost vload 0 sg13g2_inv_1
 cboost_wire boost 0 30f
 
+* Lane bias loads
+* Each lane mirrors a few nA from PBIAS and NBIAS, and the cascode taps drive its gates. The loads have their own supply.
+xlp1 0 pbias vlanes vlanes sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlp2 0 pbias vlanes vlanes sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlp3 0 pbias vlanes vlanes sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlp4 0 pbias vlanes vlanes sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlp5 0 pbias vlanes vlanes sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlp6 0 pbias vlanes vlanes sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlp7 0 pbias vlanes vlanes sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlp8 0 pbias vlanes vlanes sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xln1 vlanes nbias 0 0 sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xln2 vlanes nbias 0 0 sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xln3 vlanes nbias 0 0 sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xln4 vlanes nbias 0 0 sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xln5 vlanes nbias 0 0 sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xln6 vlanes nbias 0 0 sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xln7 vlanes nbias 0 0 sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xln8 vlanes nbias 0 0 sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+cbias_wire pbias 0 20f
+cnbias_wire nbias 0 20f
+ccasp_wire vcasp 0 20f
+ccasn_wire vcasn 0 20f
+
 * Solver charge tolerance
 * The default 10 fC lets the step control miss edges on fF nodes, and some runs then stopped with a timestep too small.
 .option chgtol=1e-15
@@ -38,7 +62,7 @@ cboost_wire boost 0 30f
 .csparam half={vdd/2}
 
 .control
-save v(vddl) v(valid) v(boost) i(vvddh)
+save v(vddl) v(valid) v(boost) i(vvddh) i(vlanes)
 tran 50n 69u
 
 * Measure the thresholds after the start-up settling
@@ -51,6 +75,11 @@ meas tran boost_on_v find v(vddl) when v(boost)=$&half rise=1 td=38.3u
 meas tran idd_avg avg i(vvddh) from=36.5u to=38u
 let idd_ua = -idd_avg*1e6
 echo "idd_ua = $&idd_ua"
+
+* Measure the lane bias current per lane on the same plateau
+meas tran ilanes_avg avg i(vlanes) from=36.5u to=38u
+let lane_bias_na = -ilanes_avg*1e9/8
+echo "lane_bias_na = $&lane_bias_na"
 .endc
 
 .end

@@ -6,10 +6,11 @@
 * VDDH rises from 0 V in 10 us, and VDDL stays at its row value throughout.
 vvddh vddh 0 pwl(0 0 10u {vdd})
 vload vload 0 pwl(0 0 10u {vdd})
+vlanes vlanes 0 pwl(0 0 10u {vdd})
 vvddl vddl_source 0 {vddl}
 rsource vddl_source vddl 1k
 
-xdut vddl valid boost vddh 0 gl_detector
+xdut vddl valid boost vddh 0 pbias nbias vcasp vcasn gl_detector
 
 * VALID load
 xvload vload_y valid vload 0 sg13g2_inv_1
@@ -26,6 +27,29 @@ xbload7 bload_y7 boost vload 0 sg13g2_inv_1
 xbload8 bload_y8 boost vload 0 sg13g2_inv_1
 cboost_wire boost 0 30f
 
+* Lane bias loads
+* Each lane mirrors a few nA from PBIAS and NBIAS, and the cascode taps drive its gates. The loads have their own supply.
+xlp1 0 pbias vlanes vlanes sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlp2 0 pbias vlanes vlanes sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlp3 0 pbias vlanes vlanes sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlp4 0 pbias vlanes vlanes sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlp5 0 pbias vlanes vlanes sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlp6 0 pbias vlanes vlanes sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlp7 0 pbias vlanes vlanes sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlp8 0 pbias vlanes vlanes sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xln1 vlanes nbias 0 0 sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xln2 vlanes nbias 0 0 sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xln3 vlanes nbias 0 0 sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xln4 vlanes nbias 0 0 sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xln5 vlanes nbias 0 0 sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xln6 vlanes nbias 0 0 sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xln7 vlanes nbias 0 0 sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xln8 vlanes nbias 0 0 sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+cbias_wire pbias 0 20f
+cnbias_wire nbias 0 20f
+ccasp_wire vcasp 0 20f
+ccasn_wire vcasn 0 20f
+
 * Solver charge tolerance
 * The default 10 fC lets the step control miss edges on fF nodes, and some runs then stopped with a timestep too small.
 .option chgtol=1e-15
@@ -35,26 +59,70 @@ cboost_wire boost 0 30f
 .csparam t90={9u}
 
 .control
-save v(vddh) v(valid)
+save v(vddh) v(valid) v(boost) v(pbias) v(nbias) v(vcasp) v(vcasn)
 
 * Start every node at 0 V and run 20 us past 90% of VDDH
 tran 20n 29u uic
 
-* Find the last instant at which VALID is wrong
-if expect_high gt 0
-  let wrong = v(valid) lt half
-else
-  let wrong = v(valid) gt half
-end
-let wrong_until = vecmax(wrong * time)
+* Take the settled levels from the end of the run
+let last = length(time) - 1
+let pbias_end = v(pbias)[last]
+let nbias_end = v(nbias)[last]
+let vcasp_end = v(vcasp)[last]
+let vcasn_end = v(vcasn)[last]
 
-* VALID wrong at the end of the run reads as the whole window, which fails
+* Mark VALID and BOOST wrong
+* BOOST is right high with VDDL at 0 V, which also catches a reference that never started.
+if expect_high gt 0
+  let valid_wrong = v(valid) lt half
+  let boost_wrong = v(boost) gt half
+else
+  let valid_wrong = v(valid) gt half
+  let boost_wrong = v(boost) lt half
+end
+
+* Mark the bias lines and cascode taps unsettled
+* The bias lines set currents exponentially, so they must be within 2 mV; the taps within 1% of their level.
+let bias_wrong = (abs(v(pbias) - pbias_end) gt 2m) + (abs(v(nbias) - nbias_end) gt 2m)
+let tap_wrong = (abs(v(vcasp) - vcasp_end) gt 0.01*vcasp_end) + (abs(v(vcasn) - vcasn_end) gt 0.01*vcasn_end)
+let wrong = (valid_wrong + boost_wrong + bias_wrong + tap_wrong) gt 0
+
+* Find the last instant at which anything is wrong
+* An output wrong at the end of the run reads as the whole window, which fails.
+let wrong_until = vecmax(wrong * time)
 let settle = wrong_until - t90
 if settle lt 0
   let settle = 0
 end
 let settle_us = settle * 1e6
 echo "settle_us = $&settle_us"
+
+* Report the outputs while the reference starts
+* The reference counts as started once NBIAS is within 20% of its settled level.
+let unbiased = v(nbias) lt 0.8*nbias_end
+let ref_on_us = vecmax(unbiased * time) * 1e6
+let valid_unbiased_v = vecmax(unbiased * v(valid))
+let boost_unbiased_v = vecmax(unbiased * v(boost))
+echo "ref_on_us = $&ref_on_us"
+echo "valid_unbiased_v = $&valid_unbiased_v"
+echo "boost_unbiased_v = $&boost_unbiased_v"
+
+* Report the highest level of the output that must stay low, and VDDH there
+if expect_high gt 0
+  let boost_peak_v = vecmax(v(boost))
+  let boost_peak_vddh_v = vecmax((v(boost) ge boost_peak_v) * v(vddh))
+  echo "boost_peak_v = $&boost_peak_v"
+  echo "boost_peak_vddh_v = $&boost_peak_vddh_v"
+else
+  let valid_peak_v = vecmax(v(valid))
+  let valid_peak_vddh_v = vecmax((v(valid) ge valid_peak_v) * v(vddh))
+  echo "valid_peak_v = $&valid_peak_v"
+  echo "valid_peak_vddh_v = $&valid_peak_vddh_v"
+end
+* Report the settled bias
+echo "nbias_v = $&nbias_end"
+let pbias_drop_v = v(vddh)[last] - pbias_end
+echo "pbias_drop_v = $&pbias_drop_v"
 .endc
 
 .end

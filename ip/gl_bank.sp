@@ -4,7 +4,7 @@
 + VALID VDDL VDDH VSS
 
 * VDDL detector
-XDET VDDL VALID BOOST VDDH VSS gl_detector
+XDET VDDL VALID BOOST VDDH VSS pbias nbias vcasp vcasn gl_detector
 
 * enable, EN = VALID AND NOT ISO, buffered to eight lanes
 XENG en_gate ISO VALID VDDH VSS sg13g2_nor2b_1

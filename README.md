@@ -63,12 +63,12 @@ The detector's thresholds over the five corners, both VDDH ends and 16 mismatch 
 | Block | File | Ports | Domain |
 |---|---|---|---|
 | gl_lane | ip/gl_lane.sp | IN EN BOOST OUT VDDL VDDH VSS | both |
-| gl_detector | ip/gl_detector.sp | VDDL VALID BOOST VDDH VSS | VDDH, senses VDDL |
+| gl_detector | ip/gl_detector.sp | VDDL VALID BOOST VDDH VSS PBIAS NBIAS VCASP VCASN | VDDH, senses VDDL |
 | gl_bank | ip/gl_bank.sp | IN0..IN7 ISO OUT0..OUT7 VALID VDDL VDDH VSS | top: eight lanes, the detector and the EN gate |
 | gl_sequencer | rtl/gl_sequencer.sv | clk rst_n sleep_req valid iso sleep_ack ready | VDDH logic |
 | gl_sequencer_cosim | ip/gl_sequencer_cosim.sp | CLK RST_N SLEEP_REQ VALID ISO SLEEP_ACK READY VDDH VSS | the sequencer inside ngspice through d_cosim |
 
-The lane gates its input with EN (a NAND2 of IN and EN), so an isolated lane ignores its input and its latch is cleared to the output-low state by an NMOS driven from VDDH. Each pull-down gate is precharged from its input by a PMOS and held at 0 V by an NMOS pair. A kick starts once the gate has charged, lifts it through a cap_cmim, and ends when the output has followed. The kick acts only while the detector's BOOST output is high, that is while VDDL is below 0.633 VDDH, so the kick is off at VDDL 1.2 V. The detector compares VDDL with taps of an rhigh divider of 49 equal units from VDDH: VALID at 17/49 or 16/49 of VDDH, switched by VALID for hysteresis, and BOOST at 31/49 (0.633 VDDH) with a small steered-current hysteresis.
+The lane gates its input with EN (a NAND2 of IN and EN), so an isolated lane ignores its input and its latch is cleared to the output-low state by an NMOS driven from VDDH. Each pull-down gate is precharged from its input by a PMOS and held at 0 V by an NMOS pair. A kick starts once the gate has charged, lifts it through a cap_cmim, and ends when the output has followed. The kick acts only while the detector's BOOST output is high, that is while VDDL is below 0.633 VDDH, so the kick is off at VDDL 1.2 V. The detector compares VDDL with taps of an rhigh divider of 49 equal units from VDDH: VALID at 17/49 or 16/49 of VDDH, switched by VALID for hysteresis, and BOOST at 31/49 (0.633 VDDH) with a small steered-current hysteresis. The BOOST comparator reads its tap through an RC filter of about 1 us, and a bleed holds BOOST low while the bias is off. PBIAS and NBIAS bring out the reference's bias lines, from which each lane mirrors a few nA with a 0.15/10 um device, and VCASP (tap 22/49) and VCASN (tap 37/49) are the lanes' cascode gate voltages, each with about 1 pF split between VDDH and VSS in the tap's own ratio.
 
 ## Sequencer
 
