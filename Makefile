@@ -5,14 +5,24 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build patterns test test-measure test-sequencer signoff ci clean
+.PHONY: all build layout patterns test test-measure test-sequencer signoff ci clean
 
 all: build
 
 include mk/cosim.mk
 
 # Build everything the benches load
-build: cosim patterns
+build: cosim patterns layout
+
+# Draw the detector
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/gds/gl_detector.gds
+
+build/gds/gl_detector.gds: layout/gl_detector.py ip/gl_detector.sp
+	$(KLAYOUT) -zz -r layout/gl_detector.py
 
 patterns: benches/patterns.inc
 

@@ -186,82 +186,4 @@ xibp2 boostn boost_int VDDH VDDH sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=
 xibn3 BOOST boostn VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ eight lane inputs and 30 fF
 xibp3 BOOST boostn VDDH VDDH sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Wire estimates
-xcw01 VDDL VSS cparasitic c=5f
-xcw02 PBIAS VSS cparasitic c=5f
-xcw03 NBIAS VSS cparasitic c=3f
-xcw04 rsrc VSS cparasitic c=1f
-xcw05 kick VSS cparasitic c=1f
-xcw06 refv VSS cparasitic c=2f
-xcw07 tap06 VSS cparasitic c=2f
-xcw08 tap16 VSS cparasitic c=1f
-xcw09 tap17 VSS cparasitic c=1f
-xcw10 tap31 VSS cparasitic c=2f
-xcw11 tap35 VSS cparasitic c=2f
-xcw12 vsrc VSS cparasitic c=1f
-xcw13 vdiode VSS cparasitic c=1f
-xcw14 vout1 VSS cparasitic c=1f
-xcw15 vcmp VSS cparasitic c=1f
-xcw16 validb VSS cparasitic c=1f
-xcw17 VALID VSS cparasitic c=2f
-xcw18 bin VSS cparasitic c=2f
-xcw19 bref VSS cparasitic c=2f
-xcw20 bsrc VSS cparasitic c=1f
-xcw21 bdiode VSS cparasitic c=1f
-xcw22 bout1 VSS cparasitic c=1f
-xcw23 bcmp VSS cparasitic c=1f
-xcw24 bhyst VSS cparasitic c=0.5f
-xcw25 boost_int VSS cparasitic c=1f
-xcw26 boostn VSS cparasitic c=1f
-xcw27 BOOST VSS cparasitic c=3f
-xcw28 VCASP VSS cparasitic c=2f
-xcw29 VCASN VSS cparasitic c=2f
-xcw30 bfilt VSS cparasitic c=2f
-xcw31 tap30 VSS cparasitic c=1f
-
-* Resistor string straps
-xcs01 tap01 VSS cparasitic c=0.2f
-xcs02 tap02 VSS cparasitic c=0.2f
-xcs03 tap03 VSS cparasitic c=0.2f
-xcs04 tap04 VSS cparasitic c=0.2f
-xcs05 tap05 VSS cparasitic c=0.2f
-xcs06 tap07 VSS cparasitic c=0.2f
-xcs07 tap08 VSS cparasitic c=0.2f
-xcs08 tap09 VSS cparasitic c=0.2f
-xcs09 tap10 VSS cparasitic c=0.2f
-xcs10 tap11 VSS cparasitic c=0.2f
-xcs11 tap12 VSS cparasitic c=0.2f
-xcs12 tap13 VSS cparasitic c=0.2f
-xcs13 tap14 VSS cparasitic c=0.2f
-xcs14 tap15 VSS cparasitic c=0.2f
-xcs15 tap18 VSS cparasitic c=0.2f
-xcs16 tap19 VSS cparasitic c=0.2f
-xcs17 tap20 VSS cparasitic c=0.2f
-xcs18 tap21 VSS cparasitic c=0.2f
-xcs19 tap23 VSS cparasitic c=0.2f
-xcs20 tap24 VSS cparasitic c=0.2f
-xcs21 tap25 VSS cparasitic c=0.2f
-xcs22 tap26 VSS cparasitic c=0.2f
-xcs23 tap27 VSS cparasitic c=0.2f
-xcs24 tap28 VSS cparasitic c=0.2f
-xcs25 tap29 VSS cparasitic c=0.2f
-xcs26 tap32 VSS cparasitic c=0.2f
-xcs27 tap33 VSS cparasitic c=0.2f
-xcs28 tap34 VSS cparasitic c=0.2f
-xcs29 tap36 VSS cparasitic c=0.2f
-xcs30 tap38 VSS cparasitic c=0.2f
-xcs31 tap39 VSS cparasitic c=0.2f
-xcs32 tap40 VSS cparasitic c=0.2f
-xcs33 tap41 VSS cparasitic c=0.2f
-xcs34 tap42 VSS cparasitic c=0.2f
-xcs35 tap43 VSS cparasitic c=0.2f
-xcs36 tap44 VSS cparasitic c=0.2f
-xcs37 tap45 VSS cparasitic c=0.2f
-xcs38 tap46 VSS cparasitic c=0.2f
-xcs39 tap47 VSS cparasitic c=0.2f
-xcs40 tap48 VSS cparasitic c=0.2f
-xcs41 rr1 VSS cparasitic c=0.5f
-xcs42 rr2 VSS cparasitic c=0.5f
-xcs43 rr3 VSS cparasitic c=0.5f
-
 .ends gl_detector
