@@ -1,89 +1,68 @@
 * Guelift lane
 
-.subckt gl_lane IN EN BOOST OUT VDDL VDDH VSS
+.subckt gl_lane IN EN BOOST OUT VDDL VDDH VSS PBL VX VCASP
 
-* input gate, B = NOT (IN AND EN)
-XMg1 B IN g1 VSS sg13_lv_nmos w=1.6u l=0.13u as=0.54p ad=0.29p ps=3.9u pd=1.96u     $ stack of two; IN stays under 10 fF
-XMg2 g1 EN VSS VSS sg13_lv_nmos w=1.6u l=0.13u as=0.29p ad=0.54p ps=1.96u pd=3.9u
-XMg3 B IN VDDL VDDL sg13_lv_pmos w=2.0u l=0.13u as=0.54p ad=0.54p ps=3.9u pd=3.9u    $ charges GB through the B precharge
-XMg4 B EN VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.3u pd=1.3u    $ EN at VDDH holds it hard off
+* Decode the enables
+XMe1 enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMe2 enb EN VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMe3 offn BOOST e3 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.06p ps=1.3u pd=0.7u
+XMe4 e3 EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.06p ad=0.1p ps=0.7u pd=1.3u
+XMe5 offn BOOST VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMe6 offn EN VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
-* true input, A = IN AND EN
-XMa1 A B VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.1u pd=3.1u
-XMa2 A B VDDL VDDL sg13_lv_pmos w=4.0u l=0.13u as=1.36p ad=1.36p ps=8.7u pd=8.7u     $ charges GA through the A precharge
+* Couple the input edge into both boosted gates
+XCa GA IN cap_cmim w=3u l=3u           $ 13.5 fF on about 4 fF of gate, so GA takes about 0.75 of each edge
+XCp GP IN cap_cmim w=3.6u l=3.6u       $ 19.4 fF on about 5 fF, a near 0.8, which is why XMpc is there
 
-* kick enables in VDDH, A kicks until OUT rises and B until it falls
-XMe1 BOOSTN BOOST VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.3u pd=1.3u
-XMe2 BOOSTN BOOST VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.3u pd=1.3u
-XMe3 KEA OUT VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.3u pd=1.3u
-XMe4 KEA BOOSTN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.3u pd=1.3u
-XMe5 KEA OUT ke5 VDDH sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.11p ps=1.9u pd=0.96u
-XMe6 ke5 BOOSTN VDDH VDDH sg13_lv_pmos w=0.6u l=0.13u as=0.11p ad=0.20p ps=0.96u pd=1.9u
-XMe7 KEB OUTB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.3u pd=1.3u
-XMe8 KEB BOOSTN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.3u pd=1.3u
-XMe9 KEB OUTB ke9 VDDH sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.11p ps=1.9u pd=0.96u
-XMe10 ke9 BOOSTN VDDH VDDH sg13_lv_pmos w=0.6u l=0.13u as=0.11p ad=0.20p ps=0.96u pd=1.9u
+* Rest GA one diode drop above its input
+* Four sources in series give about a quarter of the bias unit, which keeps XMn1's rest current down at ff_hot.
+XMsa sa PBL sb VDDH sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=1u pd=1u
+XMsb sb PBL sc VDDH sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=1u pd=1u
+XMsc sc PBL sd VDDH sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=1u pd=1u
+XMsd sd PBL VDDH VDDH sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=1u pd=1u
+XMka GA offn sa VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u         $ cuts the offset above the BOOST trip and while isolated
+XMda GA GA IN VSS sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=2.36u pd=2.36u         $ offset diode, as wide as XMn1 so its rest current tracks
 
-* kick A, starts once GA has charged
-XMka1 KAN GA ka1 VSS sg13_lv_nmos w=1.0u l=0.13u as=0.20p ad=0.11p ps=1.9u pd=0.96u
-XMka2 ka1 KEA VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.11p ad=0.20p ps=0.96u pd=1.9u
-XMka3 KAN GA VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.9u pd=1.9u   $ kick waits for a nearly charged gate
-XMka4 KAN KEA VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.3u pd=1.3u
-XMka5 KA KAN VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.9u pd=1.9u
-XMka6 KA KAN VDDL VDDL sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.7u pd=6.7u   $ lifts the coupling capacitor
+* Rest GP just under the PMOS threshold
+* The follower has the density of the bias block's replica, so GP rests where XMr1 sits, one unit of rest current in XMp1.
+XMsp GP PBL sq VDDH sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=1u pd=1u
+XMsq sq PBL VDDH VDDH sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=1u pd=1u
+XMfp IN VX GP VDDH sg13_lv_pmos w=1u l=0.5u as=0.18p ad=0.18p ps=2.36u pd=2.36u          $ returns GP to rest after a rising edge; long for little DIBL
 
-* kick B
-XMkb1 KBN GB kb1 VSS sg13_lv_nmos w=1.0u l=0.13u as=0.20p ad=0.11p ps=1.9u pd=0.96u
-XMkb2 kb1 KEB VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.11p ad=0.20p ps=0.96u pd=1.9u
-XMkb3 KBN GB VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.9u pd=1.9u
-XMkb4 KBN KEB VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.3u pd=1.3u
-XMkb5 KB KBN VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.9u pd=1.9u
-XMkb6 KB KBN VDDL VDDL sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.7u pd=6.7u
+* Pull N1 down and up
+XMn1 N1 GA foot VSS sg13_lv_nmos w=1u l=0.13u ng=2 as=0.15p ad=0.1p ps=1.6u pd=1.1u
+XMnf foot EN VSS VSS sg13_lv_nmos w=3u l=0.13u as=0.54p ad=0.54p ps=3.36u pd=3.36u     $ footer, off while isolated so the clear meets no pull-down
+XMp1 pc GP VDDH VDDH sg13_lv_pmos w=1u l=0.13u as=0.18p ad=0.18p ps=2.36u pd=2.36u      $ small, so that GP's coupling ratio is high
+XMpc N1 VCASP pc VDDH sg13_lv_pmos w=1.5u l=0.13u as=0.27p ad=0.27p ps=1.86u pd=1.86u   $ cascode, holds pc above VCASP while GP rises past VDDH
 
-* boosted gate A, precharged from A, held at 0 V once the kick has ended
-XMpa GA KA A VDDL sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.7u pd=6.7u      $ precharge; its overlap adds to the coupling
-XMqa GA VSS A VDDL sg13_lv_pmos w=0.15u l=2.0u as=0.05p ad=0.05p ps=1.0u pd=1.0u      $ keeper, too weak to drain a kick; no stable state leaves GA floating
-XMha GA B ha VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.18p ps=2.7u pd=0.96u     $ hold released by B, a stage before A rises
-XMhk ha KAN VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.18p ad=0.34p ps=0.96u pd=2.7u   $ and never while KA is high, so no falling kick meets a discharged gate
-XCa GA KA cap_cmim w=1.8u l=1.8u                                                         $ 5 fF, coupling ratio about 0.4
+* Hold N1 high and clear it while isolated
+XMkh N1 N2 VDDH VDDH sg13_lv_pmos w=0.15u l=2u as=0.05p ad=0.05p ps=1u pd=1u            $ keeper, loses easily to XMn1
+XMcl N1 EN VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
-* boosted gate B
-XMpb GB KB B VDDL sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.7u pd=6.7u
-XMqb GB VSS B VDDL sg13_lv_pmos w=0.15u l=2.0u as=0.05p ad=0.05p ps=1.0u pd=1.0u
-XMhb GB IN hb VSS sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.11p ps=1.9u pd=0.96u     $ hold released by IN, before B starts to charge GB
-XMhl hb KBN VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.11p ad=0.20p ps=0.96u pd=1.9u
-XCb GB KB cap_cmim w=1.8u l=1.8u
+* Resolve a steady low input
+XMib inb IN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
+XMip inb IN VDDL VDDL sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
+XMs1 hold inb s1 VSS sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.1p ps=2.36u pd=1.2u
+XMs2 s1 EN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.1p ad=0.18p ps=1.2u pd=2.36u
+XMs3 hold N1 VDDH VDDH sg13_lv_pmos w=0.15u l=6u as=0.05p ad=0.05p ps=1u pd=1u          $ loses to XMs1 at VDDL 0.5 V and ss_cold
+XMs4 hold EN VDDH VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
+XMs5 N1 hold VDDH VDDH sg13_lv_pmos w=0.15u l=2u as=0.05p ad=0.05p ps=1u pd=1u          $ slow pull-up, off the speed path
 
-* latch, X follows A
-XMna XB GA VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.7u pd=3.7u      $ beats the limited pull-up at 0.5 V without boost
-XMnb X GB VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.7u pd=3.7u
-XMla la A VDDH VDDH sg13_lv_pmos w=0.3u l=0.5u as=0.10p ad=0.10p ps=1.3u pd=1.3u      $ limiter, weak while A is high
-XMca XB X la VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.3u pd=1.3u
-XMlb lb B VDDH VDDH sg13_lv_pmos w=0.3u l=0.5u as=0.10p ad=0.10p ps=1.3u pd=1.3u
-XMcb X XB lb VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.3u pd=1.3u
-XMclr X ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.3u pd=1.3u     $ clears X while the lane is isolated
+* Buffer N1 to OUT through three VDDH stages
+XMi1 N2 N1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMi2 N2 N1 VDDH VDDH sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
+XMo1 outb N2 o1 VSS sg13_lv_nmos w=0.8u l=0.13u as=0.27p ad=0.14p ps=2.3u pd=1.16u
+XMo2 o1 EN VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.14p ad=0.27p ps=1.16u pd=2.3u
+XMo3 outb N2 VDDH VDDH sg13_lv_pmos w=0.8u l=0.13u as=0.27p ad=0.27p ps=2.3u pd=2.3u
+XMo4 outb EN VDDH VDDH sg13_lv_pmos w=0.8u l=0.13u as=0.27p ad=0.27p ps=2.3u pd=2.3u
+XMo5 OUT outb VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.27p ad=0.27p ps=2.3u pd=2.3u     $ drives a buf_1 and 20 fF of wire
+XMo6 OUT outb VDDH VDDH sg13_lv_pmos w=1.6u l=0.13u as=0.54p ad=0.54p ps=3.9u pd=3.9u
 
-* enable inverse
-XMen1 ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.3u pd=1.3u
-XMen2 ENB EN VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.3u pd=1.3u
-
-* output buffer, OUTB = NOT (X AND EN)
-XMo1 OUTB X o1 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.11p ps=1.9u pd=0.96u
-XMo2 o1 EN VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.11p ad=0.20p ps=0.96u pd=1.9u
-XMo3 OUTB X VDDH VDDH sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XMo4 OUTB EN VDDH VDDH sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XMo5 OUT OUTB VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.9u pd=1.9u   $ drives a buf_1 and 20 fF of wire
-XMo6 OUT OUTB VDDH VDDH sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.1u pd=3.1u
-
-* wire estimates
-XWa A VSS cparasitic c=1f
-XWb B VSS cparasitic c=1f
+* Estimate wires
 XWga GA VSS cparasitic c=1f
-XWgb GB VSS cparasitic c=1f
-XWka KA VSS cparasitic c=1f
-XWkb KB VSS cparasitic c=1f
-XWx X VSS cparasitic c=1f
-XWxb XB VSS cparasitic c=1f
-XWob OUTB VSS cparasitic c=1f
-XWen ENB VSS cparasitic c=0.5f
+XWgp GP VSS cparasitic c=1f
+XWn1 N1 VSS cparasitic c=1.5f
+XWn2 N2 VSS cparasitic c=1f
+XWob outb VSS cparasitic c=1f
+XWin IN VSS cparasitic c=1f
 .ends gl_lane
