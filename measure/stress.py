@@ -5,7 +5,8 @@ import argparse
 import numpy as np
 
 from measure import netlist
-from measure.common import MeasureError, figure, main, report, run_folder, say
+from measure.common import MeasureError, figure, main, number, report, run_folder, say
+from measure.levels import pattern
 from measure.raw import load_waves
 
 PAIRS = (("gs", 1, 2), ("gd", 1, 0), ("ds", 0, 2), ("gb", 1, 3), ("db", 0, 3), ("sb", 2, 3))
@@ -50,7 +51,7 @@ def longest_above(time, voltage, threshold):
     return best
 
 
-def stress(folder):
+def stress(folder, follow=None):
     # List the MOS devices
     devices = netlist.mos_devices(netlist.read(folder / "run.sp"))
     if not devices:
@@ -60,6 +61,7 @@ def stress(folder):
 
     # Gather their terminal voltages
     plot = load_waves(folder)
+    following = pattern(plot, *follow) if follow else None
     time = plot.time
     values = plot.named(nodes)
     values["0"] = np.zeros_like(time)
@@ -94,15 +96,19 @@ def stress(folder):
         report(f"longest: {name} {pair} above {THRESHOLD} V for {length * 1e9:.4f} ns from {begin * 1e9:.3f} ns")
     else:
         report(f"longest: no device is above {THRESHOLD} V")
-    return size, longest[0] * 1e9 if longest else 0.0
+    return size, longest[0] * 1e9 if longest else 0.0, following
 
 
 def run(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m measure.stress", description="Voltage stress on every MOS device of a run.")
-    parser.parse_args(arguments)
-    peak, over = stress(run_folder())
+    parser.add_argument("--follow", nargs=2, type=number, metavar=("START", "STOP"),
+                        help="also give follow_pct, the pattern error of the outputs from START to STOP, in seconds")
+    options = parser.parse_args(arguments)
+    peak, over, following = stress(run_folder(), options.follow)
     figure("peak_v", peak)
     figure("over_1v32_ns", over)
+    if following is not None:
+        figure("follow_pct", following)
 
 
 if __name__ == "__main__":

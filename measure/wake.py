@@ -5,6 +5,7 @@ import argparse
 import numpy as np
 
 from measure.common import MeasureError, crossings, figure, main, number, report, run_folder, say
+from measure.levels import lanes, live_phase
 from measure.raw import load_waves
 
 LANES = 8
@@ -31,20 +32,22 @@ def disagreements(time, signal_in, threshold_in, signal_out, threshold_out):
     return intervals
 
 
-def wake(plot, start_level, allowance):
+def wake(plot, start_level, allowance, after=0.0):
     time, vectors = plot.time, plot.named(BANK)
     vddl, vddh = vectors["vddl"], vectors["vddh"]
 
     # Find VDDL rising through the start level
     edges, rising = crossings(time, vddl, start_level)
-    if not np.any(rising):
-        raise MeasureError(f"VDDL never rises through {start_level:g} V")
-    start = edges[np.argmax(rising)]
+    rises = edges[rising & (edges >= after)]
+    if not len(rises):
+        raise MeasureError(f"VDDL never rises through {start_level:g} V after {after * 1e9:g} ns")
+    start = rises[0]
     say(f"VDDL rises through {start_level:g} V at {start * 1e9:.3f} ns")
 
     last, last_lane, never = None, None, []
     for lane in range(LANES):
-        intervals = disagreements(time, vectors[f"in{lane}"], vddl / 2, vectors[f"out{lane}"], vddh / 2)
+        keep = time >= after
+        intervals = disagreements(time[keep], vectors[f"in{lane}"][keep], vddl[keep] / 2, vectors[f"out{lane}"][keep], vddh[keep] / 2)
 
         # Drop ordinary propagation after an input edge
         counted = []
@@ -83,10 +86,17 @@ def run(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m measure.wake", description="Wake-up time of the Guelift bank.")
     parser.add_argument("--start-level", type=number, default=0.5, help="VDDL level that starts the wake-up, in volts (default 0.5)")
     parser.add_argument("--allowance", type=number, default=5e-9, help="longest ordinary propagation delay, in seconds (default 5e-9)")
+    parser.add_argument("--after", type=number, default=0.0, help="ignore the run before this time, in seconds (default 0)")
+    parser.add_argument("--live-before", type=number, help="report the outputs at the last rise of ISO before this time")
+    parser.add_argument("--opposite", type=lanes, default=set(), help="lanes whose live phase must end opposite to their final input")
     options = parser.parse_args(arguments)
 
     plot = load_waves(run_folder())
-    figure("wake_ns", wake(plot, options.start_level, options.allowance))
+    if options.live_before is not None:
+        live_phase(plot, options.live_before, options.opposite)
+    elif options.opposite:
+        raise MeasureError("--opposite needs --live-before")
+    figure("wake_ns", wake(plot, options.start_level, options.allowance, options.after))
 
 
 if __name__ == "__main__":

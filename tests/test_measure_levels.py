@@ -29,9 +29,10 @@ def trace(edges, delay=0.0, low=0.0, high=VDDH, sag=0.0):
     return pwl(TIME, points)
 
 
-def bank(outputs=None, inputs=None, vddh=None):
-    """Vectors of a bank whose outputs follow their inputs, with some replaced."""
+def bank(outputs=None, inputs=None, vddh=None, iso=None):
+    """Vectors of a bank whose outputs follow their inputs, with some replaced, and ISO held high unless given."""
     vectors = {"vddl": np.full_like(TIME, VDDL), "vddh": np.full_like(TIME, VDDH) if vddh is None else vddh}
+    vectors["iso"] = np.full_like(TIME, VDDH) if iso is None else iso
     for lane in range(8):
         vectors[f"in{lane}"] = trace(input_edges(lane), high=VDDL)
     for lane in range(8):
@@ -152,3 +153,89 @@ def test_isolation_start_excludes_early_excursion(tmp_path):
     code, figures, _, _ = run_measure("levels", tmp_path, "isolation", "--start", "50n")
     assert code == 0
     assert figures["worst_pct"] == pytest.approx(2.5, abs=1e-6)
+
+
+def test_pattern_window_stop(tmp_path):
+    """A lane that fails only after the stop is not seen, and the last sample is taken at the stop."""
+    late = np.where(TIME < 305e-9, trace(input_edges(6), DELAY), 0.6)
+    write_raw(tmp_path / "waves.raw", TIME, bank({6: late}))
+    code, figures, _, _ = run_measure("levels", tmp_path, "pattern")
+    assert figures["worst_pct"] == pytest.approx(50.0, abs=0.01)
+    code, figures, stdout, _ = run_measure("levels", tmp_path, "pattern", "--start", "20n", "--stop", "300n")
+    assert code == 0
+    assert figures["worst_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert "lane 0: 14 samples" in stdout
+
+
+def test_pattern_window_outside_the_run_fails(tmp_path):
+    write_raw(tmp_path / "waves.raw", TIME, bank())
+    code, figures, _, stderr = run_measure("levels", tmp_path, "pattern", "--stop", "500n")
+    assert code != 0 and not figures
+    assert "outside the run" in stderr
+
+
+def steady(high, level):
+    return np.full_like(TIME, level if high else 0.0)
+
+
+def released_bank(release_ns, rises):
+    """Inputs held high on even lanes and low on odd ones, ISO falling at release_ns, outputs rising where given."""
+    iso = pwl(TIME, [(0, VDDH), (release_ns * 1e-9, VDDH), (release_ns * 1e-9 + 0.2e-9, 0), (TIME[-1], 0)])
+    inputs = {lane: steady(lane % 2 == 0, VDDL) for lane in range(8)}
+    outputs = {lane: np.zeros_like(TIME) for lane in range(8)}
+    for lane, (when_ns, height) in rises.items():
+        outputs[lane] = pwl(TIME, [(0, 0), (when_ns * 1e-9, 0), (when_ns * 1e-9 + 1e-9, height), (TIME[-1], height)])
+    return bank(outputs, inputs, iso=iso)
+
+
+def test_isolation_high_input_is_measured_to_the_release(tmp_path):
+    """Lane 2's input is high, so its rise 2 ns after release is function; lane 3's is low, so its rise counts."""
+    write_raw(tmp_path / "waves.raw", TIME, released_bank(200, {2: (202, VDDH), 3: (300, 0.3)}))
+    code, figures, stdout, _ = run_measure("levels", tmp_path, "isolation", "--start", "50n")
+    assert code == 0
+    assert figures["worst_pct"] == pytest.approx(25.0, abs=1e-6)
+    assert "worst: lane 3," in stdout
+
+
+@pytest.mark.parametrize("rise_ns, percent", [(150, 100.0), (250, 0.0)])
+def test_isolation_high_input_before_and_after_the_release(tmp_path, rise_ns, percent):
+    write_raw(tmp_path / "waves.raw", TIME, released_bank(200, {4: (rise_ns, VDDH)}))
+    code, figures, _, _ = run_measure("levels", tmp_path, "isolation", "--start", "50n")
+    assert code == 0
+    assert figures["worst_pct"] == pytest.approx(percent, abs=1e-6)
+
+
+def live_bank(flipped=()):
+    """Outputs high or low in a live phase that ends as ISO rises at 100 ns, opposite to the final inputs unless flipped."""
+    iso = pwl(TIME, [(0, 0), (100e-9, 0), (100.2e-9, VDDH), (TIME[-1], VDDH)])
+    inputs = {lane: steady(lane % 2 == 0, VDDL) for lane in range(8)}
+    outputs = {}
+    for lane in range(8):
+        live_high = (lane % 2 == 1) != (lane in flipped)
+        outputs[lane] = pwl(TIME, [(0, VDDH if live_high else 0), (105e-9, VDDH if live_high else 0), (106e-9, 0), (TIME[-1], 0)])
+    return bank(outputs, inputs, iso=iso)
+
+
+def test_live_phase_reported_and_opposite(tmp_path):
+    write_raw(tmp_path / "waves.raw", TIME, live_bank())
+    code, figures, stdout, _ = run_measure("levels", tmp_path, "isolation", "--start", "150n", "--live-before", "150n", "--opposite", "0-7")
+    assert code == 0
+    assert figures["worst_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert "live: lane 1 out1 at 1.2000 V (high), input low" in stdout
+    assert "live: lane 4 out4 at 0.0000 V (low), input high" in stdout
+
+
+def test_live_phase_in_the_final_state_fails(tmp_path):
+    write_raw(tmp_path / "waves.raw", TIME, live_bank(flipped=(5,)))
+    code, figures, _, stderr = run_measure("levels", tmp_path, "isolation", "--live-before", "150n", "--opposite", "0,1,2,3,4,5")
+    assert code != 0 and not figures
+    assert "lanes 5 in the state" in stderr
+    code, figures, _, _ = run_measure("levels", tmp_path, "isolation", "--live-before", "150n", "--opposite", "0-4")
+    assert code == 0
+
+
+def test_live_phase_without_isolation_fails(tmp_path):
+    write_raw(tmp_path / "waves.raw", TIME, live_bank())
+    code, figures, _, stderr = run_measure("levels", tmp_path, "isolation", "--live-before", "90n")
+    assert code != 0 and not figures
+    assert "ISO never rises before 90 ns" in stderr

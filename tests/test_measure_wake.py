@@ -124,3 +124,32 @@ def test_damaged_input_fails(tmp_path, damage):
     code, figures, _, stderr = run_measure("wake", tmp_path)
     assert code != 0 and not figures
     assert "cannot measure" in stderr
+
+
+def test_live_phase_rise_is_skipped_with_after(tmp_path):
+    """A first rise of VDDL to 1.2 V for a live phase crosses 0.5 V at 8.33 ns; --after 90n starts at the ramp's crossing."""
+    vddl = pwl(TIME, [(0, 0), (20e-9, 1.2), (60e-9, 1.2), (80e-9, 0), (100e-9, 0), (1100e-9, 0.6), (TIME[-1], 0.6)])
+    code, figures, _, _ = measure(tmp_path, bank(release=1200e-9, vddl=vddl))
+    assert code == 0
+    assert figures["wake_ns"] == pytest.approx(1200 - 20 * 0.5 / 1.2, abs=0.01)
+    code, figures, stdout, _ = run_measure("wake", tmp_path, "--after", "90n")
+    assert code == 0
+    assert figures["wake_ns"] == pytest.approx(1200 - CROSSING_NS, abs=1e-3)
+
+
+def test_live_phase_report_and_check(tmp_path):
+    """Lanes 0-3 end high and 4-5 low, each latch ending the live phase at 50 ns in the opposite state."""
+    vectors = bank(release=1200e-9)
+    vectors["iso"] = pwl(TIME, [(0, 0), (50e-9, 0), (50.2e-9, VDDH), (1200e-9, VDDH), (1200.2e-9, 0), (TIME[-1], 0)])
+    write_raw(tmp_path / "waves.raw", TIME, vectors)
+    code, figures, stdout, _ = run_measure("wake", tmp_path, "--live-before", "100n", "--opposite", "0-5")
+    assert code == 0
+    assert "live: lane 0 out0 at 0.0000 V (low), input high" in stdout
+    assert figures["wake_ns"] == pytest.approx(1200 - CROSSING_NS, abs=1e-3)
+
+    # Fail when a steady lane starts in its final state
+    vectors["out2"] = VDDH * square([], True)
+    write_raw(tmp_path / "waves.raw", TIME, vectors)
+    code, figures, _, stderr = run_measure("wake", tmp_path, "--live-before", "100n", "--opposite", "0-5")
+    assert code != 0 and not figures
+    assert "lanes 2 in the state" in stderr
