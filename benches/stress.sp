@@ -1,39 +1,66 @@
 Guelift device stress
 
 .include ../ip/gl_bank.sp
+.include loads.inc
 
-* VDDH raised from 0 V in 200 ns, VDDL swept 0 to 1.2 V and back at 1 V/us with the lanes live,
-* then raised in 100 ns under isolation, released and collapsed in 10 ns
+* BOOST trip and the VDDL window in which all lanes toggle around it
+.param trip_ratio=0.633
+.param trip_window=0.06
+.param sweep_start=1000n
+.param trip_toggle_start={sweep_start + (trip_ratio*vdd - trip_window)*1u}
+.param trip_toggle_count={ceil(2*trip_window*1u/20n)}
+
+* supplies from 0 V
 * Start from all supplies at 0 V, because the operating point with VDDH up and VDDL at 0 V fails at ss_cold.
 VH vddh 0 pwl(0 0 200n {vdd})
 VHB vddh_bench 0 pwl(0 0 200n {vdd})
-VL vddl 0 pwl(0 0 350n 0 1550n 1.2 1750n 1.2 2950n 0 3000n 0 3100n 1.2 3500n 1.2 3510n 0 3700n 0)
+
+* VDDL: a fast rise under isolation and a collapse in 10 ns, then 0 to 1.2 V at 1 V/us, down to 0.5 V,
+* a hold at 0.5 V and down to 0 V at 1 V/us
+VL vddl 0 pwl(0 0 250n 0 350n 1.2 750n 1.2 760n 0
++ {sweep_start} 0 2200n 1.2 2300n 1.2 3000n 0.5 3120n 0.5 3620n 0)
 
 * Hold ISO high through the fast rise and 300 ns after it, as the sequencer does after VALID, because
-* the lanes are only specified live while VDDL moves at 1 V/us or slower.
-VISO iso_src 0 pwl(0 0 2960n 0 2960.1n {vdd} 3400n {vdd} 3400.1n 0)
+* the lanes are only specified live while VDDL moves at 1 V/us or slower. ISO stays low through the collapse.
+VISO iso_src 0 pwl(0 0 200n {vdd} 650n {vdd} 650.1n 0)
 XISO iso iso_src vddh_bench 0 sg13g2_buf_1
 
-* lanes 0 and 1 toggle in antiphase every 20 ns, the others hold a level
-* Start both sources low, because a 1.2 V input on an unpowered driver stops the operating point at ss_cold.
-VT0 toggle0 0 pulse(0 1.2 310n 100p 100p 19.9n 40n)
-VT1 toggle1 0 pulse(0 1.2 330n 100p 100p 19.9n 40n)
-XD0 in0 toggle0 vddl 0 sg13g2_inv_1
-XD1 in1 toggle1 vddl 0 sg13g2_inv_1
-XD2 in2 0 vddl 0 sg13g2_inv_1
-XD3 in3 vddl vddl 0 sg13g2_inv_1
-XD4 in4 0 vddl 0 sg13g2_inv_1
-XD5 in5 vddl vddl 0 sg13g2_inv_1
-XD6 in6 0 vddl 0 sg13g2_inv_1
-XD7 in7 vddl vddl 0 sg13g2_inv_1
+* input level as a fraction of VDDL: high through the collapse, idle low below VALID,
+* all lanes together around the BOOST trip, at 1.2 V and at 0.5 V after the sweep down
+VU_HOLD unit_hold 0 pwl(0 1 900n 1 900.1n 0)
+VU_TRIP unit_trip 0 pulse(0 1 {trip_toggle_start} 100p 100p 9.9n 20n {trip_toggle_count})
+VU_TOP unit_top 0 pulse(0 1 2210n 100p 100p 9.9n 20n 4)
+VU_LOW unit_low 0 pulse(0 1 3000n 100p 100p 9.9n 20n 5)
+* The inverters invert, so their inputs take the complement.
+BSOURCE toggle 0 v=v(vddl)*(1-v(unit_hold)-v(unit_trip)-v(unit_top)-v(unit_low))
+
+* inputs through VDDL inverters, all eight switching together
+XD0 in0 toggle vddl 0 sg13g2_inv_4
+XD1 in1 toggle vddl 0 sg13g2_inv_4
+XD2 in2 toggle vddl 0 sg13g2_inv_4
+XD3 in3 toggle vddl 0 sg13g2_inv_4
+XD4 in4 toggle vddl 0 sg13g2_inv_4
+XD5 in5 toggle vddl 0 sg13g2_inv_4
+XD6 in6 toggle vddl 0 sg13g2_inv_4
+XD7 in7 toggle vddl 0 sg13g2_inv_4
 
 * bank under test
 XDUT in0 in1 in2 in3 in4 in5 in6 in7 iso out0 out1 out2 out3 out4 out5 out6 out7 valid vddl vddh 0 gl_bank
-.include loads.inc
 
 .control
-save all
-tran 0.5n 3700n
-write waves.raw
+* Cap the step at 2 ns. At tt and VDDH 1.32 V a 5 ns cap stopped the run with "timestep too small"
+* on an output edge, and a 1 ns cap stopped it as BOOST switched.
+
+* run a copy of this deck that saves the MOS terminals only
+* ngspice takes a save list only from the deck that it loads, so the list, made from this run's own
+* netlist, goes into a copy, and the copy's pass through this section runs the transient.
+if $?terminals_saved
+  tran 2n 3720n
+  write waves.raw
+else
+  set terminals_saved
+  shell env PYTHONPATH=$ROOT python3 -m measure.saves run.sp saved.sp --also in0 in1 in2 in3 in4 in5 in6 in7 out0 out1 out2 out3 out4 out5 out6 out7 vddl vddh valid iso
+  source saved.sp
+end
 .endc
 .end
