@@ -3,30 +3,33 @@ Guelift isolation with VDDL off
 .include ../ip/gl_bank.sp
 .include ../ip/gl_sequencer_cosim.sp
 .include sequencer.inc
+.include live_phase.inc
 .include loads.inc
-.include presets.inc
 
-
-* VDDH up, VDDL held at 0 V whatever the corner sets
+* supplies
+* VDDL rises to 1.2 V for the live phase and is removed by 650 ns, then held at 0 V.
 VH vddh 0 {vdd}
 VHB vddh_bench 0 {vdd}
-VL vddl 0 0
+VL vddl 0 pwl(0 0 50n 0 150n {live_vddl} 550n {live_vddl} {off_end} 0)
 
-* inputs through VDDL inverters, which have no supply
-XD0 in0 0 vddl 0 sg13g2_inv_1
-XD1 in1 0 vddl 0 sg13g2_inv_1
-XD2 in2 0 vddl 0 sg13g2_inv_1
-XD3 in3 0 vddl 0 sg13g2_inv_1
-XD4 in4 0 vddl 0 sg13g2_inv_1
-XD5 in5 0 vddl 0 sg13g2_inv_1
-XD6 in6 0 vddl 0 sg13g2_inv_1
-XD7 in7 0 vddl 0 sg13g2_inv_1
+* inputs high in the live phase, through VDDL inverters
+* Every latch starts in the output-high state. Once VDDL is off the inputs are at 0 V whatever is asked.
+VU unit 0 pwl(0 0 {case_start} 0 {case_start + 0.1n} 1)
+BDRIVE drive 0 v=v(vddl)*v(unit)
+XD0 in0 drive vddl 0 sg13g2_inv_4
+XD1 in1 drive vddl 0 sg13g2_inv_4
+XD2 in2 drive vddl 0 sg13g2_inv_4
+XD3 in3 drive vddl 0 sg13g2_inv_4
+XD4 in4 drive vddl 0 sg13g2_inv_4
+XD5 in5 drive vddl 0 sg13g2_inv_4
+XD6 in6 drive vddl 0 sg13g2_inv_4
+XD7 in7 drive vddl 0 sg13g2_inv_4
 
 * bank under test
 XDUT in0 in1 in2 in3 in4 in5 in6 in7 iso out0 out1 out2 out3 out4 out5 out6 out7 valid vddl vddh 0 gl_bank
 
 .control
-tran 0.5n 600n
+tran 2n 1250n
 write waves.raw v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(vddl) v(vddh) v(valid) v(iso)
 .endc
 .end

@@ -3,35 +3,41 @@ Guelift isolation through a VDDL ramp
 .include ../ip/gl_bank.sp
 .include ../ip/gl_sequencer_cosim.sp
 .include sequencer.inc
+.include live_phase.inc
 .include loads.inc
-.include presets.inc
 
 .param ramp_time={ramp_ns}
-.param ramp_start=100n
+.param ramp_start=800n
 .param ramp_end={ramp_start + ramp_time*1n}
+.csparam stop_time={ramp_end + 800n}
 
-* VDDH up, VDDL ramped from 0 V after the sequencer's reset
+* supplies
+* VDDL rises to 1.2 V for the live phase, is removed, and ramps from 0 V at 800 ns.
 VH vddh 0 {vdd}
 VHB vddh_bench 0 {vdd}
-VL vddl 0 pwl(0 0 {ramp_start} 0 {ramp_end} {vddl})
+VL vddl 0 pwl(0 0 50n 0 150n {live_vddl} 550n {live_vddl} {off_end} 0 {ramp_start} 0 {ramp_end} {vddl})
 
-* inputs held low through VDDL inverters
-XD0 in0 vddl vddl 0 sg13g2_inv_1
-XD1 in1 vddl vddl 0 sg13g2_inv_1
-XD2 in2 vddl vddl 0 sg13g2_inv_1
-XD3 in3 vddl vddl 0 sg13g2_inv_1
-XD4 in4 vddl vddl 0 sg13g2_inv_1
-XD5 in5 vddl vddl 0 sg13g2_inv_1
-XD6 in6 vddl vddl 0 sg13g2_inv_1
-XD7 in7 vddl vddl 0 sg13g2_inv_1
+* inputs as a fraction of VDDL, through VDDL inverters
+* Even lanes are low in the live phase and high in the ramp, odd lanes the opposite, so every latch
+* starts the ramp in the state opposite to its input. The inverters invert, so their inputs take the complement.
+VU_EVEN unit_even 0 pwl(0 1 {case_start} 1 {case_start + 0.1n} 0)
+VU_ODD unit_odd 0 pwl(0 0 {case_start} 0 {case_start + 0.1n} 1)
+BEVEN drive_even 0 v=v(vddl)*v(unit_even)
+BODD drive_odd 0 v=v(vddl)*v(unit_odd)
+XD0 in0 drive_even vddl 0 sg13g2_inv_4
+XD1 in1 drive_odd vddl 0 sg13g2_inv_4
+XD2 in2 drive_even vddl 0 sg13g2_inv_4
+XD3 in3 drive_odd vddl 0 sg13g2_inv_4
+XD4 in4 drive_even vddl 0 sg13g2_inv_4
+XD5 in5 drive_odd vddl 0 sg13g2_inv_4
+XD6 in6 drive_even vddl 0 sg13g2_inv_4
+XD7 in7 drive_odd vddl 0 sg13g2_inv_4
 
 * bank under test
 XDUT in0 in1 in2 in3 in4 in5 in6 in7 iso out0 out1 out2 out3 out4 out5 out6 out7 valid vddl vddh 0 gl_bank
 
-.csparam stop_time={ramp_end + 800n}
-
 .control
-tran 5n $&stop_time
+tran 2n $&stop_time
 write waves.raw v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(vddl) v(vddh) v(valid) v(iso)
 .endc
 .end

@@ -3,47 +3,55 @@ Guelift wake-up
 .include ../ip/gl_bank.sp
 .include ../ip/gl_sequencer_cosim.sp
 .include sequencer.inc
+.include live_phase.inc
 .include loads.inc
 
 .param ramp_time={ramp_ns}
-.param ramp_start=100n
+.param ramp_start=800n
 .param ramp_end={ramp_start + ramp_time*1n}
-.param toggle_start={ramp_start + ramp_time*1n*0.3/vddl}
-.param toggle_count={ceil((ramp_time*1n*0.2/vddl + 600n)/80n)}
+.param toggle_start={ramp_start + ramp_time*1n*0.35/vddl}
+.param toggle_count={ceil((ramp_time*1n*0.15/vddl + 600n)/80n)}
+.csparam stop_time={ramp_end + 800n}
 
-* VDDH up, VDDL ramped from 0 V after the sequencer's reset
+* supplies
+* VDDL rises to 1.2 V for the live phase, is removed, and ramps from 0 V at 800 ns.
 VH vddh 0 {vdd}
 VHB vddh_bench 0 {vdd}
-VL vddl 0 pwl(0 0 {ramp_start} 0 {ramp_end} {vddl})
+VL vddl 0 pwl(0 0 50n 0 150n {live_vddl} 550n {live_vddl} {off_end} 0 {ramp_start} 0 {ramp_end} {vddl})
 
-* steady inputs, lanes 0 and 1 high, lanes 2 and 3 low
-XD0 in0 0 vddl 0 sg13g2_inv_1
-XD1 in1 0 vddl 0 sg13g2_inv_1
-XD2 in2 vddl vddl 0 sg13g2_inv_1
-XD3 in3 vddl vddl 0 sg13g2_inv_1
+* steady inputs as a fraction of VDDL, lanes 0 and 1 high and lanes 2 and 3 low through the wake-up
+* The live phase gives each the opposite level. The inverters invert, so their inputs take the complement.
+VU_HIGH unit_high 0 pwl(0 1 {case_start} 1 {case_start + 0.1n} 0)
+VU_LOW unit_low 0 pwl(0 0 {case_start} 0 {case_start + 0.1n} 1)
 
-* toggling inputs from VDDL 0.3 V, below any VALID threshold, until 600 ns after VDDL crosses 0.5 V
+* toggling inputs from VDDL 0.35 V, below any VALID threshold, until 600 ns after VDDL crosses 0.5 V
 * Count the pulses, so that no edge outside the window costs simulation time.
-VT4 toggle4 0 pulse(0 {vddl} {toggle_start} 100p 100p 39.9n 80n {toggle_count})
-VT5 toggle5 0 pulse({vddl} 0 {toggle_start} 100p 100p 39.9n 80n {toggle_count})
-VT6 toggle6 0 pulse(0 {vddl} {toggle_start + 40n} 100p 100p 79.9n 120n {ceil(toggle_count*2/3)})
-VT7 toggle7 0 pulse({vddl} 0 {toggle_start + 40n} 100p 100p 39.9n 120n {ceil(toggle_count*2/3)})
-XD4 in4 toggle4 vddl 0 sg13g2_inv_1
-XD5 in5 toggle5 vddl 0 sg13g2_inv_1
-XD6 in6 toggle6 vddl 0 sg13g2_inv_1
-XD7 in7 toggle7 vddl 0 sg13g2_inv_1
+VU4 unit4 0 pulse(0 1 {toggle_start} 100p 100p 39.9n 80n {toggle_count})
+VU5 unit5 0 pulse(1 0 {toggle_start} 100p 100p 39.9n 80n {toggle_count})
+VU6 unit6 0 pulse(0 1 {toggle_start + 40n} 100p 100p 79.9n 120n {ceil(toggle_count*2/3)})
+VU7 unit7 0 pulse(1 0 {toggle_start + 40n} 100p 100p 39.9n 120n {ceil(toggle_count*2/3)})
 
-* latches preset opposite to the steady inputs
-.ic v(xdut.xl0.x)=0 v(xdut.xl0.xb)={vdd} v(xdut.xl1.x)=0 v(xdut.xl1.xb)={vdd}
-.ic v(xdut.xl2.x)={vdd} v(xdut.xl2.xb)=0 v(xdut.xl3.x)={vdd} v(xdut.xl3.xb)=0
+* drivers, VDDL inverters
+BHIGH drive_high 0 v=v(vddl)*v(unit_high)
+BLOW drive_low 0 v=v(vddl)*v(unit_low)
+B4 drive4 0 v=v(vddl)*v(unit4)
+B5 drive5 0 v=v(vddl)*v(unit5)
+B6 drive6 0 v=v(vddl)*v(unit6)
+B7 drive7 0 v=v(vddl)*v(unit7)
+XD0 in0 drive_high vddl 0 sg13g2_inv_4
+XD1 in1 drive_high vddl 0 sg13g2_inv_4
+XD2 in2 drive_low vddl 0 sg13g2_inv_4
+XD3 in3 drive_low vddl 0 sg13g2_inv_4
+XD4 in4 drive4 vddl 0 sg13g2_inv_4
+XD5 in5 drive5 vddl 0 sg13g2_inv_4
+XD6 in6 drive6 vddl 0 sg13g2_inv_4
+XD7 in7 drive7 vddl 0 sg13g2_inv_4
 
 * bank under test
 XDUT in0 in1 in2 in3 in4 in5 in6 in7 iso out0 out1 out2 out3 out4 out5 out6 out7 valid vddl vddh 0 gl_bank
 
-.csparam stop_time={ramp_end + 800n}
-
 .control
-tran 5n $&stop_time
+tran 2n $&stop_time
 write waves.raw v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(vddl) v(vddh) v(valid) v(iso)
 .endc
 .end
