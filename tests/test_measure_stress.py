@@ -225,3 +225,33 @@ def test_globals_elements_and_nested_includes(tmp_path):
     (tmp_path / "run.sp").write_text("Title line that is not a comment\n.include cells.spice\nxa top leaf\n.end\nx9 junk\n")
     devices = netlist.mos_devices(netlist.read(tmp_path / "run.sp"))
     assert [(device.name, device.nodes) for device in devices] == [("xa.mx", ("top", "vbias", "xa.vss!", "xa.sub"))]
+
+
+def bank_vectors(lag_lane=None):
+    """Eight inputs toggling every 10 ns from 20 ns at VDDL 0.5 V, outputs following 2 ns later, one lane stuck low if asked."""
+    edges = [20e-9 + 10e-9 * k for k in range(6)]
+    vectors = {"vddl": node(0.5), "vddh": node(1.2)}
+    for lane in range(8):
+        level_in, level_out, points_in, points_out = 0.0, 0.0, [(0.0, 0.0)], [(0.0, 0.0)]
+        for edge in edges:
+            points_in += [(edge, level_in), (edge + 0.1e-9, 0.5 - level_in)]
+            points_out += [(edge + 2e-9, level_out), (edge + 2.1e-9, 1.2 - level_out)]
+            level_in, level_out = 0.5 - level_in, 1.2 - level_out
+        vectors[f"in{lane}"] = pwl(TIME, points_in + [(TIME[-1], level_in)])
+        vectors[f"out{lane}"] = np.zeros_like(TIME) if lane == lag_lane else pwl(TIME, points_out + [(TIME[-1], level_out)])
+    return vectors
+
+
+@pytest.mark.parametrize("lag_lane, percent", [(None, 0.0), (6, 100.0)])
+def test_follow_window(tmp_path, lag_lane, percent):
+    """Outputs that follow give 0, and a lane stuck low misses by all of VDDH."""
+    code, figures, stdout, _ = run_measure("stress", folder_with(tmp_path, quiet(**bank_vectors(lag_lane))), "--follow", "15n", "85n")
+    assert code == 0
+    assert figures["follow_pct"] == pytest.approx(percent, abs=1e-6)
+    assert figures["peak_v"] == pytest.approx(1.2, abs=1e-9)
+
+
+def test_follow_without_bank_vectors_fails(tmp_path):
+    code, figures, _, stderr = run_measure("stress", folder_with(tmp_path, quiet()), "--follow", "15n", "85n")
+    assert code != 0 and not figures
+    assert "lacks" in stderr
