@@ -6,6 +6,11 @@ Guelift isolation with VDDL off
 .include live_phase.inc
 .include loads.inc
 
+* solver
+* Tighten the truncation error, because a latch flipping within one long step stopped runs at tt
+* with "timestep too small", whatever the step cap.
+.option trtol=1
+
 * supplies
 * VDDL rises to 1.2 V for the live phase and is removed by 650 ns, then held at 0 V.
 VH vddh 0 {vdd}

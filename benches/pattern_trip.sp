@@ -4,6 +4,11 @@ Guelift bank pattern just above the BOOST trip
 .include patterns.inc
 .include loads.inc
 
+* solver
+* Tighten the truncation error, because a latch flipping within one long step stopped runs at tt
+* with "timestep too small", whatever the step cap.
+.option trtol=1
+
 * search run, then pattern run
 * The search run ramps VDDL slowly through the BOOST trip with the lanes isolated and the patterns
 * held back. The pattern run sets VDDL 20 mV above the trip that the search found.
@@ -59,7 +64,7 @@ alterparam vddl = $&point_v
 alterparam search = 0
 reset
 save all
-tran 1n $&pattern_stop
+tran 2n $&pattern_stop
 meas tran boost_during max v(xdut.boost) from=20n to=$&pattern_stop
 if boost_during gt $&half_vddh
   echo "error: BOOST rose during the pattern run, so the point is not above the trip"

@@ -3,6 +3,11 @@ Guelift device stress
 .include ../ip/gl_bank.sp
 .include loads.inc
 
+* solver
+* Tighten the truncation error, because a latch flipping within one long step stopped runs at tt
+* with "timestep too small", whatever the step cap.
+.option trtol=1
+
 * BOOST trip and the VDDL window in which all lanes toggle around it
 .param trip_ratio=0.633
 .param trip_window=0.06
@@ -48,9 +53,6 @@ XD7 in7 toggle vddl 0 sg13g2_inv_4
 XDUT in0 in1 in2 in3 in4 in5 in6 in7 iso out0 out1 out2 out3 out4 out5 out6 out7 valid vddl vddh 0 gl_bank
 
 .control
-* Cap the step at 2 ns. At tt and VDDH 1.32 V a 5 ns cap stopped the run with "timestep too small"
-* on an output edge, and a 1 ns cap stopped it as BOOST switched.
-
 * run a copy of this deck that saves the MOS terminals only
 * ngspice takes a save list only from the deck that it loads, so the list, made from this run's own
 * netlist, goes into a copy, and the copy's pass through this section runs the transient.

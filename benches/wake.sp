@@ -6,6 +6,11 @@ Guelift wake-up
 .include live_phase.inc
 .include loads.inc
 
+* solver
+* Tighten the truncation error, because a latch flipping within one long step stopped runs at tt
+* with "timestep too small", whatever the step cap.
+.option trtol=1
+
 .param ramp_time={ramp_ns}
 .param ramp_start=800n
 .param ramp_end={ramp_start + ramp_time*1n}
