@@ -8,27 +8,41 @@ The measurements need Python 3.11 and NumPy, and nothing else.
 
 | Bench | Command | Figure | Unit | Meaning |
 |---|---|---|---|---|
-| pattern | `python3 -m measure.levels pattern --start T` | `worst_pct` | % of VDDH | Largest distance of a settled output from the rail that its input asks for |
-| iso_off, iso_ramp | `python3 -m measure.levels isolation --start T` | `worst_pct` | % of VDDH | Largest excursion of any output from 0 V |
-| stress | `python3 -m measure.stress` | `peak_v` | V | Highest voltage across any two terminals of any MOS device |
-| stress | `python3 -m measure.stress` | `over_1v32_ns` | ns | Longest continuous time that one terminal pair of one device stays above 1.321 V |
-| wake | `python3 -m measure.wake --start-level 0.5 --allowance 5e-9` | `wake_ns` | ns | Time from VDDL rising through 0.5 V until every output follows its input |
+| pattern, pattern_trip | `python3 -m measure.levels pattern --start T` | `worst_pct` | % of VDDH | Largest distance of a settled output from the rail that its input asks for |
+| iso_off, iso_ramp | `python3 -m measure.levels isolation --start T --live-before T --opposite 0-7` | `worst_pct` | % of VDDH | Largest excursion of any output from 0 V while it must stay low |
+| stress | `python3 -m measure.stress --follow T1 T2` | `peak_v` | V | Highest voltage across any two terminals of any MOS device |
+| stress | `python3 -m measure.stress --follow T1 T2` | `over_1v32_ns` | ns | Longest continuous time that one terminal pair of one device stays above 1.321 V |
+| stress | `python3 -m measure.stress --follow T1 T2` | `follow_pct` | % of VDDH | The pattern figure of the outputs from T1 to T2, the pulses at VDDL 0.5 V after the sweep down |
+| wake | `python3 -m measure.wake --start-level 0.5 --allowance 5e-9 --after T --live-before T --opposite 0-3` | `wake_ns` | ns | Time from VDDL rising through 0.5 V until every output follows its input |
+| collapse | `python3 -m measure.collapse --live-at T --start-level 0.3` | `collapse_ns` | ns | Time from VDDL falling through 0.3 V until the last output is within 10% of VDDH of low |
 | duty | `python3 -m measure.duty --start T` | `distortion_pts` | points | Output duty cycle less input duty cycle |
 | duty | `python3 -m measure.duty --start T` | `rise_ns`, `fall_ns` | ns | Mean delay from an input edge to the output edge of the same direction |
+
+Two benches measure in the deck itself and print their figures with `echo`:
+
+| Bench | Figure | Unit | Meaning |
+|---|---|---|---|
+| iso_current | `iddl_high_na`, `iddl_low_na` | nA | VDDL current of the isolated bank over eight, inputs high or low |
+| iso_current | `iddh_high_na`, `iddh_low_na` | nA | VDDH current of the isolated bank over eight, inputs high or low, an eighth of the detector included |
+| pattern_trip | `trip_v` | V | VDDL at which BOOST falls on a 0.05 V/us ramp with the lanes isolated |
+| pattern_trip | `point_v` | V | VDDL of the pattern run, `trip_v` plus 20 mV |
+
+Both average or find their values with `meas` after the circuit has settled, check the state that the figure belongs to (lanes isolated and inputs driven, BOOST high below the ramp and low through the pattern), and print `error:` and no figure when it is wrong, so signoff fails the run.
 
 Times and levels on the command line are in seconds and volts, and SPICE suffixes are accepted (`--start 100n`). When `--start` is left out, the measurement covers the whole run.
 
 ## Vectors
 
-The bank benches (pattern, iso_off, iso_ramp and wake) must write these vectors, either as `v(name)` or as `name`:
+The bank benches (pattern, pattern_trip, iso_off, iso_ramp, wake and collapse) must write these vectors, either as `v(name)` or as `name`:
 
 | Vector | Meaning |
 |---|---|
 | `in0` to `in7` | Lane inputs, in the VDDL domain |
 | `out0` to `out7` | Lane outputs, in the VDDH domain |
 | `vddl`, `vddh` | The two supplies |
+| `iso` | The isolation input of the bank (isolation and the live phase) |
 
-The duty bench writes `in`, `out`, `vddl` and `vddh` for its one lane. The stress bench must write the voltage of every node that a MOS terminal touches, so it is simplest to write every vector.
+The duty bench writes `in`, `out`, `vddl` and `vddh` for its one lane. The stress bench must write the voltage of every node that a MOS terminal touches, and nothing more (see the save list below).
 
 An input is high while it is above half of the instantaneous VDDL, and an output is high while it is above half of the instantaneous VDDH. Edges are found at these thresholds by linear interpolation between time points.
 
@@ -36,9 +50,15 @@ An input is high while it is above half of the instantaneous VDDL, and an output
 
 For each lane, the pattern measurement finds the input edges after `--start`. It samples the output at the last time point before each next input edge and at the end of the run, where the output must have settled to the rail that the input asks for (VDDH for a high input, 0 V for a low one). The error of a sample is its distance from that rail as a percentage of VDDH at that instant, and `worst_pct` is the largest error over every lane and sample. A lane with fewer than three input edges after `--start` cannot be measured.
 
-The isolation measurement takes the largest |v(out)| over every output from `--start` to the end, as a percentage of the final value of VDDH.
+The isolation measurement takes the largest |v(out)| over every output from `--start`, as a percentage of the final value of VDDH. A lane whose input is low at the end of the run is measured to the end, so a latch that comes out of isolation in the wrong state is caught. A lane whose input is high at the end is measured only until ISO first falls through VDDH/2 after `--start`, because from then on its output rightly rises.
+
+With `--stop`, the pattern measurement ends its window there, takes its last sample at that time, and ignores later edges. The stress bench uses it for the pulses that follow the sweep down to 0.5 V.
 
 The measurement prints the lane, time and level of the worst sample on a line that begins with `worst:`.
+
+## Live phase
+
+The isolation and wake benches set each latch by running the bank live before isolating it, because an `.ic` on a latch node is overridden by the isolation clear. With `--live-before T`, the measurement finds the last rise of ISO before T, which ends the live phase, and prints each output's level there on a line that begins with `live:`, beside the lane's input level at the end of the run. Each lane listed in `--opposite` must end the live phase in the state opposite to its final input, otherwise the case was not set up and the measurement fails.
 
 ## Device stress
 
@@ -48,7 +68,15 @@ Over the whole run, the measurement takes |V| for every terminal pair (gs, gd, d
 
 ## Wake-up
 
-The wake measurement starts at the first time that VDDL rises through `--start-level`. For each lane it finds the intervals in which the output's level differs from the input's. An interval that begins at an input edge and ends within `--allowance` is ordinary propagation and is ignored, and every other interval counts, including one that is open at the start of the run or begins with an output glitch. `wake_ns` is the end of the last counted interval less the start, floored at 0, so outputs that already follow at the crossing give 0.
+The wake measurement starts at the first time after `--after` that VDDL rises through `--start-level`, and ignores the run before `--after`, where the live phase has VDDL at 1.2 V. For each lane it finds the intervals in which the output's level differs from the input's. An interval that begins at an input edge and ends within `--allowance` is ordinary propagation and is ignored, and every other interval counts, including one that is open at the start of the run or begins with an output glitch. `wake_ns` is the end of the last counted interval less the start, floored at 0, so outputs that already follow at the crossing give 0.
+
+## Collapse
+
+The collapse measurement first checks that every output is high at `--live-at`. It then finds VDDL falling through `--start-level` after that time, and for each lane the last instant at which the output is above 10% of VDDH. `collapse_ns` is the latest of these less the crossing, floored at 0, because outputs that are already low took no time. An output still above 10% of VDDH at the end of the run fails the measurement.
+
+## Save list
+
+The stress bench must save every MOS terminal and nothing else (`save all` writes about 2,200 vectors). Its control section runs `python3 -m measure.saves run.sp saved.sp --also VECTORS`, which flattens the run's own deck as the stress measurement does, writes a copy of it with `.save` cards for every node that a MOS terminal touches and for the vectors named, and the deck then sources that copy, whose pass through the same control section runs the transient. The list therefore follows whatever cells signoff supplies. If the copy cannot be written, no transient runs, no `waves.raw` is written and the measurement fails.
 
 ## Duty-cycle distortion
 
@@ -61,9 +89,11 @@ A measurement that cannot produce its figure prints no figure, writes the reason
 | Measurement | Failure |
 |---|---|
 | Every one | `SIGNOFF_DIR` unset, `waves.raw` missing, empty, truncated or garbled, a needed vector missing or not finite, more or fewer than one transient plot |
-| Output levels | A lane with fewer than three input edges after `--start`, VDDH below 0.1 V |
+| Output levels | A lane with fewer than three input edges in the window, a window outside the run, VDDH below 0.1 V, no rise of ISO before `--live-before`, a lane of `--opposite` whose live phase ended in the state of its final input |
 | Device stress | A line that cannot be parsed, an included file that is missing, an instance of an undefined subcircuit or with the wrong number of nodes, a bare OSDI (`N`) instance, no MOS device, a MOS terminal missing from `waves.raw` |
-| Wake-up | No rise of VDDL through the start level, an output that still disagrees with its input at the end of the run |
+| Wake-up | No rise of VDDL through the start level after `--after`, an output that still disagrees with its input at the end of the run, a failed live-phase check |
+| Collapse | An output not high at `--live-at`, no fall of VDDL through the start level, an output still above 10% of VDDH at the end of the run |
+| Save list | A deck without `.end`, no MOS device, any fault that the stress measurement's netlist reader reports |
 | Duty-cycle distortion | Fewer than three whole periods, an output that misses an input edge |
 
 ## Running by hand
@@ -76,4 +106,4 @@ SIGNOFF_DIR=path/to/run/folder python3 -m measure.levels pattern --start 100n
 
 Progress lines begin with the module's name, the detail lines with `worst:` or `longest:`, and only the figures contain ` = `.
 
-The tests are in `tests/test_measure_*.py`. Run them from the project root with `python3 -m pytest tests/test_measure_*.py`. They write their own raw files, and two of them also run ngspice, one on a resistor-capacitor step and one on a kit inverter pair (which needs `PDK_ROOT`), to check the reader and the node names against real output.
+The tests are in `tests/test_measure_*.py`. Run them from the project root with `python3 -m pytest tests/test_measure_*.py`. They write their own raw files, and three of them also run ngspice, one on a resistor-capacitor step and two on a kit inverter pair (which needs `PDK_ROOT`), to check the reader, the node names and the save list against real output.
