@@ -14,14 +14,14 @@ VISO iso_src 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 XISO iso iso_src vddh_bench 0 sg13g2_buf_1
 
 * steady inputs, alternately high and low
-XD0 in0 0 vddl 0 sg13g2_inv_1
-XD1 in1 vddl vddl 0 sg13g2_inv_1
-XD2 in2 0 vddl 0 sg13g2_inv_1
-XD3 in3 vddl vddl 0 sg13g2_inv_1
-XD4 in4 0 vddl 0 sg13g2_inv_1
-XD5 in5 vddl vddl 0 sg13g2_inv_1
-XD6 in6 0 vddl 0 sg13g2_inv_1
-XD7 in7 vddl vddl 0 sg13g2_inv_1
+XD0 in0 0 vddl 0 sg13g2_inv_4
+XD1 in1 vddl vddl 0 sg13g2_inv_4
+XD2 in2 0 vddl 0 sg13g2_inv_4
+XD3 in3 vddl vddl 0 sg13g2_inv_4
+XD4 in4 0 vddl 0 sg13g2_inv_4
+XD5 in5 vddl vddl 0 sg13g2_inv_4
+XD6 in6 0 vddl 0 sg13g2_inv_4
+XD7 in7 vddl vddl 0 sg13g2_inv_4
 
 * bank under test
 XDUT in0 in1 in2 in3 in4 in5 in6 in7 iso out0 out1 out2 out3 out4 out5 out6 out7 valid vddl vddh 0 gl_bank
