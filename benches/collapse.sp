@@ -1,6 +1,7 @@
 Guelift VDDL collapse
 
 .include ../ip/gl_bank.sp
+.include ../ip/gl_bias.sp
 .include loads.inc
 
 * solver

@@ -2,7 +2,10 @@ Guelift lane delay
 
 .include ../ip/gl_lane.sp
 .include ../ip/gl_bias.sp
-.include /work/scratch/bias_stub.sp
+
+* solver
+* Tighten the truncation error, because a step across a lane edge stopped the run at ss_cold with "timestep too small".
+.option trtol=1
 
 .csparam vddl_level={vddl}
 .csparam vddh_level={vdd}
@@ -12,9 +15,9 @@ VH vddh 0 {vdd}
 VHB vddh_bench 0 {vdd}
 VL vddl 0 {vddl}
 
-* Bias
-XREF pbias nbias vcasp vddh 0 stub_bias
-XBIAS vx vddh 0 nbias gl_bias
+* Bias from the detector's reference, as in the bank
+XDET vddl valid boost_detector vddh 0 pbias nbias vcasp vcasn gl_detector
+XBIAS pbl vx vddh 0 nbias gl_bias
 
 * Enables, BOOST high on the main lane and low on the unboosted one
 VEN en_src 0 {vdd}
@@ -34,9 +37,9 @@ XDRU in_off src vddl 0 sg13g2_inv_4
 XDR1 in_weak src vddl 0 sg13g2_inv_1
 
 * Lanes under test
-XDUT in_dut en boost_on out_dut vddl vddh 0 pbias vx vcasp gl_lane
-XOFF in_off en boost_off out_off vddl vddh 0 pbias vx vcasp gl_lane
-XWEAK in_weak en boost_on out_weak vddl vddh 0 pbias vx vcasp gl_lane
+XDUT in_dut en boost_on out_dut vddl vddh 0 pbl vx vcasp gl_lane
+XOFF in_off en boost_off out_off vddl vddh 0 pbl vx vcasp gl_lane
+XWEAK in_weak en boost_on out_weak vddl vddh 0 pbl vx vcasp gl_lane
 
 * Output loads, a buf_1 input and 20 fF of wire each
 XLD load out_dut vddh_bench 0 sg13g2_buf_1
@@ -48,7 +51,7 @@ XW1 out_weak 0 cparasitic c=20f
 
 .control
 tran 1n 1100n
-write waves.raw v(in_dut) v(out_dut) v(in_off) v(out_off) v(in_weak) v(out_weak) v(xdut.ga) v(xdut.gp) v(xdut.n1) v(xdut.n2) v(vddl) v(vx) i(vsense)
+write waves.raw v(in_dut) v(out_dut) v(in_off) v(out_off) v(in_weak) v(out_weak) v(xdut.ga) v(xdut.gp) v(xdut.n1) v(xdut.n2) v(vddl) v(vx) v(vcasp) v(xdut.pc) v(xdut.hold) i(vsense)
 
 * Time every edge from the input at half VDDL to the output at half VDDH
 * Rising edges 2 to 5 and falling edges 1 to 4 are the periodic ones and the two after holds.

@@ -1,28 +1,31 @@
 Guelift lane duty cycle
 
 .include ../ip/gl_lane.sp
+.include ../ip/gl_bias.sp
 
 * supplies
 VH vddh 0 {vdd}
 VL vddl 0 {vddl}
 
-* enables from kit buffers, BOOST as the detector would set it
+* detector and lane bias, as in the bank
+XDET vddl valid boost vddh 0 pbias nbias vcasp vcasn gl_detector
+XBIAS pbl vx vddh 0 nbias gl_bias
+
+* enable from a kit buffer
 VEN en_src 0 {vdd}
 XEN en en_src vddh 0 sg13g2_buf_1
-VBS boost_src 0 {vddl < 0.64*vdd ? vdd : 0}
-XBS boost boost_src vddh 0 sg13g2_buf_1
 
-* 50 MHz clock through a VDDL inverter
+* 50 MHz clock through an inv_4 from VDDL
 VSRC src 0 pulse({vddl} 0 10n 100p 100p 9.9n 20n)
-XDRV in src vddl 0 sg13g2_inv_1
+XDRV in src vddl 0 sg13g2_inv_4
 
 * lane under test, loaded with a buf_1 input and 20 fF of wire
-XDUT in en boost out vddl vddh 0 gl_lane
+XDUT in en boost out vddl vddh 0 pbl vx vcasp gl_lane
 XLD loaded out vddh 0 sg13g2_buf_1
 XWO out 0 cparasitic c=20f
 
 .control
-tran 20p 170n
+tran 50p 170n
 write waves.raw v(in) v(out) v(vddl) v(vddh)
 .endc
 .end

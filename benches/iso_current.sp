@@ -1,6 +1,7 @@
 Guelift isolated lane current
 
 .include ../ip/gl_bank.sp
+.include ../ip/gl_bias.sp
 .include loads.inc
 
 .csparam vddh_level={vdd}

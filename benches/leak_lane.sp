@@ -1,6 +1,7 @@
 Guelift lane static current
 
 .include ../ip/gl_lane.sp
+.include ../ip/gl_bias.sp
 
 .csparam vddh_level={vdd}
 
@@ -10,19 +11,21 @@ VHL vddh_low 0 {vdd}
 VHB vddh_bench 0 {vdd}
 VL vddl 0 {vddl}
 
-* enable after a clear, BOOST as the detector would set it
+* detector and lane bias on the bench's VDDH, so only the lanes' own current is measured
+XDET vddl valid boost vddh_bench 0 pbias nbias vcasp vcasn gl_detector
+XBIAS pbl vx vddh_bench 0 nbias gl_bias
+
+* enable after a clear
 VEN en_src 0 pwl(0 0 5n 0 5.1n {vdd})
 XEN en en_src vddh_bench 0 sg13g2_buf_1
-VBS boost_src 0 {vddl < 0.64*vdd ? vdd : 0}
-XBS boost boost_src vddh_bench 0 sg13g2_buf_1
 
-* inputs through VDDL inverters, one held high and one low
-XDH in_high 0 vddl 0 sg13g2_inv_1
-XDL in_low vddl vddl 0 sg13g2_inv_1
+* inputs through inv_4 drivers from VDDL, one held high and one low
+XDH in_high 0 vddl 0 sg13g2_inv_4
+XDL in_low vddl vddl 0 sg13g2_inv_4
 
 * lanes under test
-XHIGH in_high en boost out_high vddl vddh_high 0 gl_lane
-XLOW in_low en boost out_low vddl vddh_low 0 gl_lane
+XHIGH in_high en boost out_high vddl vddh_high 0 pbl vx vcasp gl_lane
+XLOW in_low en boost out_low vddl vddh_low 0 pbl vx vcasp gl_lane
 
 * output loads
 XLH load_high out_high vddh_bench 0 sg13g2_buf_1

@@ -1,6 +1,7 @@
 Guelift bank static current
 
 .include ../ip/gl_bank.sp
+.include ../ip/gl_bias.sp
 
 .csparam vddh_level={vdd}
 

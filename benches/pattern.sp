@@ -1,6 +1,7 @@
 Guelift bank pattern
 
 .include ../ip/gl_bank.sp
+.include ../ip/gl_bias.sp
 .include patterns.inc
 .include loads.inc
 

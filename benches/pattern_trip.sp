@@ -1,6 +1,7 @@
 Guelift bank pattern just above the BOOST trip
 
 .include ../ip/gl_bank.sp
+.include ../ip/gl_bias.sp
 .include patterns.inc
 .include loads.inc
 

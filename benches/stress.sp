@@ -1,6 +1,7 @@
 Guelift device stress
 
 .include ../ip/gl_bank.sp
+.include ../ip/gl_bias.sp
 .include loads.inc
 
 * solver

@@ -3,7 +3,7 @@
 .subckt gl_detector VDDL VALID BOOST VDDH VSS PBIAS NBIAS VCASP VCASN
 
 * Divide VDDH into 49 equal units
-* Taps: VALID at 16/49 and 17/49, BOOST at 31/49, cascodes at 22/49 (VCASP) and 37/49 (VCASN).
+* Taps: VALID at 16/49 and 17/49, BOOST at 31/49, cascodes at 10/49 (VCASP) and 37/49 (VCASN).
 xru01 tap01 VSS VSS rhigh w=0.5u l=14.7u
 xru02 tap02 tap01 VSS rhigh w=0.5u l=14.7u
 xru03 tap03 tap02 VSS rhigh w=0.5u l=14.7u
@@ -13,8 +13,8 @@ xru06 tap06 tap05 VSS rhigh w=0.5u l=14.7u
 xru07 tap07 tap06 VSS rhigh w=0.5u l=14.7u
 xru08 tap08 tap07 VSS rhigh w=0.5u l=14.7u
 xru09 tap09 tap08 VSS rhigh w=0.5u l=14.7u
-xru10 tap10 tap09 VSS rhigh w=0.5u l=14.7u
-xru11 tap11 tap10 VSS rhigh w=0.5u l=14.7u
+xru10 VCASP tap09 VSS rhigh w=0.5u l=14.7u
+xru11 tap11 VCASP VSS rhigh w=0.5u l=14.7u
 xru12 tap12 tap11 VSS rhigh w=0.5u l=14.7u
 xru13 tap13 tap12 VSS rhigh w=0.5u l=14.7u
 xru14 tap14 tap13 VSS rhigh w=0.5u l=14.7u
@@ -25,8 +25,8 @@ xru18 tap18 tap17 VSS rhigh w=0.5u l=14.7u
 xru19 tap19 tap18 VSS rhigh w=0.5u l=14.7u
 xru20 tap20 tap19 VSS rhigh w=0.5u l=14.7u
 xru21 tap21 tap20 VSS rhigh w=0.5u l=14.7u
-xru22 VCASP tap21 VSS rhigh w=0.5u l=14.7u
-xru23 tap23 VCASP VSS rhigh w=0.5u l=14.7u
+xru22 tap22 tap21 VSS rhigh w=0.5u l=14.7u
+xru23 tap23 tap22 VSS rhigh w=0.5u l=14.7u
 xru24 tap24 tap23 VSS rhigh w=0.5u l=14.7u
 xru25 tap25 tap24 VSS rhigh w=0.5u l=14.7u
 xru26 tap26 tap25 VSS rhigh w=0.5u l=14.7u
@@ -57,8 +57,8 @@ xru49 VDDH tap48 VSS rhigh w=0.5u l=14.7u
 * Decouple the cascode taps
 * Each tap has about 1 pF, so that eight lanes' edges (about 10 fC) move it by millivolts.
 * The capacitance is split between VDDH and VSS in the tap's own ratio, so the tap follows VDDH at once and the string's RC does not delay start-up.
-xccpt VCASP VDDH cap_cmim w=17.4u l=17.4u
-xccpb VCASP VSS cap_cmim w=19.3u l=19.3u
+xccpt VCASP VDDH cap_cmim w=11.5u l=11.5u
+xccpb VCASP VSS cap_cmim w=23u l=23u
 xccnt VCASN VDDH cap_cmim w=22.4u l=22.4u
 xccnb VCASN VSS cap_cmim w=12.8u l=12.8u
 

@@ -15,13 +15,15 @@ XCa GA IN cap_cmim w=3u l=3u           $ 13.5 fF on about 4 fF of gate, so GA ta
 XCp GP IN cap_cmim w=3.6u l=3.6u       $ 19.4 fF on about 5 fF, a near 0.8, which is why XMpc is there
 
 * Rest GA one diode drop above its input
-* Four sources in series give about a quarter of the bias unit, which keeps XMn1's rest current down at ff_hot.
+* Five sources in series give about a fifth of the bias unit, which keeps XMn1's rest current down at ff_hot.
 XMsa sa PBL sb VDDH sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=1u pd=1u
 XMsb sb PBL sc VDDH sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=1u pd=1u
 XMsc sc PBL sd VDDH sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=1u pd=1u
-XMsd sd PBL VDDH VDDH sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=1u pd=1u
+XMsd sd PBL se VDDH sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=1u pd=1u
+XMse se PBL VDDH VDDH sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=1u pd=1u
 XMka GA offn sa VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u         $ cuts the offset above the BOOST trip and while isolated
 XMda GA GA IN VSS sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=2.36u pd=2.36u         $ offset diode, as wide as XMn1 so its rest current tracks
+XMga GA offn IN VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u         $ holds GA at its input while the offset is cut
 
 * Rest GP just under the PMOS threshold
 * The follower has the density of the bias block's replica, so GP rests where XMr1 sits, one unit of rest current in XMp1.
