@@ -3,6 +3,10 @@ Guelift lane duty cycle
 .include ../ip/gl_lane.sp
 .include ../ip/gl_bias.sp
 
+* solver
+* Tighten the truncation error, because a step across a lane edge stopped the run at ss_cold with "timestep too small".
+.option trtol=1
+
 * supplies
 VH vddh 0 {vdd}
 VL vddl 0 {vddl}
@@ -20,7 +24,7 @@ VSRC src 0 pulse({vddl} 0 10n 100p 100p 9.9n 20n)
 XDRV in src vddl 0 sg13g2_inv_4
 
 * lane under test, loaded with a buf_1 input and 20 fF of wire
-XDUT in en boost out vddl vddh 0 pbl vx vcasp gl_lane
+XDUT in en valid boost out vddl vddh 0 pbl vx vcasp gl_lane
 XLD loaded out vddh 0 sg13g2_buf_1
 XWO out 0 cparasitic c=20f
 

@@ -24,8 +24,8 @@ XDH in_high 0 vddl 0 sg13g2_inv_4
 XDL in_low vddl vddl 0 sg13g2_inv_4
 
 * lanes under test
-XHIGH in_high en boost out_high vddl vddh_high 0 pbl vx vcasp gl_lane
-XLOW in_low en boost out_low vddl vddh_low 0 pbl vx vcasp gl_lane
+XHIGH in_high en valid boost out_high vddl vddh_high 0 pbl vx vcasp gl_lane
+XLOW in_low en valid boost out_low vddl vddh_low 0 pbl vx vcasp gl_lane
 
 * output loads
 XLH load_high out_high vddh_bench 0 sg13g2_buf_1

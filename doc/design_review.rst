@@ -20,23 +20,24 @@ that held, with the change made and the test or run that now covers it. No limit
        ISO falls at VDDL of about 0.4 V, where an unboosted pull-down has 10 to 40 times less current
        than at 0.5 V, so OUT stays high for microseconds.
      - Blocks the macro
-     - EN gates the lane input (NAND2 of IN and EN) and clears the latch to output-low through an NMOS
-       driven from VDDH, so a released lane sees a real, boosted edge.
+     - Revised with the lane: the input NAND is gone. While isolated a VDDH device sets N1 high (output
+       low) and a footer cuts the pull-down; on release a high input pulls N1 low through GA, which is
+       held at IN while the offset is cut and then rises one diode drop above it.
      - iso_ramp (10 us ramps, latches preset high) and wake (latches preset opposite to steady inputs)
    * - DR2
      - VDDL 1.2 V, VDDH 1.32 V, ss_cold with the wcs capacitor. A kick with a coupling ratio of 0.2 and the
        precharge PMOS left out lifts the gate to about 1.48 V.
      - Misses stress_peak
-     - The detector's BOOST output enables the kick only below a VDDL trip, and the ratio of about 0.4
-       counts the precharge PMOS's overlap and channel charge.
+     - Revised with the lane: there is no kick pulse. GA rests one diode drop above IN and never above it
+       by more than the offset, which is cut above the BOOST trip; GP's pull-up has a cascode.
      - stress (VDDL swept 0 to 1.2 V and back at 1 V/us at both VDDH ends); detector prints the BOOST trip
    * - DR3
      - VDDL 0.5 V, sf_cold. A kick taken two gate delays after the input finds the gate node only 30 to 50%
        charged, and drain feedback then eats the boost.
      - Delay margin
-     - The kick starts once the gate node has charged (it is triggered by the gate node itself) and ends
-       only after the output has followed.
-     - delay prints the gate voltage at kick onset (gate_at_kick_mv), boost_mv and the delays with BOOST low
+     - Revised with the lane: the coupled edge and the offset replace the kick, so no gate floats
+       half-charged.
+     - delay prints boost_mv and the delays with BOOST low
    * - DR4
      - sf_cold, VDDH 1.32 V. The current limiter that lets an unboosted 0.5 V pull-down win also caps the
        rising side, a fixed share of the delay and a rise-fall asymmetry at every VDDL.
@@ -76,3 +77,80 @@ that held, with the change made and the test or run that now covers it. No limit
        the five corners, both VDDH ends and 16 mismatch samples (schematic), so the kick still covers
        VDDL 0.6 V and the plan's peak stays under 1.42 V.
      - detector prints the BOOST trip at every corner with 16 mismatch samples; stress
+   * - DR7
+     - ss_cold, VDDL 0.5 V. An inv_1 driver takes 3.7 ns from IN at 50% to 90% and 5.0 ns to 10% into
+       4 fF, because an lv NMOS gives only 0.17 uA/um at 0.45 V there.
+     - Blocks delay and function
+     - The input condition is an sg13g2_inv_4 from VDDL at each IN, stated with the lane's input capacitance.
+     - Every bench drives IN from an inv_4; delay prints input_ff and the inv_1 delays for information
+   * - DR8
+     - VDDL 0.5 V. Two VDDL gates before the boosted gate and a kick after the gate has charged give 6 to
+       8 ns at tt and no edge at ss_cold, slower than a plain cross-coupled shifter.
+     - Blocks delay
+     - IN reaches an NMOS pull-down (GA) and a PMOS pull-up (GP) on the same latch node through cap_cmim
+       capacitors, and each gate rests near its threshold: GA one diode drop above IN, GP at a replica
+       of the pull-up at rest.
+     - delay (periodic edges and edges after 500 ns holds, boost_mv, input_ff); doc/notes/lane-rebuild.md
+       keeps the edge timing at ss_cold
+   * - DR9
+     - EN low, IN high, VDDL 1.2 V. A hold stack gated by raw IN fights a PMOS and the A inverter
+       crowbars VDDL, 74.5 uA a lane at tt.
+     - Reliability
+     - No lane node is driven from two sides while isolated: a footer cuts the pull-down, the offset
+       source is cut and GA is held at IN, and the static path is gated by EN.
+     - iso_current (project row, 50 nA of VDDL current a lane at ff_hot)
+   * - DR10
+     - tt, VDDH 1.32 V. VDDL collapses below 0.05 V but VALID, EN and the outputs fall about 37 ns later.
+     - Reliability
+     - The response is bounded and stated.
+     - collapse (project row, 100 ns from VDDL at 0.3 V to every output low, every corner)
+   * - DR11
+     - VDDH ramp with the reference not yet running. BOOST has no bleed and is undefined.
+     - Start-up
+     - A bleed holds the BOOST comparator output in its safe state (BOOST low) while the bias is off.
+     - startup prints BOOST and VALID during start-up
+   * - DR12
+     - The wake and isolation benches preset latches with .ic, which the isolation clear overrides.
+     - Test gap
+     - Benches set each latch by a live phase before isolation.
+     - wake, iso_off, iso_ramp print the state before release
+   * - DR13
+     - save all on the bank writes 2192 vectors, 287 MB a run.
+     - CI time
+     - The stress bench saves the MOS terminals only.
+     - stress; doc/notes/bench-run-time.md
+   * - DR14
+     - rst_n releases straight into the sequencer's flip-flops.
+     - Logic
+     - Not repaired yet: the reset synchroniser comes with the sequencer's flow.
+     - seq_reset, extended with the synchroniser (open)
+   * - DR15
+     - ss_cold, falling edge. With both boosted devices on N1, a buffer taken from N2 waits for a slow
+       static pull-down behind a VDDL inverter.
+     - Blocks delay_fall
+     - N2 is a VDDH inverter of N1 and OUT is taken from N1 through three VDDH stages.
+     - delay at ss_cold with 12 samples
+   * - DR16
+     - 1 pF on a bias line recharged by 5 nA takes 40 us for 0.2 V, so lines grounded with BOOST low leave
+       the lanes with no offset after VDDL scales down.
+     - Start-up, wake, live scaling
+     - The bias lines (PBL, VX) are never discharged; each lane cuts its own offset with a switch, and the
+       lines are mirrors of the detector's reference, so they settle with it.
+     - startup (settle_us covers the bias lines); stress follows the sweep down to 0.5 V with 10 ns pulses
+   * - DR17
+     - VDDH 1.08 V, ss_cold, VDDL just above the BOOST trip. With the offset cut, GA's coupled step is
+       short of the boosted 0.5 V case.
+     - Function over the range
+     - Above the trip GA is held at IN itself, which is then 0.66 V or more.
+     - pattern_trip (project row at the trip plus 20 mV, every corner)
+   * - DR18
+     - VDDL 1.2 V, VDDH 1.32 V. Eight lanes' edges inject about 10 fC into an undecoupled cascode tap.
+     - stress_peak, BOOST chatter
+     - The cascode tap (VCASP, 10/49 of VDDH) has about 1 pF of its own, and the BOOST tap is filtered.
+     - stress with all eight lanes switching together at 1.2 V and around the BOOST trip
+   * - DR19
+     - The first CI took 278 CPU-minutes, 160 to 200 of them in the 10 us wake and stress runs.
+     - CI margin
+     - The pattern bench holds the whole bank at once, the stress sweep toggles only where it matters,
+       and each bench states its minutes.
+     - doc/notes/bench-run-time.md keeps a table of CPU-minutes per bench; the README records the wall time

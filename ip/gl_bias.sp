@@ -13,7 +13,7 @@ XMl1 PBL PBL l1 VDDH sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=1u pd=1u
 XMl2 l1 PBL VDDH VDDH sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=1u pd=1u
 
 * Replicate the lanes' pull-up at rest and the follower above it
-XMr1 vgp vgp VDDH VDDH sg13_lv_pmos w=3u l=0.13u as=0.54p ad=0.54p ps=3.36u pd=3.36u     $ three lane pull-ups wide, so a lane rests at a third of this unit
+XMr1 vgp vgp VDDH VDDH sg13_lv_pmos w=3u l=0.13u as=0.54p ad=0.54p ps=3.36u pd=3.36u     $ two lane pull-ups wide, so a lane rests at half this unit
 XMr2 VX VX vgp VDDH sg13_lv_pmos w=1u l=0.5u as=0.18p ad=0.18p ps=2.36u pd=2.36u
 
 * Decouple both lines against the lanes' edges

@@ -1,18 +1,19 @@
 * Guelift lane
 
-.subckt gl_lane IN EN BOOST OUT VDDL VDDH VSS PBL VX VCASP
+.subckt gl_lane IN EN VALID BOOST OUT VDDL VDDH VSS PBL VX VCASP
 
 * Decode the enables
+* The offset follows VALID rather than EN, so an isolated lane keeps GA at its rest level for the release.
 XMe1 enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 XMe2 enb EN VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 XMe3 offn BOOST e3 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.06p ps=1.3u pd=0.7u
-XMe4 e3 EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.06p ad=0.1p ps=0.7u pd=1.3u
+XMe4 e3 VALID VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.06p ad=0.1p ps=0.7u pd=1.3u
 XMe5 offn BOOST VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-XMe6 offn EN VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMe6 offn VALID VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
 * Couple the input edge into both boosted gates
 XCa GA IN cap_cmim w=3u l=3u           $ 13.5 fF on about 4 fF of gate, so GA takes about 0.75 of each edge
-XCp GP IN cap_cmim w=3.6u l=3.6u       $ 19.4 fF on about 5 fF, a near 0.8, which is why XMpc is there
+XCp GP IN cap_cmim w=4.2u l=4.2u       $ 26 fF on about 7 fF, a near 0.8, which is why XMpc is there
 
 * Rest GA one diode drop above its input
 * Five sources in series give about a fifth of the bias unit, which keeps XMn1's rest current down at ff_hot.
@@ -21,7 +22,7 @@ XMsb sb PBL sc VDDH sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=1u pd=1u
 XMsc sc PBL sd VDDH sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=1u pd=1u
 XMsd sd PBL se VDDH sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=1u pd=1u
 XMse se PBL VDDH VDDH sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=1u pd=1u
-XMka GA offn sa VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u         $ cuts the offset above the BOOST trip and while isolated
+XMka GA offn sa VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u         $ cuts the offset above the BOOST trip and while VDDL is not valid
 XMda GA GA IN VSS sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=2.36u pd=2.36u         $ offset diode, as wide as XMn1 so its rest current tracks
 XMga GA offn IN VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u         $ holds GA at its input while the offset is cut
 
@@ -34,8 +35,8 @@ XMfp IN VX GP VDDH sg13_lv_pmos w=1u l=0.5u as=0.18p ad=0.18p ps=2.36u pd=2.36u 
 * Pull N1 down and up
 XMn1 N1 GA foot VSS sg13_lv_nmos w=1u l=0.13u ng=2 as=0.15p ad=0.1p ps=1.6u pd=1.1u
 XMnf foot EN VSS VSS sg13_lv_nmos w=3u l=0.13u as=0.54p ad=0.54p ps=3.36u pd=3.36u     $ footer, off while isolated so the clear meets no pull-down
-XMp1 pc GP VDDH VDDH sg13_lv_pmos w=1u l=0.13u as=0.18p ad=0.18p ps=2.36u pd=2.36u      $ small, so that GP's coupling ratio is high
-XMpc N1 VCASP pc VDDH sg13_lv_pmos w=1.5u l=0.13u as=0.27p ad=0.27p ps=1.86u pd=1.86u   $ cascode, holds pc above VCASP while GP rises past VDDH
+XMp1 pc GP VDDH VDDH sg13_lv_pmos w=1.5u l=0.13u as=0.27p ad=0.27p ps=1.86u pd=1.86u    $ small, so that GP's coupling ratio is high
+XMpc N1 VCASP pc VDDH sg13_lv_pmos w=3u l=0.13u as=0.54p ad=0.54p ps=3.36u pd=3.36u   $ cascode, holds pc above VCASP while GP rises past VDDH
 
 * Hold N1 high and clear it while isolated
 XMkh N1 N2 VDDH VDDH sg13_lv_pmos w=0.15u l=2u as=0.05p ad=0.05p ps=1u pd=1u            $ keeper, loses easily to XMn1
@@ -51,8 +52,8 @@ XMs4 hold EN VDDH VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1
 XMs5 N1 hold VDDH VDDH sg13_lv_pmos w=0.15u l=2u as=0.05p ad=0.05p ps=1u pd=1u          $ slow pull-up, off the speed path
 
 * Buffer N1 to OUT through three VDDH stages
-XMi1 N2 N1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XMi2 N2 N1 VDDH VDDH sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
+XMi1 N2 N1 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u        $ skewed so N2 falls early on a slow falling edge
+XMi2 N2 N1 VDDH VDDH sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
 XMo1 outb N2 o1 VSS sg13_lv_nmos w=0.8u l=0.13u as=0.27p ad=0.14p ps=2.3u pd=1.16u
 XMo2 o1 EN VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.14p ad=0.27p ps=1.16u pd=2.3u
 XMo3 outb N2 VDDH VDDH sg13_lv_pmos w=0.8u l=0.13u as=0.27p ad=0.27p ps=2.3u pd=2.3u
