@@ -1,6 +1,6 @@
 * Guelift lane
 
-.subckt gl_lane IN EN VALID BOOST OUT VDDL VDDH VSS PBL VX VCASP
+.subckt gl_lane IN EN VALID BOOST OUT VDDL VDDH VSS PBL VX VGP VCASP
 
 * Decode the enables
 * The offset follows VALID rather than EN, so an isolated lane keeps GA at its rest level for the release.
@@ -16,21 +16,22 @@ XCa GA IN cap_cmim w=3u l=3u           $ 13.5 fF on about 4 fF of gate, so GA ta
 XCp GP IN cap_cmim w=4.2u l=4.2u       $ 26 fF on about 7 fF, a near 0.8, which is why XMpc is there
 
 * Rest GA one diode drop above its input
-* Five sources in series give about a fifth of the bias unit, which keeps XMn1's rest current down at ff_hot.
-XMsa sa PBL sb VDDH sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=1u pd=1u
-XMsb sb PBL sc VDDH sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=1u pd=1u
-XMsc sc PBL sd VDDH sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=1u pd=1u
-XMsd sd PBL se VDDH sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=1u pd=1u
-XMse se PBL VDDH VDDH sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=1u pd=1u
-XMka GA offn sa VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u         $ cuts the offset above the BOOST trip and while VDDL is not valid
+* One long source, as long as five bias units in series, keeps XMn1's rest current down at ff_hot. It sits next
+* to GA with the switch above it, so no stack node is left between devices that carry only nA.
+XMka ka offn VDDH VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u         $ cuts the offset above the BOOST trip and while VDDL is not valid
+XMsa GA PBL ka VDDH sg13_lv_pmos w=0.15u l=50u as=0.05p ad=0.05p ps=1u pd=1u
 XMda GA GA IN VSS sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=2.36u pd=2.36u         $ offset diode, as wide as XMn1 so its rest current tracks
 XMga GA offn IN VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u         $ holds GA at its input while the offset is cut
 
 * Rest GP just under the PMOS threshold
 * The follower has the density of the bias block's replica, so GP rests where XMr1 sits, one unit of rest current in XMp1.
-XMsp GP PBL sq VDDH sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=1u pd=1u
-XMsq sq PBL VDDH VDDH sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=1u pd=1u
+XMsp GP PBL VDDH VDDH sg13_lv_pmos w=0.15u l=20u as=0.05p ad=0.05p ps=1u pd=1u
 XMfp IN VX GP VDDH sg13_lv_pmos w=1u l=0.5u as=0.18p ad=0.18p ps=2.36u pd=2.36u          $ returns GP to rest after a rising edge; long for little DIBL
+
+* Catch GP one threshold under its rest level
+* A falling edge at VDDL 1.2 V throws GP about 1 V down. The diode from the rest line brings it back within
+* nanoseconds, so that the lane still works once VDDL has scaled down. At 0.5 V it stays off.
+XMgd GP GP VGP VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
 * Pull N1 down and up
 XMn1 N1 GA foot VSS sg13_lv_nmos w=1u l=0.13u ng=2 as=0.15p ad=0.1p ps=1.6u pd=1.1u
@@ -39,17 +40,17 @@ XMp1 pc GP VDDH VDDH sg13_lv_pmos w=1.5u l=0.13u as=0.27p ad=0.27p ps=1.86u pd=1
 XMpc N1 VCASP pc VDDH sg13_lv_pmos w=3u l=0.13u as=0.54p ad=0.54p ps=3.36u pd=3.36u   $ cascode, holds pc above VCASP while GP rises past VDDH
 
 * Hold N1 high and clear it while isolated
-XMkh N1 N2 VDDH VDDH sg13_lv_pmos w=0.15u l=2u as=0.05p ad=0.05p ps=1u pd=1u            $ keeper, loses easily to XMn1
+XMkh N1 N2 VDDH VDDH sg13_lv_pmos w=0.15u l=4u as=0.05p ad=0.05p ps=1u pd=1u            $ keeper, loses easily to XMn1
 XMcl N1 EN VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
 * Resolve a steady low input
 XMib inb IN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
 XMip inb IN VDDL VDDL sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
-XMs1 hold inb s1 VSS sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.1p ps=2.36u pd=1.2u
-XMs2 s1 EN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.1p ad=0.18p ps=1.2u pd=2.36u
+XMs2 hold EN s1 VSS sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.1p ps=2.36u pd=1.2u          $ on top, so INB's edges couple into s1 and not into hold
+XMs1 s1 inb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.1p ad=0.18p ps=1.2u pd=2.36u
 XMs3 hold N1 VDDH VDDH sg13_lv_pmos w=0.15u l=6u as=0.05p ad=0.05p ps=1u pd=1u          $ loses to XMs1 at VDDL 0.5 V and ss_cold
 XMs4 hold EN VDDH VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
-XMs5 N1 hold VDDH VDDH sg13_lv_pmos w=0.15u l=2u as=0.05p ad=0.05p ps=1u pd=1u          $ slow pull-up, off the speed path
+XMs5 N1 hold VDDH VDDH sg13_lv_pmos w=0.15u l=8u as=0.05p ad=0.05p ps=1u pd=1u          $ slow pull-up, off the speed path
 
 * Buffer N1 to OUT through three VDDH stages
 XMi1 N2 N1 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u        $ skewed so N2 falls early on a slow falling edge
