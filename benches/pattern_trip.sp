@@ -47,12 +47,18 @@ XDUT in0 in1 in2 in3 in4 in5 in6 in7 iso out0 out1 out2 out3 out4 out5 out6 out7
 
 .control
 * find the BOOST trip on a slow VDDL ramp
+* A failed meas keeps the value that it had, so the trip starts out negative.
 save v(vddl) v(xdut.boost)
-tran 20n $&search_stop
+tran 5n $&search_stop
+let trip_v = -1
 meas tran boost_before find v(xdut.boost) at=150n
 meas tran trip_v find v(vddl) when v(xdut.boost)=$&half_vddh fall=1
 if boost_before lt $&half_vddh
   echo "error: BOOST is low below the ramp, so the trip cannot be found"
+  quit
+end
+if trip_v lt 0
+  echo "error: BOOST does not fall on the ramp, so the trip was not found"
   quit
 end
 let point_v = trip_v + 0.02
@@ -63,8 +69,8 @@ echo "point_v = $&point_v"
 alterparam vddl = $&point_v
 alterparam search = 0
 reset
-save all
-tran 2n $&pattern_stop
+save v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(valid) v(iso)
+tran 5n $&pattern_stop
 meas tran boost_during max v(xdut.boost) from=20n to=$&pattern_stop
 if boost_during gt $&half_vddh
   echo "error: BOOST rose during the pattern run, so the point is not above the trip"
