@@ -12,7 +12,7 @@ all: build
 include mk/cosim.mk
 
 # Build everything the benches load
-build: cosim patterns
+build: cosim cosim-verilator patterns
 
 patterns: benches/patterns.inc
 

@@ -1,7 +1,7 @@
 Guelift wake-up
 
 .include ../ip/gl_bank.sp
-.include ../ip/gl_sequencer_cosim.sp
+.include sequencer_verilator.inc
 .include sequencer.inc
 .include live_phase.inc
 .include loads.inc
