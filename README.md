@@ -88,7 +88,7 @@ Hold sleep_req high until you want the domain back. A controller that drops slee
 
 ## Build and test
 
-You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45, Icarus Verilog, Python 3.11 with NumPy and pytest, and the sign-off command `signoff`, which the project uses and does not contain. The test command is:
+You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45, Icarus Verilog, Verilator 5 with a C++ compiler (the bank benches run the sequencer as a Verilator library), Python 3.11 with NumPy and pytest, and the sign-off command `signoff`, which the project uses and does not contain. The test command is:
 
 ```
 make ci
