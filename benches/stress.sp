@@ -20,8 +20,8 @@ Guelift device stress
 VH vddh 0 pwl(0 0 200n {vdd})
 VHB vddh_bench 0 pwl(0 0 200n {vdd})
 
-* VDDL: a fast rise under isolation and a collapse in 10 ns, then 0 to 1.2 V at 1 V/us, down to 0.5 V,
-* a hold at 0.5 V and down to 0 V at 1 V/us
+* VDDL rises in 100 ns under isolation and collapses in 10 ns, then sweeps from 0 to 1.2 V at 1 V/us,
+* back to 0.5 V, holds there for the pulses and falls to 0 V at 1 V/us
 VL vddl 0 pwl(0 0 250n 0 350n 1.2 750n 1.2 760n 0
 + {sweep_start} 0 2200n 1.2 2300n 1.2 3000n 0.5 3120n 0.5 3620n 0)
 
@@ -30,8 +30,9 @@ VL vddl 0 pwl(0 0 250n 0 350n 1.2 750n 1.2 760n 0
 VISO iso_src 0 pwl(0 0 200n {vdd} 650n {vdd} 650.1n 0)
 XISO iso iso_src vddh_bench 0 sg13g2_buf_1
 
-* input level as a fraction of VDDL: high through the collapse, idle low below VALID,
-* all lanes together around the BOOST trip, at 1.2 V and at 0.5 V after the sweep down
+* input level as a fraction of VDDL
+* The inputs are high through the collapse and idle low below VALID. All lanes switch together around
+* the BOOST trip, at 1.2 V and at 0.5 V after the sweep down.
 VU_HOLD unit_hold 0 pwl(0 1 900n 1 900.1n 0)
 VU_TRIP unit_trip 0 pulse(0 1 {trip_toggle_start} 100p 100p 9.9n 20n {trip_toggle_count})
 VU_TOP unit_top 0 pulse(0 1 2210n 100p 100p 9.9n 20n 4)
