@@ -16,7 +16,8 @@ Guelift wake-up
 .param ramp_end={ramp_start + ramp_time*1n}
 .param toggle_start={ramp_start + ramp_time*1n*0.35/vddl}
 .param toggle_count={ceil((ramp_time*1n*0.15/vddl + 600n)/80n)}
-.csparam stop_time={ramp_end + 800n}
+* End 200 ns after the last toggle, or 300 ns after the ramp if that is later.
+.csparam stop_time={max(ramp_end + 300n, toggle_start + toggle_count*80n + 200n)}
 
 * supplies
 * VDDL rises to 1.2 V for the live phase, is removed, and ramps from 0 V at 800 ns.
@@ -56,7 +57,7 @@ XD7 in7 drive7 vddl 0 sg13g2_inv_4
 XDUT in0 in1 in2 in3 in4 in5 in6 in7 iso out0 out1 out2 out3 out4 out5 out6 out7 valid vddl vddh 0 gl_bank
 
 .control
-tran 2n $&stop_time
+tran 5n $&stop_time
 write waves.raw v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(vddl) v(vddh) v(valid) v(iso)
 .endc
 .end
