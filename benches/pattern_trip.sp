@@ -69,8 +69,10 @@ echo "point_v = $&point_v"
 alterparam vddl = $&point_v
 alterparam search = 0
 reset
-save v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(valid) v(iso)
+save v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
+save v(vddl) v(vddh) v(valid) v(iso) v(xdut.boost)
 tran 5n $&pattern_stop
+let boost_during = 2*$&vddh_level
 meas tran boost_during max v(xdut.boost) from=20n to=$&pattern_stop
 if boost_during gt $&half_vddh
   echo "error: BOOST rose during the pattern run, so the point is not above the trip"
