@@ -96,6 +96,8 @@ make ci
 
 It builds the sequencer for d_cosim and the bench patterns, runs the measurement tests and the sequencer's Icarus benches, then runs `signoff run` whole on each configuration in signoff/. `.ci/run` installs pytest, runs `make ci` and prints signoff/pending. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
+There are two configurations. signoff/guelift.toml includes the locked limits and holds their benches. signoff/guelift_project.toml holds the project's own rows, which the locked limits do not cover: the VDDL current of isolated lanes (iso_current), the outputs' response to a VDDL collapse (collapse) and the pattern just above the BOOST trip (pattern_trip).
+
 While you design, run one bench at one corner, for example `signoff sim signoff/guelift.toml delay --corner tt`.
 
 | Folder | Contents |
