@@ -30,8 +30,9 @@ VL vddl 0 pwl(0 0 50n 0 150n {live_vddl} 550n {live_vddl} {off_end} 0 {ramp_star
 VU_HIGH unit_high 0 pwl(0 1 {case_start} 1 {case_start + 0.1n} 0)
 VU_LOW unit_low 0 pwl(0 0 {case_start} 0 {case_start + 0.1n} 1)
 
-* toggling inputs from VDDL 0.35 V, below any VALID threshold, until 600 ns after VDDL crosses 0.5 V
-* Count the pulses, so that no edge outside the window costs simulation time.
+* toggling inputs from VALID on, until 600 ns after VDDL crosses 0.5 V
+* The pulses start at VDDL 0.35 V, below any VALID threshold, and reach the inputs only once VALID is
+* high. Count the pulses, so that no edge outside the window costs simulation time.
 VU4 unit4 0 pulse(0 1 {toggle_start} 100p 100p 39.9n 80n {toggle_count})
 VU5 unit5 0 pulse(1 0 {toggle_start} 100p 100p 39.9n 80n {toggle_count})
 VU6 unit6 0 pulse(0 1 {toggle_start + 40n} 100p 100p 79.9n 120n {ceil(toggle_count*2/3)})
@@ -40,10 +41,10 @@ VU7 unit7 0 pulse(1 0 {toggle_start + 40n} 100p 100p 39.9n 120n {ceil(toggle_cou
 * drivers, VDDL inverters
 BHIGH drive_high 0 v=v(vddl)*v(unit_high)
 BLOW drive_low 0 v=v(vddl)*v(unit_low)
-B4 drive4 0 v=v(vddl)*v(unit4)
-B5 drive5 0 v=v(vddl)*v(unit5)
-B6 drive6 0 v=v(vddl)*v(unit6)
-B7 drive7 0 v=v(vddl)*v(unit7)
+B4 drive4 0 v=v(vddl)*v(unit4)*v(valid)/v(vddh)
+B5 drive5 0 v=v(vddl)*v(unit5)*v(valid)/v(vddh)
+B6 drive6 0 v=v(vddl)*v(unit6)*v(valid)/v(vddh)
+B7 drive7 0 v=v(vddl)*v(unit7)*v(valid)/v(vddh)
 XD0 in0 drive_high vddl 0 sg13g2_inv_4
 XD1 in1 drive_high vddl 0 sg13g2_inv_4
 XD2 in2 drive_low vddl 0 sg13g2_inv_4
