@@ -35,7 +35,7 @@ The sum is well over the 90 CPU-minutes aimed at for these benches, and with the
 
 - Every bank bench that switches lanes sets `.option trtol=1`. The pattern deck at tt, VDDH 1.2 V, VDDL 0.5 V stopped with "timestep too small" on an output edge with a 5 ns step cap, the stress deck at tt and VDDH 1.32 V stopped on a latch flip with a 2 ns cap and as BOOST switched with a 1 ns cap, and the BOOST search of pattern_trip stopped as BOOST switched with a 20 ns cap. Each of those runs completed with trtol=1. It costs about 60% in the pattern deck (by hand at tt, 84 s and 2,446 points at trtol 7 with a 2 ns cap, 136 s and 4,459 points at trtol 1 with a 5 ns cap) and nothing in the wake deck, whose steps the sequencer's clock events already set (4,121 points either way at tt with a 100 ns ramp). Once the rebuilt lane is in, try the default again on the slow and fast corners before CI relies on it.
 - The lock asks for 20 runs each of wake and iso_ramp and 22 of pattern, and each lane edge costs about 100 time points of the whole bank.
-- The 10 us wake run takes 12,316 points for 11 us at tt, although its toggling inputs now reach the lanes only from VALID on (12,822 points when they toggled from VDDL 0.35 V). Most of those points fall where no lane switches, about one a nanosecond, which is the rate of the 50 MHz clock's edges into the sequencer. Check whether the clock's events set those steps before anything else is cut.
+- The 10 us wake run takes 12,316 points for 11 us at tt, although its toggling inputs now reach the lanes only from VALID on (12,822 points when they toggled from VDDL 0.35 V). Most of those points fall where no lane switches, about one a nanosecond, or ten for each edge of the 50 MHz clock into the sequencer. Check whether the clock's events set those steps before anything else is cut.
 
 The step cap matters less than expected, because the switching and the clock events set the steps. At tt the stress deck took 214 s with a 2 ns cap and 220 s with a 5 ns cap, the wake run with a 100 ns ramp 154 s and 156 s, and the wake run with a 10 us ramp 450 s with either.
 
