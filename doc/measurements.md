@@ -96,6 +96,23 @@ A measurement that cannot produce its figure prints no figure, writes the reason
 | Save list | A deck without `.end`, no MOS device, any fault that the stress measurement's netlist reader reports |
 | Duty-cycle distortion | Fewer than three whole periods, an output that misses an input edge |
 
+## Bank bench timing
+
+Some measurement options depend on when a bench does what, so if you move a step in a deck, move the option in the configuration too.
+
+| Bench | Step | Time | Option that depends on it |
+|---|---|---|---|
+| pattern, pattern_trip | isolation released, first pattern edge | 20 ns, 50 ns | `--start 45n` |
+| iso_off, iso_ramp, wake | live phase at VDDL 1.2 V, ended by the sleep request | 150 to 460 ns | `--live-before` |
+| iso_off, iso_ramp, wake | inputs take their values for the case, VDDL removed | 520 ns, 550 to 650 ns | `--start 650n` (iso_off), `--after 700n` (wake) |
+| iso_ramp, wake | ramp under test starts | 800 ns | `--start 800n`, `--live-before 800n` |
+| stress | VDDL collapse from 1.2 V | 750 to 760 ns | |
+| stress | sweep up at 1 V/us, all lanes switching around the BOOST trip, pulses at 1.2 V | 1000 to 2300 ns | |
+| stress | sweep down to 0.5 V, then 10 ns pulses | 2300 to 3000 ns, 3000 to 3100 ns | `--follow 2995n 3115n` |
+| collapse | VDDL from 1.2 V to 0 | 300 to 310 ns | `--live-at 295n` |
+
+pattern_trip runs two transients in one deck. The first ramps VDDL from 0.55 VDDH to 0.72 VDDH at 0.05 V/us with the lanes isolated and finds `trip_v` where BOOST falls through VDDH/2. The second runs the pattern at `trip_v` plus 20 mV, and only that run is written to `waves.raw`.
+
 ## Running by hand
 
 You can run a measurement from the project root on any run folder that signoff left under `build/signoff/`, for example:
