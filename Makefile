@@ -12,7 +12,7 @@ all: build
 include mk/cosim.mk
 
 # Build everything the benches load
-build: cosim patterns layout
+build: cosim cosim-verilator patterns layout
 
 # Draw the detector
 KLAYOUT ?= klayout

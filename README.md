@@ -88,13 +88,15 @@ Hold sleep_req high until you want the domain back. A controller that drops slee
 
 ## Build and test
 
-You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45, Icarus Verilog, Python 3.11 with NumPy and pytest, and the sign-off command `signoff`, which the project uses and does not contain. The test command is:
+You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45, Icarus Verilog, Verilator 5 with a C++ compiler (the bank benches run the sequencer as a Verilator library), Python 3.11 with NumPy and pytest, and the sign-off command `signoff`, which the project uses and does not contain. The test command is:
 
 ```
 make ci
 ```
 
 It builds the sequencer for d_cosim and the bench patterns, runs the measurement tests and the sequencer's Icarus benches, then runs `signoff run` whole on each configuration in signoff/. `.ci/run` installs pytest, runs `make ci` and prints signoff/pending. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+There are two configurations. signoff/guelift.toml includes the locked limits and holds their benches. signoff/guelift_project.toml holds the project's own rows, which the locked limits do not cover: the VDDL current of isolated lanes (iso_current), the outputs' response to a VDDL collapse (collapse) and the pattern just above the BOOST trip (pattern_trip).
 
 While you design, run one bench at one corner, for example `signoff sim signoff/guelift.toml delay --corner tt`.
 
