@@ -40,7 +40,8 @@ XMp1 pc GP VDDH VDDH sg13_lv_pmos w=1.5u l=0.13u as=0.27p ad=0.27p ps=1.86u pd=1
 XMpc N1 VCASP pc VDDH sg13_lv_pmos w=3u l=0.13u as=0.54p ad=0.54p ps=3.36u pd=3.36u   $ cascode, holds pc above VCASP while GP rises past VDDH
 
 * Hold N1 high and clear it while isolated
-XMkh N1 N2 VDDH VDDH sg13_lv_pmos w=0.15u l=4u as=0.05p ad=0.05p ps=1u pd=1u            $ keeper, loses easily to XMn1
+XMkh N1 N2 kl VDDH sg13_lv_pmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=1u pd=1u
+XMkl kl VSS VDDH VDDH sg13_lv_pmos w=0.15u l=4u as=0.05p ad=0.05p ps=1u pd=1u             $ limits the keeper, so XMn1 wins easily; its long gate sits on VDDH and VSS, not on N1
 XMcl N1 EN VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
 * Resolve a steady low input
@@ -48,9 +49,10 @@ XMib inb IN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
 XMip inb IN VDDL VDDL sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
 XMs2 hold EN s1 VSS sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.1p ps=2.36u pd=1.2u          $ on top, so INB's edges couple into s1 and not into hold
 XMs1 s1 inb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.1p ad=0.18p ps=1.2u pd=2.36u
-XMs3 hold N1 VDDH VDDH sg13_lv_pmos w=0.15u l=6u as=0.05p ad=0.05p ps=1u pd=1u          $ loses to XMs1 at VDDL 0.5 V and ss_cold
+XMs3 hold outb VDDH VDDH sg13_lv_pmos w=0.15u l=8u as=0.05p ad=0.05p ps=1u pd=1u         $ gated from outb to keep its long gate off N1; loses to XMs1 at VDDL 0.5 V and ss_cold
 XMs4 hold EN VDDH VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
-XMs5 N1 hold VDDH VDDH sg13_lv_pmos w=0.15u l=8u as=0.05p ad=0.05p ps=1u pd=1u          $ slow pull-up, off the speed path
+XMs5 N1 hold pl VDDH sg13_lv_pmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=1u pd=1u
+XMpl pl VSS VDDH VDDH sg13_lv_pmos w=0.15u l=8u as=0.05p ad=0.05p ps=1u pd=1u            $ limits the slow pull-up, off the speed path
 
 * Buffer N1 to OUT through three VDDH stages
 XMi1 N2 N1 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u        $ skewed so N2 falls early on a slow falling edge
