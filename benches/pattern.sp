@@ -15,7 +15,10 @@ Guelift bank pattern
 * supplies, with the bench drivers on their own VDDH
 VH vddh 0 {vdd}
 VHB vddh_bench 0 {vdd}
-VL vddl 0 {vddl}
+* Start VDDL under VDDH and raise it while isolated, because the operating point with VDDL 1.2 V over
+* VDDH 1.08 V fails at ss_cold.
+.param vddl_start={vddl > 0.9*vdd ? 0.9*vdd : vddl}
+VL vddl 0 pwl(0 {vddl_start} 5n {vddl_start} 15n {vddl})
 
 * isolation held for the first 20 ns, then released
 VISO iso_src 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)

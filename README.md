@@ -1,17 +1,16 @@
 # Guelift
 
-Guelift is an eight-lane up-level-shifter hard macro on IHP SG13G2. Each lane carries a logic signal from a power-gated domain, VDDL (0.5 to 1.2 V), into the always-on domain, VDDH (1.08 to 1.32 V), over -20 to 85 C, and every output is held low while VDDL is off or ramping. The pull-down gates of each lane's latch are boosted above VDDL by cap_cmim capacitors, so that a 0.5 V input can overpower a VDDH latch. A shared detector watches VDDL, and a SystemVerilog sequencer releases the isolation clamps a fixed number of clock cycles after VDDL is valid.
+Guelift is an eight-lane up-level-shifter hard macro on IHP SG13G2. Each lane carries a logic signal from a power-gated domain, VDDL (0.5 to 1.2 V), into the always-on domain, VDDH (1.08 to 1.32 V), over -20 to 85 C, and every output is held low while VDDL is off or ramping. Each input edge reaches the pull-down and the pull-up of the lane's latch node through cap_cmim capacitors, and each of those gates rests just under its threshold, so that a 0.5 V input switches a VDDH latch with no VDDL gate in between. A shared detector watches VDDL, and a SystemVerilog sequencer releases the isolation clamps a fixed number of clock cycles after VDDL is valid.
 
 ```
- IN[7:0] (VDDL) ──► gl_lane x8 ──────────────────────────────────────► OUT[7:0] (VDDH)
-                     input gate ─► boosted stage ─► latch ─► buffer + clamp
-                        ▲ EN                ▲ BOOST                ▲ EN
- VDDL ──► gl_detector ──┼── BOOST ──────────┘                      │
-            (rhigh       └── VALID ──┬── EN = VALID & ~ISO ────────┘
+ IN[7:0] (VDDL, each from an inv_4) ──► gl_lane x8 ───────────────────────────────► OUT[7:0] (VDDH)
+                     coupling caps ─► GA (pull-down), GP (pull-up) ─► N1 ─► N2, NAND with EN, inverter
+                                          ▲ PBL, VX, VGP, VCASP                     ▲ EN
+ VDDL ──► gl_detector ── BOOST, NBIAS ──► gl_bias ┘                                 │
+            (rhigh       └── VALID ──┬── EN = VALID & ~ISO ─────────────────────────┘
              divider                 └──► gl_sequencer (SV, VDDH, CLK) ── ISO
              from VDDH)                    SLEEP_REQ ──►  ──► SLEEP_ACK, READY
 ```
-
 ## Results
 
 Unless a paragraph says otherwise, every figure below comes from one run of `.ci/run` on a clean clone of commit 4cd4b5e, on 2026-12-20, which took 2163 s (36 minutes) on 8 cores. Every circuit was simulated as a schematic with junction areas and wire estimates; no layout has been drawn or extracted yet. The last line of that run was SIGNOFF OPEN: every row that failed is on the pending list.
@@ -62,13 +61,16 @@ The detector's thresholds over the five corners, both VDDH ends and 16 mismatch 
 
 | Block | File | Ports | Domain |
 |---|---|---|---|
-| gl_lane | ip/gl_lane.sp | IN EN BOOST OUT VDDL VDDH VSS | both |
+| gl_lane | ip/gl_lane.sp | IN EN VALID BOOST OUT VDDL VDDH VSS PBL VX VGP VCASP | both |
+| gl_bias | ip/gl_bias.sp | PBL VX VGP VDDH VSS NBIAS | VDDH, one per macro |
 | gl_detector | ip/gl_detector.sp | VDDL VALID BOOST VDDH VSS PBIAS NBIAS VCASP VCASN | VDDH, senses VDDL |
-| gl_bank | ip/gl_bank.sp | IN0..IN7 ISO OUT0..OUT7 VALID VDDL VDDH VSS | top: eight lanes, the detector and the EN gate |
+| gl_bank | ip/gl_bank.sp | IN0..IN7 ISO OUT0..OUT7 VALID VDDL VDDH VSS | top: eight lanes, the detector, the bias and the EN gate |
 | gl_sequencer | rtl/gl_sequencer.sv | clk rst_n sleep_req valid iso sleep_ack ready | VDDH logic |
 | gl_sequencer_cosim | ip/gl_sequencer_cosim.sp | CLK RST_N SLEEP_REQ VALID ISO SLEEP_ACK READY VDDH VSS | the sequencer inside ngspice through d_cosim |
 
-The lane gates its input with EN (a NAND2 of IN and EN), so an isolated lane ignores its input and its latch is cleared to the output-low state by an NMOS driven from VDDH. Each pull-down gate is precharged from its input by a PMOS and held at 0 V by an NMOS pair. A kick starts once the gate has charged, lifts it through a cap_cmim, and ends when the output has followed. The kick acts only while the detector's BOOST output is high, that is while VDDL is below 0.633 VDDH, so the kick is off at VDDL 1.2 V. The detector compares VDDL with taps of an rhigh divider of 49 equal units from VDDH: VALID at 17/49 or 16/49 of VDDH, switched by VALID for hysteresis, and BOOST at 31/49 (0.633 VDDH) with a small steered-current hysteresis. The BOOST comparator reads its tap through an RC filter of about 1 us, and a bleed holds BOOST low while the bias is off. PBIAS and NBIAS bring out the reference's bias lines, from which each lane mirrors a few nA with a 0.15/10 um device, and VCASP (tap 22/49) and VCASN (tap 37/49) are the lanes' cascode gate voltages, each with about 1 pF split between VDDH and VSS in the tap's own ratio.
+Each lane couples IN through a cap_cmim into GA, the gate of the pull-down on the latch node N1, and through another into GP, the gate of the pull-up on N1. GA rests one diode drop above IN, set by a few nA from the bias through a diode-connected NMOS to IN, so it sits just under the NMOS threshold with the input low and above VDDL with the input high. GP rests just under the PMOS threshold, at the level of a replica in gl_bias, through a source of a few nA and a follower to IN, and a diode from the rest line catches GP when a 1.2 V edge throws it far down. The pull-up has a cascode whose gate is the detector's VCASP tap (10/49 of VDDH), because GP rises about 0.7 V above its rest after a rising edge at VDDL 1.2 V. N2 is a VDDH inverter of N1, and OUT is IN AND EN, taken from N1 through N2, a NAND2 with EN and an inverter. A limited keeper holds N1 high, and a slow static path enabled by one small VDDL inverter pulls N1 high for a steady low input. While EN is low, a footer cuts the pull-down and a VDDH device sets N1 high, so no lane node is driven from two sides. GA's offset is on while BOOST and VALID are high; above the BOOST trip, or while VDDL is not valid, GA is held at IN instead. doc/notes/lane-rebuild.md gives the versions tried and where the time of an edge goes.
+
+The detector compares VDDL with taps of an rhigh divider of 49 equal units from VDDH: VALID at 17/49 or 16/49 of VDDH, switched by VALID for hysteresis, and BOOST at 31/49 (0.633 VDDH) with a small steered-current hysteresis. The BOOST comparator reads its tap through an RC filter of about 1 us, and a bleed holds BOOST low while the bias is off. PBIAS and NBIAS bring out the reference's bias lines. gl_bias mirrors NBIAS into the lanes' source line PBL and into the replica that sets VGP and VX. VCASP (tap 10/49) is the lanes' cascode gate voltage, with about 1 pF split between VDDH and VSS in the tap's own ratio.
 
 ## Sequencer
 
