@@ -28,6 +28,13 @@ NMOS_ROW = [
     "xmbk1c", ("tap", "VSS"), "xmbc1", "xmbn1", "xmbn2", "xmbc2", "xmbn3", ("tap", "VSS"), "xibn1",
     "xibn2", "xibn3", ("tap", "VSS"),
 ]
+# Channel tracks, from the NMOS side up; the bias lines sit between supplies and the switching nets
+# stay together at the top, with empty tracks between them and the comparators.
+TRACKS = [
+    "tap31", "bfilt", "VCASN", "VCASP", "tap35", "tap30", "tap06", "VSS", "NBIAS", "rsrc", "PBIAS", "VDDH",
+    "kick", "bsrc", "bin", "bref", "bdiode", "bout1", "bhyst", "vsrc", "VDDL", "vdiode", "vout1", "refv",
+    "tap17", "tap16", "", "bcmp", "vcmp", "", "boost_int", "boostn", "BOOST", "", "validb", "VALID",
+]
 CAPS = ["xcvr", "xcsk", "xcpb", "xccpt", "xccpb", "xcbft", "xcbfb", "xccnt", "xccnb"]
 
 # Geometry (um)
@@ -296,10 +303,13 @@ def draw_caps(block, devices, x0, y0):
 
 
 # Give every net one Metal3 track and join each pin to it
-def wire(block, y_channel, x_ports):
-    nets = sorted({pin[0] for pin in block.pins}, key=lambda n: (n not in PORTS, n))
-    track = {net: y_channel + i * TRACK_PITCH for i, net in enumerate(nets)}
-    spans = {net: [x_ports if net in PORTS else None, None] for net in nets}
+def wire(block, y_channel):
+    nets = {pin[0] for pin in block.pins}
+    missing = nets - set(TRACKS)
+    if missing:
+        sys.exit("gl_detector: no track for %s" % ", ".join(sorted(missing)))
+    track = {net: y_channel + i * TRACK_PITCH for i, net in enumerate(TRACKS) if net}
+    spans = {net: [None, None] for net in nets}
     vertical = {2: [], 4: []}
     for net, x, y, layer, side in block.pins:
         y_track = track[net]
@@ -315,14 +325,19 @@ def wire(block, y_channel, x_ports):
             vertical[4].append((x, min(y, y_track), max(y, y_track), net))
         low, high = spans[net]
         spans[net] = [x if low is None else min(low, x), x if high is None else max(high, x)]
+    # Label each port on a Metal2 pad left of its track, where no Metal2 stub crosses
+    for net in PORTS:
+        x = spans[net][0] - 1.0
+        while any(abs(x - stub[0]) < 0.5 + STUB_W / 2 + 0.25 and stub[1] - PAD < track[net] < stub[2] + PAD
+                  for stub in vertical[2]):
+            x -= 0.1
+        block.square("Via2", x, track[net], 0.19)
+        block.box("Metal2", x - 0.5, track[net] - 0.15, x + 0.5, track[net] + 0.15)
+        block.top.shapes(block.layer("Metal2.label")).insert(pya.DText(net, x, track[net]))
+        spans[net][0] = x
+
     for net, (low, high) in spans.items():
         block.box("Metal3", low - PAD / 2, track[net] - PAD / 2, high + PAD / 2, track[net] + PAD / 2)
-
-    # Label the ports on Metal2 at the channel's left end
-    for net in PORTS:
-        block.square("Via2", x_ports, track[net], 0.19)
-        block.box("Metal2", x_ports - 0.5, track[net] - 0.15, x_ports + 0.5, track[net] + 0.15)
-        block.top.shapes(block.layer("Metal2.label")).insert(pya.DText(net, x_ports, track[net]))
 
     # Check that no two stubs on one layer come too close
     clashes = 0
@@ -335,7 +350,7 @@ def wire(block, y_channel, x_ports):
                 if (net2 != net or x2 > x) and low2 < high + PAD and low < high2 + PAD:
                     print("clash on Metal%d at x %.2f: %s and %s" % (layer, x, net, net2))
                     clashes += 1
-    return len(nets), clashes
+    return len(TRACKS), clashes
 
 
 def main():
@@ -349,8 +364,7 @@ def main():
     print("gl_detector: NMOS row and resistors placed, %.1f um wide" % resistor_end)
 
     # Place the PMOS row and the capacitors above it
-    net_count = len({net for device in devices.values() if device["model"] not in ("rhigh", "cparasitic")
-                     for net in device["nets"]} | {"tap31", "bfilt", "rsrc"})
+    net_count = len(TRACKS)
     y_channel = 2.5
     y_pmos = y_channel + net_count * TRACK_PITCH + 2.0
     pmos_end = place_row(block, PMOS_ROW, devices, y_pmos, False)
@@ -358,10 +372,8 @@ def main():
     print("gl_detector: PMOS row %.1f um and capacitors %.1f um wide" % (pmos_end, caps_end))
 
     # Wire every pin to its track
-    tracks, clashes = wire(block, y_channel, -3.0)
+    tracks, clashes = wire(block, y_channel)
     print("gl_detector: %d tracks, %d pins, %d clashes" % (tracks, len(block.pins), clashes))
-    if tracks > net_count:
-        sys.exit("gl_detector: the channel holds %d tracks, %d needed" % (net_count, tracks))
 
     # Write the GDS
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
