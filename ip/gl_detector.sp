@@ -3,7 +3,7 @@
 .subckt gl_detector VDDL VALID BOOST VDDH VSS PBIAS NBIAS VCASP VCASN
 
 * Divide VDDH into 49 equal units
-* Taps: VALID at 16/49 and 17/49, BOOST at 31/49, cascodes at 22/49 (VCASP) and 37/49 (VCASN).
+* VALID uses taps 16 and 17, BOOST tap 31, and the cascodes taps 22 (VCASP) and 37 (VCASN).
 xru01 tap01 VSS VSS rhigh w=0.5u l=14.7u
 xru02 tap02 tap01 VSS rhigh w=0.5u l=14.7u
 xru03 tap03 tap02 VSS rhigh w=0.5u l=14.7u
@@ -83,8 +83,8 @@ xrf16 bfilt bf15 VSS rhigh w=0.5u l=14.7u
 xcbft bfilt VDDH cap_cmim w=20.7u l=20.7u
 xcbfb bfilt VSS cap_cmim w=15.7u l=15.7u
 
-* Bias reference
-* Weak-inversion beta multiplier, about 55 nA a branch at tt.
+* Generate the bias
+* A weak-inversion beta multiplier gives about 55 nA a branch at tt.
 * Decouple PBIAS to VDDH so that the PMOS bias follows VDDH steps. The reference then powers up at zero current and needs the start-up.
 xmr1 NBIAS NBIAS VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmr2a PBIAS NBIAS rsrc VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -155,7 +155,7 @@ xmbk2 bref NBIAS VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.
 xmbt bsrc PBIAS VDDH VDDH sg13_lv_pmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmbb1 bdiode PBIAS VDDH VDDH sg13_lv_pmos w=0.2u l=2u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 xmbb2 bout1 PBIAS VDDH VDDH sg13_lv_pmos w=0.2u l=2u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-* Halves of a small pair, drawn common-centroid: a light bout1 matters more than offset in the BOOST window.
+* The pair is small to keep bout1 light, which the BOOST window allows, and is split in halves for a common-centroid drawing.
 xmbi1 bout1 bin bsrc bsrc sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmbi2 bout1 bin bsrc bsrc sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmbr1 bdiode bref bsrc bsrc sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -58,6 +58,8 @@ At sf_cold one sample at each VDDH end gave no falling edge, and at VDDH 1.32 V 
 
 The detector's thresholds over the five corners, both VDDH ends and 16 mismatch samples were 0.361 to 0.465 V for VALID rising, 0.331 to 0.438 V for VALID falling, 0.660 to 0.863 V for BOOST falling as VDDL rises, and 0.650 to 0.847 V for BOOST rising again.
 
+The detector has since been repaired and drawn, and its rows now simulate the extracted layout. Its figures from hand runs on the schematic and on the extraction, with DRC, LVS and its area, are in doc/notes/detector-layout.md, and the crossed corners are in doc/notes/detector-crossed-corners.md. The CI table above predates both.
+
 ## Blocks
 
 | Block | File | Ports | Domain |
