@@ -19,16 +19,16 @@ The block is one wiring channel with a row on each side. Every net has one horiz
 
 | Region | Contents | Stubs |
 |---|---|---|
-| Above the channel | PMOS row: the VALID pair well, the BOOST pair well, the refv switch well and the VDDH well, each with its own ntap at both ends | Metal2, down |
+| Above the channel | PMOS row: the VALID pair well, the BOOST pair well, the refv switch well and the VDDH well, each with its own ntaps | Metal2, down |
 | Above the PMOS row | the nine cap_cmim, with the bottom plate on a Metal5 tab and the top plate brought out on TopMetal1 | Metal4, down |
 | Below the channel, left | NMOS row with a ptap every few devices | Metal4, up |
 | Below the channel, right | the 49 divider units, the 16 BOOST filter units and, lying below them, the four reference resistors | Metal4, up |
 
 The VALID pair is drawn common-centroid as dummy, VDDL half, reference half, reference half, VDDL half, dummy (xmvi1, xmvr1, xmvr2, xmvi2), and the BOOST pair the same (xmbi1, xmbr1, xmbr2, xmbi2). The dummies have every terminal on their well net, so LVS drops them. The reference's four xmr2 units stand two on each side of xmr1.
 
-The divider units are equal and interleaved: units 1 to 25 take the even places of the row from the left, and units 26 to 49 come back on the odd places, so each tap's upper and lower parts share any gradient along the row. Outbound joints are on Metal2, lifted 0.9 um clear of the pins, and return joints on Metal3 at the pins. The filter units follow at the right-hand end and also serve as the divider's neighbours there.
+The divider units are equal and interleaved: units 1 to 25 take the even places of the row from the left, and units 26 to 49 come back on the odd places. A linear gradient along the row then moves taps 16, 17 and 31 by 40 to 55% of what it would in a row of units in order. Outbound joints are on Metal2, lifted 0.9 um clear of the pins, and return joints on Metal3 at the pins. The filter units follow at the right-hand end and also serve as the divider's neighbours there.
 
-Place the switching nets (VALID, validb, BOOST and the BOOST inverters) and the bias lines apart in the track list. A first drawing with the tracks in alphabetical order put BOOST beside NBIAS over 250 um (21 fF of coupling) and gave the reference a slower start. With the present order the largest coupling of a switching net to an analog one is a few fF.
+Place the switching nets (VALID, validb, BOOST and the BOOST inverters) and the bias lines apart in the track list. A first drawing with the tracks in alphabetical order put BOOST beside NBIAS over 250 um (21 fF of coupling) and gave the reference a slower start. With the present order the largest coupling from an output inverter's net to any net outside the output inverters and supplies is 2.6 fF (validb to vcmp, and boost_int to bcmp), and every other such coupling is under 2 fF.
 
 ## Ports
 
