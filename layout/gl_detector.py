@@ -72,8 +72,6 @@ class Block:
         self.top = self.layout.create_cell("gl_detector")
         self.layers = {}
         self.pins = []
-        self.stubs = []
-        self.count = 0
 
     def layer(self, name):
         numbers = {
@@ -116,7 +114,7 @@ class Block:
 
 # Draw one MOS with its source and drain jogged out, and its gate pad on the channel side
 # Pins sit 0.45 um beyond the channel edge of the diffusion, the channel being below (PMOS) or above (NMOS).
-def draw_mos(block, name, device, x, y0, flip):
+def draw_mos(block, device, x, y0, flip):
     kind = "pmos" if "pmos" in device["model"] else "nmos"
     width, length = microns(device["params"]["w"]), microns(device["params"]["l"])
     drain, gate, source = device["nets"][0], device["nets"][1], device["nets"][2]
@@ -147,7 +145,7 @@ def draw_mos(block, name, device, x, y0, flip):
     block.square("Cont", gate_x, pin_y, 0.16)
     block.box("Metal1", gate_x - 0.13, pin_y - 0.2, gate_x + 0.13, pin_y + 0.2)
     block.pin(gate, gate_x, pin_y, 1, "below" if flip else "above")
-    return active.right, top, kind
+    return active.right
 
 
 def draw_tap(block, net, x, y0, flip, kind):
@@ -185,12 +183,12 @@ def place_row(block, row, devices, y0, flip):
         else:
             device = devices[entry]
         x += JOG
-        active, top, kind = draw_mos(block, entry, device, x, y0, flip)
+        active = draw_mos(block, device, x, y0, flip)
         x += active + JOG + SLOT_GAP
     return x
 
 
-# Divider position of each unit: out along even places, back along odd ones
+# Place divider units out along even places and back along odd ones
 def divider_place(unit):
     return 2 * (unit - 1) if unit <= 25 else 2 * (49 - unit) + 1
 
@@ -246,7 +244,7 @@ def draw_resistors(block, x0, row_top):
     block.pin("tap31", place_x(49) + 0.25, upper, 1, "below")
     block.pin("bfilt", place_x(64) + 0.25, upper, 1, "below")
 
-    # Reference resistors, lying below the filter
+    # Reference resistors, lying below the divider
     length = 73.5
     x_ref = place_x(49) + 0.95 - 0.28
     for piece in range(4):
