@@ -25,4 +25,4 @@ Before VDDH reaches 0.5 V, the outputs stray at every crossing as they do at the
 
 The detector draws 1.55 to 1.97 uA from VDDH with fast devices at 85 C and wcs resistors, against 1.0 to 1.3 uA at tt. The macro's static current is specified at tt and 25 C only.
 
-A first version of the script also ran the startup bench with mismatch samples. signoff runs those at the corner's own VDDL of 0.5 V, where the bench expects VALID low, so they read 20 us. They are not cases of the row, and the script no longer makes them.
+A first version of the script also ran the startup bench with mismatch samples. signoff runs those at the corner's own VDDL of 0.5 V, where the bench expects VALID low, so they read 20 us. They are not cases of the row, and the script no longer makes them. A run of the present script gave the same figures as the table.
