@@ -16,7 +16,7 @@ VHB vddh_bench 0 {vdd}
 VL vddl 0 {vddl}
 
 * Bias from the detector's reference, as in the bank
-XDET vddl valid boost_detector vddh 0 pbias nbias vcasp vcasn gl_detector
+XDET vddl valid boost_detector vddh 0 pbias nbias vcasp gl_detector
 XBIAS pbl vx vgp vddh 0 nbias gl_bias
 
 * Enables, BOOST high on the main lane and low on the unboosted one

@@ -1,6 +1,7 @@
 * Detector thresholds
 
 .include ../ip/gl_detector.sp
+.include ../ip/gl_bias.sp
 
 * Supplies
 * The loads have their own supply, so the VDDH source carries the detector alone.
@@ -15,7 +16,7 @@ vramp ramp 0 pwl(0 0 5u 0 6.4u 0.28 18.4u 0.52 18.9u 0.62 33.9u 0.92 35.3u 1.2
 * The VDDL pin loads only gates, so the 1 kohm source adds about 30 ps.
 rsource ramp vddl 1k
 
-xdut vddl valid boost vddh 0 pbias nbias vcasp vcasn gl_detector
+xdut vddl valid boost vddh 0 pbias nbias vcasp gl_detector
 
 * VALID load
 xvload vload_y valid vload 0 sg13g2_inv_1
@@ -32,28 +33,12 @@ xbload7 bload_y7 boost vload 0 sg13g2_inv_1
 xbload8 bload_y8 boost vload 0 sg13g2_inv_1
 cboost_wire boost 0 30f
 
-* Lane bias loads
-* Each lane mirrors a few nA from PBIAS and NBIAS, and the cascode taps drive its gates. The loads have their own supply.
-xlp1 0 pbias vlanes vlanes sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xlp2 0 pbias vlanes vlanes sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xlp3 0 pbias vlanes vlanes sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xlp4 0 pbias vlanes vlanes sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xlp5 0 pbias vlanes vlanes sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xlp6 0 pbias vlanes vlanes sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xlp7 0 pbias vlanes vlanes sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xlp8 0 pbias vlanes vlanes sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xln1 vlanes nbias 0 0 sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xln2 vlanes nbias 0 0 sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xln3 vlanes nbias 0 0 sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xln4 vlanes nbias 0 0 sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xln5 vlanes nbias 0 0 sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xln6 vlanes nbias 0 0 sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xln7 vlanes nbias 0 0 sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xln8 vlanes nbias 0 0 sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Lane bias
+* The bias block loads the reference as the bank does, and its lines settle with it.
+xbias pbl vx vgp vlanes 0 nbias gl_bias
 cbias_wire pbias 0 20f
 cnbias_wire nbias 0 20f
 ccasp_wire vcasp 0 20f
-ccasn_wire vcasn 0 20f
 
 * Solver charge tolerance
 * The default 10 fC lets the step control miss edges on fF nodes, and some runs then stopped with a timestep too small.
@@ -76,10 +61,10 @@ meas tran idd_avg avg i(vvddh) from=36.5u to=38u
 let idd_ua = -idd_avg*1e6
 echo "idd_ua = $&idd_ua"
 
-* Measure the lane bias current per lane on the same plateau
+* Measure the lane bias block's current on the same plateau
 meas tran ilanes_avg avg i(vlanes) from=36.5u to=38u
-let lane_bias_na = -ilanes_avg*1e9/8
-echo "lane_bias_na = $&lane_bias_na"
+let bias_na = -ilanes_avg*1e9
+echo "bias_na = $&bias_na"
 .endc
 
 .end

@@ -12,7 +12,7 @@ VH vddh 0 {vdd}
 VL vddl 0 {vddl}
 
 * detector and lane bias, as in the bank
-XDET vddl valid boost vddh 0 pbias nbias vcasp vcasn gl_detector
+XDET vddl valid boost vddh 0 pbias nbias vcasp gl_detector
 XBIAS pbl vx vgp vddh 0 nbias gl_bias
 
 * enable from a kit buffer

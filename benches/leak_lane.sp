@@ -12,7 +12,7 @@ VHB vddh_bench 0 {vdd}
 VL vddl 0 {vddl}
 
 * detector and lane bias on the bench's VDDH, so only the lanes' own current is measured
-XDET vddl valid boost vddh_bench 0 pbias nbias vcasp vcasn gl_detector
+XDET vddl valid boost vddh_bench 0 pbias nbias vcasp gl_detector
 XBIAS pbl vx vgp vddh_bench 0 nbias gl_bias
 
 * enable after a clear

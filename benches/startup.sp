@@ -1,16 +1,16 @@
 * Detector start-up
 
 .include ../ip/gl_detector.sp
+.include ../ip/gl_bias.sp
 
 * Supplies
 * VDDH rises from 0 V in 10 us, and VDDL stays at its row value throughout.
 vvddh vddh 0 pwl(0 0 10u {vdd})
 vload vload 0 pwl(0 0 10u {vdd})
-vlanes vlanes 0 pwl(0 0 10u {vdd})
 vvddl vddl_source 0 {vddl}
 rsource vddl_source vddl 1k
 
-xdut vddl valid boost vddh 0 pbias nbias vcasp vcasn gl_detector
+xdut vddl valid boost vddh 0 pbias nbias vcasp gl_detector
 
 * VALID load
 xvload vload_y valid vload 0 sg13g2_inv_1
@@ -27,28 +27,12 @@ xbload7 bload_y7 boost vload 0 sg13g2_inv_1
 xbload8 bload_y8 boost vload 0 sg13g2_inv_1
 cboost_wire boost 0 30f
 
-* Lane bias loads
-* Each lane mirrors a few nA from PBIAS and NBIAS, and the cascode taps drive its gates. The loads have their own supply.
-xlp1 0 pbias vlanes vlanes sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xlp2 0 pbias vlanes vlanes sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xlp3 0 pbias vlanes vlanes sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xlp4 0 pbias vlanes vlanes sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xlp5 0 pbias vlanes vlanes sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xlp6 0 pbias vlanes vlanes sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xlp7 0 pbias vlanes vlanes sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xlp8 0 pbias vlanes vlanes sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xln1 vlanes nbias 0 0 sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xln2 vlanes nbias 0 0 sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xln3 vlanes nbias 0 0 sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xln4 vlanes nbias 0 0 sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xln5 vlanes nbias 0 0 sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xln6 vlanes nbias 0 0 sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xln7 vlanes nbias 0 0 sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xln8 vlanes nbias 0 0 sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Lane bias
+* The bias block loads the reference as the bank does, and its lines settle with it.
+xbias pbl vx vgp vddh 0 nbias gl_bias
 cbias_wire pbias 0 20f
 cnbias_wire nbias 0 20f
 ccasp_wire vcasp 0 20f
-ccasn_wire vcasn 0 20f
 
 * Solver charge tolerance
 * The default 10 fC lets the step control miss edges on fF nodes, and some runs then stopped with a timestep too small.
@@ -59,7 +43,7 @@ ccasn_wire vcasn 0 20f
 .csparam t90={9u}
 
 .control
-save v(vddh) v(valid) v(boost) v(pbias) v(nbias) v(vcasp) v(vcasn)
+save v(vddh) v(valid) v(boost) v(pbias) v(nbias) v(vcasp) v(pbl) v(vx) v(vgp)
 
 * Start every node at 0 V and run 20 us past 90% of VDDH
 tran 20n 29u uic
@@ -69,7 +53,9 @@ let last = length(time) - 1
 let pbias_end = v(pbias)[last]
 let nbias_end = v(nbias)[last]
 let vcasp_end = v(vcasp)[last]
-let vcasn_end = v(vcasn)[last]
+let pbl_end = v(pbl)[last]
+let vx_end = v(vx)[last]
+let vgp_end = v(vgp)[last]
 
 * Mark VALID and BOOST wrong
 * BOOST is right high with VDDL at 0 V, which also catches a reference that never started.
@@ -81,10 +67,10 @@ else
   let boost_wrong = v(boost) lt half
 end
 
-* Mark the bias lines and cascode taps unsettled
-* The bias lines set currents exponentially, so they must be within 2 mV; the taps within 1% of their level.
-let bias_wrong = (abs(v(pbias) - pbias_end) gt 2m) + (abs(v(nbias) - nbias_end) gt 2m)
-let tap_wrong = (abs(v(vcasp) - vcasp_end) gt 0.01*vcasp_end) + (abs(v(vcasn) - vcasn_end) gt 0.01*vcasn_end)
+* Mark the bias lines and the cascode tap unsettled
+* The bias lines set currents exponentially, so they must be within 2 mV; the tap within 1% of its level.
+let bias_wrong = (abs(v(pbias) - pbias_end) gt 2m) + (abs(v(nbias) - nbias_end) gt 2m) + (abs(v(pbl) - pbl_end) gt 2m) + (abs(v(vx) - vx_end) gt 2m) + (abs(v(vgp) - vgp_end) gt 2m)
+let tap_wrong = abs(v(vcasp) - vcasp_end) gt 0.01*vcasp_end
 let wrong = (valid_wrong + boost_wrong + bias_wrong + tap_wrong) gt 0
 
 * Find the last instant at which anything is wrong

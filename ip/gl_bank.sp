@@ -4,7 +4,7 @@
 + VALID VDDL VDDH VSS
 
 * VDDL detector
-XDET VDDL VALID BOOST VDDH VSS pbias nbias vcasp vcasn gl_detector
+XDET VDDL VALID BOOST VDDH VSS pbias nbias vcasp gl_detector
 
 * lane bias
 XBIAS pbl vx vgp VDDH VSS nbias gl_bias

@@ -1,9 +1,9 @@
 * Guelift VDDL-valid detector
 
-.subckt gl_detector VDDL VALID BOOST VDDH VSS PBIAS NBIAS VCASP VCASN
+.subckt gl_detector VDDL VALID BOOST VDDH VSS PBIAS NBIAS VCASP
 
 * Divide VDDH into 49 equal units
-* Taps: VALID at 16/49 and 17/49, BOOST at 31/49, cascodes at 10/49 (VCASP) and 37/49 (VCASN).
+* VALID uses taps 16 and 17, BOOST tap 31, and the lanes' cascode tap 10 (VCASP).
 xru01 tap01 VSS VSS rhigh w=0.5u l=14.7u
 xru02 tap02 tap01 VSS rhigh w=0.5u l=14.7u
 xru03 tap03 tap02 VSS rhigh w=0.5u l=14.7u
@@ -40,8 +40,8 @@ xru33 tap33 tap32 VSS rhigh w=0.5u l=14.7u
 xru34 tap34 tap33 VSS rhigh w=0.5u l=14.7u
 xru35 tap35 tap34 VSS rhigh w=0.5u l=14.7u
 xru36 tap36 tap35 VSS rhigh w=0.5u l=14.7u
-xru37 VCASN tap36 VSS rhigh w=0.5u l=14.7u
-xru38 tap38 VCASN VSS rhigh w=0.5u l=14.7u
+xru37 tap37 tap36 VSS rhigh w=0.5u l=14.7u
+xru38 tap38 tap37 VSS rhigh w=0.5u l=14.7u
 xru39 tap39 tap38 VSS rhigh w=0.5u l=14.7u
 xru40 tap40 tap39 VSS rhigh w=0.5u l=14.7u
 xru41 tap41 tap40 VSS rhigh w=0.5u l=14.7u
@@ -54,16 +54,14 @@ xru47 tap47 tap46 VSS rhigh w=0.5u l=14.7u
 xru48 tap48 tap47 VSS rhigh w=0.5u l=14.7u
 xru49 VDDH tap48 VSS rhigh w=0.5u l=14.7u
 
-* Decouple the cascode taps
+* Decouple the cascode tap
 * Each tap has about 1 pF, so that eight lanes' edges (about 10 fC) move it by millivolts.
 * The capacitance is split between VDDH and VSS in the tap's own ratio, so the tap follows VDDH at once and the string's RC does not delay start-up.
 xccpt VCASP VDDH cap_cmim w=11.5u l=11.5u
 xccpb VCASP VSS cap_cmim w=23u l=23u
-xccnt VCASN VDDH cap_cmim w=22.4u l=22.4u
-xccnb VCASN VSS cap_cmim w=12.8u l=12.8u
 
 * Filter the BOOST tap
-* The cascode taps carry the lanes' edges into the string, so the BOOST comparator reads tap31 through about 1 us of RC, split as above.
+* The cascode tap carries the lanes' edges into the string, so the BOOST comparator reads tap31 through about 1 us of RC, split as above.
 xrf01 bf01 tap31 VSS rhigh w=0.5u l=14.7u
 xrf02 bf02 bf01 VSS rhigh w=0.5u l=14.7u
 xrf03 bf03 bf02 VSS rhigh w=0.5u l=14.7u
@@ -83,8 +81,8 @@ xrf16 bfilt bf15 VSS rhigh w=0.5u l=14.7u
 xcbft bfilt VDDH cap_cmim w=20.7u l=20.7u
 xcbfb bfilt VSS cap_cmim w=15.7u l=15.7u
 
-* Bias reference
-* Weak-inversion beta multiplier, about 55 nA a branch at tt.
+* Generate the bias
+* A weak-inversion beta multiplier gives about 55 nA a branch at tt.
 * Decouple PBIAS to VDDH so that the PMOS bias follows VDDH steps. The reference then powers up at zero current and needs the start-up.
 xmr1 NBIAS NBIAS VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmr2a PBIAS NBIAS rsrc VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -155,7 +153,7 @@ xmbk2 bref NBIAS VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.
 xmbt bsrc PBIAS VDDH VDDH sg13_lv_pmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmbb1 bdiode PBIAS VDDH VDDH sg13_lv_pmos w=0.2u l=2u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 xmbb2 bout1 PBIAS VDDH VDDH sg13_lv_pmos w=0.2u l=2u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-* Halves of a small pair, drawn common-centroid: a light bout1 matters more than offset in the BOOST window.
+* The pair is small to keep bout1 light, which the BOOST window allows, and is split in halves for a common-centroid drawing.
 xmbi1 bout1 bin bsrc bsrc sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmbi2 bout1 bin bsrc bsrc sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmbr1 bdiode bref bsrc bsrc sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u

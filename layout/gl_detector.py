@@ -9,7 +9,7 @@ import pya
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "ip", "gl_detector.sp")
 OUTPUT = os.path.join(ROOT, "build", "gds", "gl_detector.gds")
-PORTS = ["VDDL", "VALID", "BOOST", "VDDH", "VSS", "PBIAS", "NBIAS", "VCASP", "VCASN"]
+PORTS = ["VDDL", "VALID", "BOOST", "VDDH", "VSS", "PBIAS", "NBIAS", "VCASP"]
 
 # Rows, left to right
 # Dummies (d_*) have every terminal on their well net, so LVS drops them.
@@ -28,7 +28,14 @@ NMOS_ROW = [
     "xmbk1c", ("tap", "VSS"), "xmbc1", "xmbn1", "xmbn2", "xmbc2", "xmbn3", ("tap", "VSS"), "xibn1",
     "xibn2", "xibn3", ("tap", "VSS"),
 ]
-CAPS = ["xcvr", "xcsk", "xcpb", "xccpt", "xccpb", "xcbft", "xcbfb", "xccnt", "xccnb"]
+# Channel tracks, from the NMOS side up; the bias lines sit between supplies and the switching nets
+# stay together at the top, with empty tracks between them and the comparators.
+TRACKS = [
+    "tap31", "bfilt", "VCASP", "tap35", "tap30", "tap06", "VSS", "NBIAS", "rsrc", "PBIAS", "VDDH",
+    "kick", "bsrc", "bin", "bref", "bdiode", "bout1", "bhyst", "vsrc", "VDDL", "vdiode", "vout1", "refv",
+    "tap17", "tap16", "", "bcmp", "vcmp", "", "boost_int", "boostn", "BOOST", "", "validb", "VALID",
+]
+CAPS = ["xcvr", "xcsk", "xcpb", "xccpt", "xccpb", "xcbft", "xcbfb"]
 
 # Geometry (um)
 STUB_W = 0.2
@@ -65,8 +72,6 @@ class Block:
         self.top = self.layout.create_cell("gl_detector")
         self.layers = {}
         self.pins = []
-        self.stubs = []
-        self.count = 0
 
     def layer(self, name):
         numbers = {
@@ -109,7 +114,7 @@ class Block:
 
 # Draw one MOS with its source and drain jogged out, and its gate pad on the channel side
 # Pins sit 0.45 um beyond the channel edge of the diffusion, the channel being below (PMOS) or above (NMOS).
-def draw_mos(block, name, device, x, y0, flip):
+def draw_mos(block, device, x, y0, flip):
     kind = "pmos" if "pmos" in device["model"] else "nmos"
     width, length = microns(device["params"]["w"]), microns(device["params"]["l"])
     drain, gate, source = device["nets"][0], device["nets"][1], device["nets"][2]
@@ -140,7 +145,7 @@ def draw_mos(block, name, device, x, y0, flip):
     block.square("Cont", gate_x, pin_y, 0.16)
     block.box("Metal1", gate_x - 0.13, pin_y - 0.2, gate_x + 0.13, pin_y + 0.2)
     block.pin(gate, gate_x, pin_y, 1, "below" if flip else "above")
-    return active.right, top, kind
+    return active.right
 
 
 def draw_tap(block, net, x, y0, flip, kind):
@@ -178,12 +183,12 @@ def place_row(block, row, devices, y0, flip):
         else:
             device = devices[entry]
         x += JOG
-        active, top, kind = draw_mos(block, entry, device, x, y0, flip)
+        active = draw_mos(block, device, x, y0, flip)
         x += active + JOG + SLOT_GAP
     return x
 
 
-# Divider position of each unit: out along even places, back along odd ones
+# Place divider units out along even places and back along odd ones
 def divider_place(unit):
     return 2 * (unit - 1) if unit <= 25 else 2 * (49 - unit) + 1
 
@@ -194,7 +199,7 @@ def draw_resistors(block, x0, row_top):
     body = 14.7
     y_inst = row_top - 15.5
     upper, lower = y_inst + 14.98, y_inst - 0.28
-    names = {22: "VCASP", 37: "VCASN", 0: "VSS", 49: "VDDH"}
+    names = {10: "VCASP", 0: "VSS", 49: "VDDH"}
 
     def node(k):
         return names.get(k, "tap%02d" % k)
@@ -224,7 +229,7 @@ def draw_resistors(block, x0, row_top):
             block.box("Metal3", a, pin_y - 0.1, b, pin_y + 0.1)
             tap_y, tap_layer = pin_y, 3
         net = node(unit)
-        if net in ("VCASP", "VCASN") or net in ("tap06", "tap16", "tap17", "tap30", "tap31", "tap35"):
+        if net == "VCASP" or net in ("tap06", "tap16", "tap17", "tap30", "tap31", "tap35"):
             block.pin(net, mid, tap_y, tap_layer, "below")
     block.pin("VSS", place_x(divider_place(1)) + 0.25, lower, 1, "below")
     block.pin("VDDH", place_x(divider_place(49)) + 0.25, upper, 1, "below")
@@ -239,7 +244,7 @@ def draw_resistors(block, x0, row_top):
     block.pin("tap31", place_x(49) + 0.25, upper, 1, "below")
     block.pin("bfilt", place_x(64) + 0.25, upper, 1, "below")
 
-    # Reference resistors, lying below the filter
+    # Reference resistors, lying below the divider
     length = 73.5
     x_ref = place_x(49) + 0.95 - 0.28
     for piece in range(4):
@@ -296,10 +301,13 @@ def draw_caps(block, devices, x0, y0):
 
 
 # Give every net one Metal3 track and join each pin to it
-def wire(block, y_channel, x_ports):
-    nets = sorted({pin[0] for pin in block.pins}, key=lambda n: (n not in PORTS, n))
-    track = {net: y_channel + i * TRACK_PITCH for i, net in enumerate(nets)}
-    spans = {net: [x_ports if net in PORTS else None, None] for net in nets}
+def wire(block, y_channel):
+    nets = {pin[0] for pin in block.pins}
+    missing = nets - set(TRACKS)
+    if missing:
+        sys.exit("gl_detector: no track for %s" % ", ".join(sorted(missing)))
+    track = {net: y_channel + i * TRACK_PITCH for i, net in enumerate(TRACKS) if net}
+    spans = {net: [None, None] for net in nets}
     vertical = {2: [], 4: []}
     for net, x, y, layer, side in block.pins:
         y_track = track[net]
@@ -315,14 +323,19 @@ def wire(block, y_channel, x_ports):
             vertical[4].append((x, min(y, y_track), max(y, y_track), net))
         low, high = spans[net]
         spans[net] = [x if low is None else min(low, x), x if high is None else max(high, x)]
+    # Label each port on a Metal2 pad left of its track, where no Metal2 stub crosses
+    for net in PORTS:
+        x = spans[net][0] - 1.0
+        while any(abs(x - stub[0]) < 0.5 + STUB_W / 2 + 0.25 and stub[1] - PAD < track[net] < stub[2] + PAD
+                  for stub in vertical[2]):
+            x -= 0.1
+        block.square("Via2", x, track[net], 0.19)
+        block.box("Metal2", x - 0.5, track[net] - 0.15, x + 0.5, track[net] + 0.15)
+        block.top.shapes(block.layer("Metal2.label")).insert(pya.DText(net, x, track[net]))
+        spans[net][0] = x
+
     for net, (low, high) in spans.items():
         block.box("Metal3", low - PAD / 2, track[net] - PAD / 2, high + PAD / 2, track[net] + PAD / 2)
-
-    # Label the ports on Metal2 at the channel's left end
-    for net in PORTS:
-        block.square("Via2", x_ports, track[net], 0.19)
-        block.box("Metal2", x_ports - 0.5, track[net] - 0.15, x_ports + 0.5, track[net] + 0.15)
-        block.top.shapes(block.layer("Metal2.label")).insert(pya.DText(net, x_ports, track[net]))
 
     # Check that no two stubs on one layer come too close
     clashes = 0
@@ -335,7 +348,7 @@ def wire(block, y_channel, x_ports):
                 if (net2 != net or x2 > x) and low2 < high + PAD and low < high2 + PAD:
                     print("clash on Metal%d at x %.2f: %s and %s" % (layer, x, net, net2))
                     clashes += 1
-    return len(nets), clashes
+    return len(TRACKS), clashes
 
 
 def main():
@@ -349,8 +362,7 @@ def main():
     print("gl_detector: NMOS row and resistors placed, %.1f um wide" % resistor_end)
 
     # Place the PMOS row and the capacitors above it
-    net_count = len({net for device in devices.values() if device["model"] not in ("rhigh", "cparasitic")
-                     for net in device["nets"]} | {"tap31", "bfilt", "rsrc"})
+    net_count = len(TRACKS)
     y_channel = 2.5
     y_pmos = y_channel + net_count * TRACK_PITCH + 2.0
     pmos_end = place_row(block, PMOS_ROW, devices, y_pmos, False)
@@ -358,10 +370,8 @@ def main():
     print("gl_detector: PMOS row %.1f um and capacitors %.1f um wide" % (pmos_end, caps_end))
 
     # Wire every pin to its track
-    tracks, clashes = wire(block, y_channel, -3.0)
+    tracks, clashes = wire(block, y_channel)
     print("gl_detector: %d tracks, %d pins, %d clashes" % (tracks, len(block.pins), clashes))
-    if tracks > net_count:
-        sys.exit("gl_detector: the channel holds %d tracks, %d needed" % (net_count, tracks))
 
     # Write the GDS
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)

@@ -57,13 +57,15 @@ At sf_cold one sample at each VDDH end gave no falling edge, and at VDDH 1.32 V 
 
 The detector's thresholds over the five corners, both VDDH ends and 16 mismatch samples were 0.361 to 0.465 V for VALID rising, 0.331 to 0.438 V for VALID falling, 0.660 to 0.863 V for BOOST falling as VDDL rises, and 0.650 to 0.847 V for BOOST rising again.
 
+The detector has since been repaired and drawn, and its rows now simulate the extracted layout. Its figures from hand runs on the schematic and on the extraction, with DRC, LVS and its area, are in doc/notes/detector-layout.md, and the crossed corners are in doc/notes/detector-crossed-corners.md. The CI table above predates both.
+
 ## Blocks
 
 | Block | File | Ports | Domain |
 |---|---|---|---|
 | gl_lane | ip/gl_lane.sp | IN EN VALID BOOST OUT VDDL VDDH VSS PBL VX VGP VCASP | both |
 | gl_bias | ip/gl_bias.sp | PBL VX VGP VDDH VSS NBIAS | VDDH, one per macro |
-| gl_detector | ip/gl_detector.sp | VDDL VALID BOOST VDDH VSS PBIAS NBIAS VCASP VCASN | VDDH, senses VDDL |
+| gl_detector | ip/gl_detector.sp | VDDL VALID BOOST VDDH VSS PBIAS NBIAS VCASP | VDDH, senses VDDL |
 | gl_bank | ip/gl_bank.sp | IN0..IN7 ISO OUT0..OUT7 VALID VDDL VDDH VSS | top: eight lanes, the detector, the bias and the EN gate |
 | gl_sequencer | rtl/gl_sequencer.sv | clk rst_n sleep_req valid iso sleep_ack ready | VDDH logic |
 | gl_sequencer_cosim | ip/gl_sequencer_cosim.sp | CLK RST_N SLEEP_REQ VALID ISO SLEEP_ACK READY VDDH VSS | the sequencer inside ngspice through d_cosim |
