@@ -19,8 +19,9 @@ Guelift isolation through a VDDL ramp
 
 * supplies
 * VDDL rises to 1.2 V for the live phase, is removed, and ramps from 0 V at 800 ns.
-VH vddh 0 {vdd}
-VHB vddh_bench 0 {vdd}
+* Raise VDDH from 0 V, because the operating point with VDDH up and VDDL at 0 V fails at ss_cold.
+VH vddh 0 pwl(0 0 40n {vdd})
+VHB vddh_bench 0 pwl(0 0 40n {vdd})
 VL vddl 0 pwl(0 0 50n 0 150n {live_vddl} 550n {live_vddl} {off_end} 0 {ramp_start} 0 {ramp_end} {vddl})
 
 * inputs as a fraction of VDDL, through VDDL inverters

@@ -68,10 +68,12 @@ else
 end
 
 * Mark the bias lines and the cascode tap unsettled
-* The bias lines set currents exponentially, so they must be within 2 mV; the tap within 1% of its level.
-let bias_wrong = (abs(v(pbias) - pbias_end) gt 2m) + (abs(v(nbias) - nbias_end) gt 2m) + (abs(v(pbl) - pbl_end) gt 2m) + (abs(v(vx) - vx_end) gt 2m) + (abs(v(vgp) - vgp_end) gt 2m)
+* The reference lines set currents exponentially, so they must be within 2 mV. The lane bias lines settle through
+* nA diodes onto their decoupling, so they count within 10 mV, a third more offset current at worst; the tap within 1%.
+let bias_wrong = (abs(v(pbias) - pbias_end) gt 2m) + (abs(v(nbias) - nbias_end) gt 2m)
+let lane_bias_wrong = (abs(v(pbl) - pbl_end) gt 10m) + (abs(v(vx) - vx_end) gt 10m) + (abs(v(vgp) - vgp_end) gt 10m)
 let tap_wrong = abs(v(vcasp) - vcasp_end) gt 0.01*vcasp_end
-let wrong = (valid_wrong + boost_wrong + bias_wrong + tap_wrong) gt 0
+let wrong = (valid_wrong + boost_wrong + bias_wrong + lane_bias_wrong + tap_wrong) gt 0
 
 * Find the last instant at which anything is wrong
 * An output wrong at the end of the run reads as the whole window, which fails.

@@ -15,10 +15,11 @@ XMl1 PBL PBL VDDH VDDH sg13_lv_pmos w=0.15u l=20u as=0.05p ad=0.05p ps=1u pd=1u
 XMr1 VGP VGP VDDH VDDH sg13_lv_pmos w=3u l=0.13u as=0.54p ad=0.54p ps=3.36u pd=3.36u     $ two lane pull-ups wide, so a lane rests at half this unit
 XMr2 VX VX VGP VDDH sg13_lv_pmos w=1u l=0.5u as=0.18p ad=0.18p ps=2.36u pd=2.36u
 
-* Decouple both lines against the lanes' edges
-XCx VX VSS cap_cmim w=12u l=12u
-XCp PBL VDDH cap_cmim w=6u l=6u
-XCg VGP VSS cap_cmim w=12u l=12u
+* Decouple the lines against the lanes' edges
+* Every line's capacitor goes to VSS, so the lines start low at power-up and their diodes pull them up fast.
+XCx VX VSS cap_cmim w=6u l=6u
+XCp PBL VSS cap_cmim w=6u l=6u
+XCg VGP VSS cap_cmim w=6u l=6u
 
 * Estimate wires
 XWx VX VSS cparasitic c=3f

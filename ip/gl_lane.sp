@@ -16,12 +16,11 @@ XCa GA IN cap_cmim w=3u l=3u           $ 13.5 fF on about 4 fF of gate, so GA ta
 XCp GP IN cap_cmim w=4.2u l=4.2u       $ 26 fF on about 7 fF, a near 0.8, which is why XMpc is there
 
 * Rest GA one diode drop above its input
-* One long source, as long as five bias units in series, keeps XMn1's rest current down at ff_hot. The switch sits
-* between it and GA, so that the source holds the node between them at VDDH while the offset is cut.
-XMsa ka PBL VDDH VDDH sg13_lv_pmos w=0.15u l=50u as=0.05p ad=0.05p ps=1u pd=1u
-XMka GA offn ka VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u           $ cuts the offset above the BOOST trip and while VDDL is not valid
+* One long source, as long as five bias units in series, keeps XMn1's rest current down at ff_hot.
+* The offset is cut by shorting GA to IN, so that no node is left between the source and a switch.
+XMsa GA PBL VDDH VDDH sg13_lv_pmos w=0.15u l=50u as=0.05p ad=0.05p ps=1u pd=1u
 XMda GA GA IN VSS sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=2.36u pd=2.36u         $ offset diode, as wide as XMn1 so its rest current tracks
-XMga GA offn IN VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u         $ holds GA at its input while the offset is cut
+XMga GA offn IN VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u         $ cuts the offset above the BOOST trip and while VDDL is not valid
 
 * Rest GP just under the PMOS threshold
 * The follower has the density of the bias block's replica, so GP rests where XMr1 sits, one unit of rest current in XMp1.
@@ -34,8 +33,9 @@ XMfp IN VX GP VDDH sg13_lv_pmos w=1u l=0.5u as=0.18p ad=0.18p ps=2.36u pd=2.36u 
 XMgd GP GP VGP VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
 * Pull N1 down and up
-XMnf N1 EN foot VSS sg13_lv_nmos w=3u l=0.13u as=0.54p ad=0.54p ps=3.36u pd=3.36u       $ cuts the pull-down while isolated; above XMn1, so foot never floats
+XMnf N1 EN foot VSS sg13_lv_nmos w=3u l=0.13u as=0.54p ad=0.54p ps=3.36u pd=3.36u       $ cuts the pull-down while isolated
 XMn1 foot GA VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2 as=0.15p ad=0.1p ps=1.6u pd=1.1u
+XMnd foot enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u        $ holds foot while the footer and XMn1 are both off
 XMp1 pc GP VDDH VDDH sg13_lv_pmos w=1.5u l=0.13u as=0.27p ad=0.27p ps=1.86u pd=1.86u    $ small, so that GP's coupling ratio is high
 XMpc N1 VCASP pc VDDH sg13_lv_pmos w=3u l=0.13u as=0.54p ad=0.54p ps=3.36u pd=3.36u   $ cascode, holds pc above VCASP while GP rises past VDDH
 

@@ -9,6 +9,8 @@ from measure.raw import load_waves
 
 LANES = 8
 MINIMUM_SAMPLES = 3
+LIVE_MARGIN = 5e-9
+VDDL_ON = 0.1
 BANK = [f"in{lane}" for lane in range(LANES)] + [f"out{lane}" for lane in range(LANES)] + ["vddl", "vddh"]
 
 
@@ -64,11 +66,16 @@ def live_phase(plot, before, opposite):
     vddh_end = float(np.interp(end, time, vectors["vddh"]))
     say(f"the live phase ends as ISO rises at {end * 1e9:.3f} ns")
 
+    # Read an input as low where VDDL ends off, because then its level means nothing
+    vddl_end = float(vectors["vddl"][-1])
+
+    # Sample the outputs just before ISO rises, because the clamp pulls them low within a gate delay of it
+    sample = end - LIVE_MARGIN
     wrong = []
     for lane in range(LANES):
-        level = float(np.interp(end, time, vectors[f"out{lane}"]))
+        level = float(np.interp(sample, time, vectors[f"out{lane}"]))
         latch_high = level > vddh_end / 2
-        input_high = vectors[f"in{lane}"][-1] > vectors["vddl"][-1] / 2
+        input_high = vddl_end > VDDL_ON and vectors[f"in{lane}"][-1] > vddl_end / 2
         report(f"live: lane {lane} out{lane} at {level:.4f} V ({'high' if latch_high else 'low'}), input {'high' if input_high else 'low'} at the end of the run")
         if lane in opposite and latch_high == input_high:
             wrong.append(lane)
@@ -90,13 +97,14 @@ def isolation(plot, start):
     falls = edges[~rising & (edges > start)]
     release = falls[0] if len(falls) else time[-1]
     say(f"isolation is released at {release * 1e9:.3f} ns" if len(falls) else "isolation is not released after the start")
+    vddl_end = float(vectors["vddl"][-1])
     worst = None
 
     for lane in range(LANES):
         signal_out = vectors[f"out{lane}"]
 
         # Take the window from the start, to the release for a high input
-        input_high = vectors[f"in{lane}"][-1] > vectors["vddl"][-1] / 2
+        input_high = vddl_end > VDDL_ON and vectors[f"in{lane}"][-1] > vddl_end / 2
         stop = release if input_high else time[-1]
         keep = (time >= start) & (time <= stop)
         window, times = np.abs(signal_out[keep]), time[keep]

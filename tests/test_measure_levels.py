@@ -239,3 +239,27 @@ def test_live_phase_without_isolation_fails(tmp_path):
     code, figures, _, stderr = run_measure("levels", tmp_path, "isolation", "--live-before", "90n")
     assert code != 0 and not figures
     assert "ISO never rises before 90 ns" in stderr
+
+
+def test_live_phase_with_vddl_off_reads_inputs_low(tmp_path):
+    vectors = live_bank()
+    vectors["vddl"] = pwl(TIME, [(0, VDDL), (200e-9, VDDL), (250e-9, 0), (TIME[-1], 0)])
+    for lane in range(8):
+        vectors[f"in{lane}"] = pwl(TIME, [(0, VDDL), (200e-9, VDDL), (250e-9, 0.02), (TIME[-1], 0.02)])
+    write_raw(tmp_path / "waves.raw", TIME, vectors)
+    code, _, stdout, stderr = run_measure("levels", tmp_path, "isolation", "--start", "150n", "--live-before", "150n", "--opposite", "1,3,5,7")
+    assert code == 0, stderr
+    assert "live: lane 1 out1 at 1.2000 V (high), input low" in stdout
+    code, _, _, stderr = run_measure("levels", tmp_path, "isolation", "--start", "150n", "--live-before", "150n", "--opposite", "0")
+    assert code != 0 and "lanes 0 in the state" in stderr
+
+
+def test_live_phase_samples_before_the_clamp(tmp_path):
+    vectors = live_bank()
+    for lane in range(8):
+        level = VDDH if lane % 2 == 1 else 0.0
+        vectors[f"out{lane}"] = pwl(TIME, [(0, level), (99e-9, level), (100.1e-9, 0), (TIME[-1], 0)])
+    write_raw(tmp_path / "waves.raw", TIME, vectors)
+    code, _, stdout, stderr = run_measure("levels", tmp_path, "isolation", "--start", "150n", "--live-before", "150n", "--opposite", "0-7")
+    assert code == 0, stderr
+    assert "live: lane 3 out3 at 1.2000 V (high), input low" in stdout
