@@ -23,7 +23,7 @@ XMda GA GA IN VSS sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=2.36u pd=2.36u 
 XMga GA offn IN VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u         $ cuts the offset above the BOOST trip and while VDDL is not valid
 
 * Rest GP just under the PMOS threshold
-* The follower has the density of the bias block's replica, so GP rests where XMr1 sits, one unit of rest current in XMp1.
+* The follower has the density of the bias block's replica, so GP rests at VGP, where XMr1 sits.
 XMsp GP PBL VDDH VDDH sg13_lv_pmos w=0.15u l=20u as=0.05p ad=0.05p ps=1u pd=1u
 XMfp IN VX GP VDDH sg13_lv_pmos w=1u l=0.5u as=0.18p ad=0.18p ps=2.36u pd=2.36u          $ returns GP to rest after a rising edge; long for little DIBL
 
@@ -33,9 +33,9 @@ XMfp IN VX GP VDDH sg13_lv_pmos w=1u l=0.5u as=0.18p ad=0.18p ps=2.36u pd=2.36u 
 XMgd GP GP VGP VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
 * Pull N1 down and up
-XMnf N1 EN foot VSS sg13_lv_nmos w=3u l=0.13u as=0.54p ad=0.54p ps=3.36u pd=3.36u       $ cuts the pull-down while isolated
-XMn1 foot GA VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2 as=0.15p ad=0.1p ps=1.6u pd=1.1u
-XMnd foot enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u        $ holds foot while the footer and XMn1 are both off
+XMn1 N1 GA foot VSS sg13_lv_nmos w=1u l=0.13u ng=2 as=0.15p ad=0.1p ps=1.6u pd=1.1u
+XMnf foot EN VSS VSS sg13_lv_nmos w=3u l=0.13u as=0.54p ad=0.54p ps=3.36u pd=3.36u     $ footer, off while isolated; below XMn1, so foot stays at ground in use
+XMnd foot enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u        $ holds foot while the footer is off
 XMp1 pc GP VDDH VDDH sg13_lv_pmos w=1.5u l=0.13u as=0.27p ad=0.27p ps=1.86u pd=1.86u    $ small, so that GP's coupling ratio is high
 XMpc N1 VCASP pc VDDH sg13_lv_pmos w=3u l=0.13u as=0.54p ad=0.54p ps=3.36u pd=3.36u   $ cascode, holds pc above VCASP while GP rises past VDDH
 

@@ -24,14 +24,31 @@ The rising edge is fast, because GA rests one diode drop above IN and the pull-d
 | C | B with GP reset to a replica line by a one-shot for a few ns after each rising edge | operating point stops at ss_cold; tt fall 4.2 to 4.4 ns | not run | The reset window closes while IN is still rising at ss_cold, so GP ends above its rest level |
 | D | GP tied to its rest line through a long PMOS, no follower | falling edges missed at ss_cold | 104 / 34 nA at VDDL 1.2 V | The resistor pulls GP back during the falling edge |
 | E | Pull-up 1.5 um, 16 fF coupling, bias divided by 16, replica 12 um wide | 1.8 / 5.1 ns | 85 / 152 nA at VDDL 0.5 V | Static met at 1.2 V only; GA's offset current set the low-input current |
-| kept | Pull-up 1 um with 19 fF coupling (ratio about 0.8), cascode at 0.2 VDDH, GA offset from five sources in series, GP source from two, follower 1 um by 0.5 um, replica 3 um | 2.4 / 4.9 ns at VDDH 1.08 V, 2.5 / 4.6 ns at 1.32 V | 41 / 49 nA at VDDL 0.5 V, 33 / 24 nA at 1.2 V | Kept |
+| F | Pull-up 1 um with 19 fF coupling (ratio about 0.8), cascode at 0.2 VDDH, GA offset from five sources in series, GP source from two, follower 1 um by 0.5 um, replica 3 um | 2.4 / 4.9 ns at VDDH 1.08 V, 2.5 / 4.6 ns at 1.32 V | 41 / 49 nA at VDDL 0.5 V, 33 / 24 nA at 1.2 V | Falls too close to 5 ns with mismatch (5.39 ns, one sample of 24) |
+| G | F with a 1.5 um pull-up and 26 fF, a 3 um cascode, an N2 inverter skewed to trip early, and the keeper and static pull-up limited by long devices whose gates sit on VSS, so that N1 carries no long gate | 2.4 / 3.9 ns at VDDH 1.08 V | 48 / 39 nA at VDDL 0.5 V, 40 / 22 nA at 1.2 V | Kept |
 
 The kept lane trades the falling delay at ss_cold against the static current at ff_hot. Both come from how close GP rests to the PMOS threshold. The detector's reference current grows about four times from tt to ff_hot (96 nA to 242 nA in the leak bench), so a rest level that is close enough to the threshold at ss_cold for a 2.5 ns fall draws several hundred nA at ff_hot (versions A and B), and one that meets 50 nA at ff_hot leaves the ss_cold fall near 5 ns. A bias whose current falls with temperature, or a pull-up that is cut while N1 is held low, would move this trade. Neither has been tried yet.
 
 ## Stress of the coupled pull-up gate
 
-With a coupling ratio of 0.8, GP rises about 0.7 V above its rest level when IN rises after a long low hold, which is 1.96 V at ff_hot, VDDH 1.32 V and VDDL 1.2 V (delay bench by hand). The pull-up's drain therefore sits behind a cascode whose gate is the detector's tap at 10/49 of VDDH, so the pull-up never sees more than about 1.4 V between gate and drain. The cascode costs about 1 ns of the falling edge at fs_hot against a cascode at VSS. The follower and the source on GP have their gates at VX and PBL, so neither sees the peak. The stress bench judges the whole macro.
+With a coupling ratio of 0.8, GP rises about 0.7 V above its rest level when IN rises after a long low hold, which is 1.96 V at ff_hot, VDDH 1.32 V and VDDL 1.2 V (delay bench by hand). The pull-up's drain therefore sits behind a cascode whose gate is the detector's tap at 10/49 of VDDH, so the pull-up never sees more than about 1.4 V between gate and drain. The follower and the source on GP have their gates at VX and PBL, so neither sees the peak.
+
+The stress bench (schematic, by itself at one corner) still fails. The last figures are 2.18 V at ss_cold and 2.15 V at tt, VDDH 1.32 V, on the static-path stack as VDDL collapses in 10 ns, and several hundred ns of a node a few millivolts outside a 1.32 V rail pair. These rows stay on the pending list.
+
+## Live scaling and wake
+
+After a falling edge at VDDL 1.2 V, GP lies about 1 V under its rest level, and the nA source on GP would need microseconds to restore it. The lanes then stuck once VDDL had scaled down to 0.5 V. XMgd, a diode from the rest line VGP, now catches GP one threshold under its rest, and at ff_hot the lanes then follow the 10 ns pulses after the sweep down (stress bench, follow_pct 0.0005%).
+
+At tt and ss_cold they still do not, and the wake bench gives 680 to 702 ns at ss_cold. Both come from GA. While BOOST is low or VDDL is not valid, GA is held at its input, and once the offset is switched on, a few hundred pA must lift GA by a diode drop through about 5 fF, which takes microseconds at ss_cold. A start-up path that presets GA from a stronger copy of the offset would close both, and has not been built yet.
 
 ## Operating point at ss_cold
 
-Two operating-point failures were found and mended. With BOOST low, GA's only DC path was the offset diode, which carries picoamperes at -20 C, so the transient's operating point stopped. XMga now holds GA at its input whenever the offset is cut. The delay bench at ss_cold and VDDH 1.08 V still stopped with "timestep too small" 44 ns into the run, and `.option trtol=1` in the deck cleared it, as it had in the stress bench.
+Several operating-point failures were found and mended on the way, each a node whose only DC path carried picoamperes at -20 C:
+- GA with BOOST low, when only the offset diode touched it. XMga now shorts GA to IN while the offset is cut, and the offset source drives GA directly, so there is no node between a source and a switch.
+- The node between the footer and the pull-down while both were off. The footer sits above the pull-down, and XMnd holds the node low while the lane is isolated.
+- The delay bench at ss_cold and VDDH 1.08 V stopped with "timestep too small" 44 ns into the run, and `.option trtol=1` in the deck cleared it, as it had in the stress bench.
+- The isolation benches with VDDH up and VDDL at 0 V from the start. They now raise VDDH from 0 V in 40 ns.
+
+## Lane bias
+
+gl_bias sinks two equal currents from the detector's NBIAS through long NMOS pairs. One feeds the diode that sets PBL, the line of the lanes' offset sources. The other runs through a PMOS diode three lane pull-ups wide (VGP) and a second diode matched to the lanes' followers (VX). Every line is decoupled to VSS, so it starts low at power-up and its diode pulls it up at once. With 216 fF on VX and VGP the lines took 12 us to settle within 10 mV at ss_cold; with 54 fF they settle within the reference's own start-up, 4.8 us (startup bench, ss_cold, schematic).
