@@ -65,10 +65,11 @@ XMo5 OUT outb VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.27p ad=0.27p ps=2.3u pd=2
 XMo6 OUT outb VDDH VDDH sg13_lv_pmos w=1.6u l=0.13u as=0.54p ad=0.54p ps=3.9u pd=3.9u
 
 * Estimate wires
-XWga GA VSS cparasitic c=1f
-XWgp GP VSS cparasitic c=1f
-XWn1 N1 VSS cparasitic c=1.5f
+* The figures on GA, GP, N1 and IN come from the extraction of an earlier drawing of this lane (doc/notes/lane-layout.md).
+XWga GA VSS cparasitic c=4f
+XWgp GP VSS cparasitic c=4f
+XWn1 N1 VSS cparasitic c=7f
 XWn2 N2 VSS cparasitic c=1f
 XWob outb VSS cparasitic c=1f
-XWin IN VSS cparasitic c=1f
+XWin IN VSS cparasitic c=10f
 .ends gl_lane
