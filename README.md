@@ -13,51 +13,33 @@ Guelift is an eight-lane up-level-shifter hard macro on IHP SG13G2. Each lane ca
 ```
 ## Results
 
-Unless a paragraph says otherwise, every figure below comes from one run of `.ci/run` on a clean clone of commit 4cd4b5e, on 2026-12-20, which took 2163 s (36 minutes) on 8 cores. Every circuit was simulated as a schematic with junction areas and wire estimates; no layout has been drawn or extracted yet. The last line of that run was SIGNOFF OPEN: every row that failed is on the pending list.
+Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 892376e, on 2026-12-20, with an empty HOME, which took 3292 s (55 minutes) on 8 cores. The lane and the bank are simulated as schematics with junction areas and wire estimates; the estimates on the lane's coupled nodes and input are the ones extracted from its first drawing. The detector is drawn, and every row that uses it simulates its extraction. The last lines of the run were SIGNOFF PASS for gl_detector and SIGNOFF OPEN for guelift and guelift_project: every row that failed is on the pending list.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typ | 10% of VDDH | 0.0018% | tt, VDDL 1.2 V | met |
-| function | 10% of VDDH | 100.5% | sf_cold, VDDH 1.08 V, VDDL 0.5 V | missed (also at ss_cold) |
-| stress_peak | 1.45 V | 1.638 V | sf_cold, VDDH 1.32 V | missed; ss_cold gave no value (see below) |
-| stress_sustained | 1 ns | 947 ns | tt, VDDH 1.32 V | missed; ss_cold gave no value (see below) |
-| delay_rise | 5 ns | 7.68 ns at tt, 17.6 ns at sf_cold | VDDL 0.5 V, 12 samples | missed; no edge at ss_cold |
-| delay_fall | 5 ns | 8.11 ns at tt, 14.6 ns at sf_cold | VDDL 0.5 V, 12 samples | missed; no edge at ss_cold |
-| duty_distortion | 5 points | -2.86 points | sf_cold, VDDL 0.6 V | met |
-| lane_static_high | 50 nA | 19.3 nA | ff_hot, VDDL 0.5 V | met |
-| lane_static_low | 50 nA | 18.5 nA | ff_hot, VDDL 0.5 V | met |
-| macro_static | 2 uA | 1.26 uA | tt, VDDL 0.5 V | met |
-| isolation_off | 10% of VDDH | 0.087% | fs_hot | met |
-| isolation_ramp | 10% of VDDH | 1.53% | ff_hot, 100 ns ramp to 1.2 V | met |
-| wake_time | 500 ns | 779 ns | ss_cold, 10 us ramp to 0.6 V | missed (also sf_cold); ff_hot 10 us ramp to 0.6 V gave no value |
-| valid_rise | 0.5 V | 0.465 V | ff_hot, VDDH 1.32 V, 16 samples | met |
-| valid_fall | 0.3 V | 0.331 V | ss_cold, VDDH 1.08 V, 16 samples | met |
-| detector_startup | 10 us | 0 us | every corner, VDDL 0 and 1.2 V | met |
+| function_typ | 10% of VDDH | 0.00096% | tt, VDDL 1.2 V | met |
+| function | 10% of VDDH | 100.1% | ss_cold, VDDH 1.08 V, VDDL 0.5 V | missed |
+| stress_peak | 1.45 V | 2.16 V | ss_cold, VDDH 1.32 V | missed |
+| stress_sustained | 1 ns | 953 ns | ss_cold, VDDH 1.32 V | missed |
+| delay_rise | 5 ns | no edge at ss_cold (23 of 120 runs over 5 ns) | VDDL 0.5 V, 12 samples | missed |
+| delay_fall | 5 ns | no edge at ss_cold (68 of 120 runs over 5 ns) | VDDL 0.5 V, 12 samples | missed |
+| duty_distortion | 5 points | -1.65 points | fs_hot, VDDL 0.6 V | met |
+| lane_static_high | 50 nA | 47.9 nA | ff_hot, VDDL 0.5 V | met |
+| lane_static_low | 50 nA | 39.5 nA | ff_hot, VDDL 0.5 V | met |
+| macro_static | 2 uA | 1.36 uA | tt, VDDL 0.5 V | met |
+| isolation_off | 10% of VDDH | 0.00043% | ff_hot | met |
+| isolation_ramp | 10% of VDDH | 0.0098% | ff_hot, 10 us ramp to 0.5 V | met |
+| wake_time | 500 ns | no value in 8 of 20 runs (operating point at ss_cold) | ss_cold | missed |
+| valid_rise | 0.5 V | 0.466 V | ff_hot, VDDH 1.32 V, 16 samples, extracted | met |
+| valid_fall | 0.3 V | 0.321 V | sf_cold, VDDH 1.08 V, 16 samples, extracted | met |
+| detector_startup | 10 us | 4.85 us | sf_cold, VDDL 0 V, extracted | met |
 | sequencer_bench | 0 failures | 0 | Icarus | met |
 | sequencer_reset | 0 unknown outputs | 0 | Icarus | met |
 | model_delay, sequencer_setup, sequencer_hold, sequencer_route | | | | not built yet |
 
-The stress runs at ss_cold stopped in the operating point in that run. The stress bench now raises VDDH from 0 V before the VDDL sweep (doc/notes/stress-operating-point.md). The stress bench alone at ss_cold and VDDH 1.32 V then gave 1.645 V and 962 ns, and at VDDH 1.08 V, with the first part of that fix, 1.4645 V and 372 ns. The whole of CI has not been run again since.
+The project's own rows (signoff/guelift_project.toml) gave 0.65 nA of VDDL current per isolated lane at ff_hot (limit 50 nA, met), 4.7 ns from VDDL at 0.3 V to every output low after a 10 ns collapse (limit 100 ns, met), and 100% output error at the BOOST trip plus 20 mV at ss_cold (missed). The detector's own configuration (signoff/gl_detector.toml) passed DRC, LVS and valid_rise on the extracted layout, with an area of 21,469 um2. Both planted faults were caught: the start-up device wired to NBIAS by detector_startup (20 us at tt), and the missing gate contacts by LVS.
 
-The lane delays at VDDL 0.5 V, over 12 mismatch samples at each VDDH end, with BOOST high and, for comparison, low:
-
-| Corner | VDDH | Rise, boosted | Fall, boosted | Rise, BOOST low | Fall, BOOST low | boost_mv |
-|---|---|---|---|---|---|---|
-| tt | 1.08 V | 6.13 to 7.48 ns | 5.96 to 7.44 ns | 6.15 to 7.96 ns | 6.07 to 7.25 ns | 22 to 168 |
-| tt | 1.32 V | 6.49 to 7.68 ns | 6.50 to 8.11 ns | 6.47 to 8.39 ns | 6.74 to 8.80 ns | 107 to 160 |
-| ss_cold | both | no edge | no edge | no edge | no edge | |
-| sf_cold | 1.08 V | 11.0 to 16.8 ns | 8.8 to 14.3 ns | 12.5 to 18.4 ns | 11.5 to 15.6 ns | 4 to 142 |
-| sf_cold | 1.32 V | 12.2 to 17.6 ns | 10.5 to 14.6 ns | no edge | no edge | 100 to 110 |
-| ff_hot | 1.08 V | 2.06 to 2.24 ns | 1.64 to 1.94 ns | 2.02 to 2.25 ns | 1.70 to 1.90 ns | 134 to 151 |
-| ff_hot | 1.32 V | 1.97 to 2.14 ns | 1.68 to 2.01 ns | 1.93 to 2.16 ns | 1.74 to 2.00 ns | 125 to 154 |
-| fs_hot | 1.08 V | 4.07 to 4.45 ns | 4.19 to 4.79 ns | 3.97 to 4.42 ns | 4.14 to 4.60 ns | 135 to 165 |
-| fs_hot | 1.32 V | 4.01 to 4.38 ns | 4.36 to 5.01 ns | 3.88 to 4.36 ns | 4.30 to 4.81 ns | 116 to 160 |
-
-At sf_cold one sample at each VDDH end gave no falling edge, and at VDDH 1.32 V the lanes with BOOST low did not switch. The kick buys little at tt and the hot corners, because it starts only after the boosted gate has charged, by which time the latch has mostly flipped (doc/notes/lane-slow-corner.md).
-
-The detector's thresholds over the five corners, both VDDH ends and 16 mismatch samples were 0.361 to 0.465 V for VALID rising, 0.331 to 0.438 V for VALID falling, 0.660 to 0.863 V for BOOST falling as VDDL rises, and 0.650 to 0.847 V for BOOST rising again.
-
-The detector has since been repaired and drawn, and its rows now simulate the extracted layout. Its figures from hand runs on the schematic and on the extraction, with DRC, LVS and its area, are in doc/notes/detector-layout.md, and the crossed corners are in doc/notes/detector-crossed-corners.md. The CI table above predates both.
+The lane misses its delay rows once its wiring is counted. With 1 fF estimates on each coupled node it met the delay rows at ss_cold over 12 samples (4.999 ns worst fall, delay bench alone, schematic). The first drawing of the lane, of an earlier schematic, carried 4 to 10 times that wiring, and the lane now carries those loads. doc/notes/lane-rebuild.md keeps the versions and where the time of each edge goes, and doc/notes/lane-layout.md the drawing. The run used about 410 CPU-minutes, far over the 180 aimed at; doc/notes/bench-run-time.md gives each bench's share.
 
 ## Blocks
 
@@ -98,15 +80,16 @@ You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45, Icarus Verilog, Verilat
 make ci
 ```
 
-It builds the sequencer for d_cosim and the bench patterns, runs the measurement tests and the sequencer's Icarus benches, then runs `signoff run` whole on each configuration in signoff/. `.ci/run` installs pytest, runs `make ci` and prints signoff/pending. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+It builds the sequencer for d_cosim, the bench patterns and the detector's layout (KLayout), runs the measurement tests and the sequencer's Icarus benches, then runs `signoff run` whole on each configuration in signoff/. `.ci/run` installs pytest and NumPy, runs `make ci` and prints signoff/pending. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-There are two configurations. signoff/guelift.toml includes the locked limits and holds their benches. signoff/guelift_project.toml holds the project's own rows, which the locked limits do not cover: the VDDL current of isolated lanes (iso_current), the outputs' response to a VDDL collapse (collapse) and the pattern just above the BOOST trip (pattern_trip).
+There are three configurations. signoff/guelift.toml includes the locked limits and holds their benches. signoff/gl_detector.toml judges the drawn detector alone: DRC, LVS and one extracted row. signoff/guelift_project.toml holds the project's own rows, which the locked limits do not cover: the VDDL current of isolated lanes (iso_current), the outputs' response to a VDDL collapse (collapse) and the pattern just above the BOOST trip (pattern_trip).
 
 While you design, run one bench at one corner, for example `signoff sim signoff/guelift.toml delay --corner tt`.
 
 | Folder | Contents |
 |---|---|
 | ip/ | the circuits, one block a file |
+| layout/ | the KLayout scripts that draw the detector and the lane, and the one that draws their pictures |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | benches/ | the ngspice decks, and the generator of the pattern sources |
 | measure/ | the measurements that the benches' post commands run |

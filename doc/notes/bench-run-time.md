@@ -14,7 +14,7 @@ The CI run of 2026-12-20 took 36 minutes on 8 cores (278 CPU-minutes). The 10 us
 
 ## Bank benches
 
-The table gives the CPU time of one run of each bank bench as this branch has it, measured with `/usr/bin/time` around `signoff sim -j 1` of one corner and one combination of the bench's parameters (user plus system time of signoff, ngspice and the post command). Every run is schematic. The machine was shared with other simulations, so the times may read 10 to 30% high. The runs column counts the runs that `signoff run` makes of the bench, corners times combinations of `at` times samples, over every configuration in signoff/. The estimate takes the tt figure for the tt, ff_hot and fs_hot runs and the ss_cold figure for the ss_cold and sf_cold runs.
+The table below gives the CPU time of one run of each bank bench as these benches were first written, with the first-cut lane, measured with `/usr/bin/time` around `signoff sim -j 1` of one corner and one combination of the bench's parameters (user plus system time of signoff, ngspice and the post command). Every run is schematic. The machine was shared with other simulations, so the times may read 10 to 30% high. The runs column counts the runs that `signoff run` makes of the bench, corners times combinations of `at` times samples, over every configuration in signoff/. The estimate takes the tt figure for the tt, ff_hot and fs_hot runs and the ss_cold figure for the ss_cold and sf_cold runs.
 
 | Bench | Case timed | CPU per run, tt | CPU per run, ss_cold | Runs | Estimate, CPU-minutes |
 |---|---|---|---|---|---|
@@ -40,3 +40,28 @@ The sum is well over the 90 CPU-minutes aimed at for these benches, and with the
 The step cap matters less than expected, because the switching and the clock events set the steps. At tt the stress deck took 214 s with a 2 ns cap and 220 s with a 5 ns cap, the wake run with a 100 ns ramp 154 s and 156 s, and the wake run with a 10 us ramp 450 s with either.
 
 The stress bench writes 270 vectors besides time (every node that a terminal of the run's 528 MOS devices touches), 14 MB a run, where `save all` wrote about 2,200 vectors and 287 MB. The pattern bench's 500 ns hold costs few points, because no edge falls in it.
+
+## CI run of commit 892376e
+
+This run of `.ci/run` on a clean clone took 3292 s of wall time on 8 cores. The minutes below are the time from writing each run's deck to its log's last write, summed over the runs of each bench, which is the CPU time of a single-threaded ngspice run where no two runs share a core. The sum is about 410 CPU-minutes, more than twice the 180 aimed at, and a 2-core machine would take over three hours, past CI's 120-minute limit.
+
+| Configuration | Bench | Runs | CPU-minutes |
+|---|---|---|---|
+| guelift | delay | 122 | 101.5 |
+| guelift | wake | 20 | 77.0 |
+| guelift | pattern | 22 | 73.9 |
+| guelift | detector | 160 | 58.6 |
+| guelift | iso_ramp | 20 | 31.3 |
+| guelift | stress | 10 | 29.9 |
+| gl_detector | detector | 40 | 13.4 |
+| guelift_project | pattern_trip | 5 | 11.2 |
+| guelift | iso_off | 5 | 4.8 |
+| guelift | duty | 5 | 4.3 |
+| guelift_project | collapse | 5 | 1.9 |
+| guelift | leak_macro | 2 | 1.8 |
+| guelift | startup | 10 | 1.2 |
+| guelift_project | iso_current | 2 | 0.5 |
+| guelift | leak_lane | 2 | 0.2 |
+| | Total | 430 | 411.5 |
+
+The delay bench costs 50 s a run, four times the first cut's, because each run holds three lanes, the extracted detector and two 500 ns holds, and lanes that miss their edges at ss_cold take many more time points. The detector rows cost 22 s a run on the extraction, against 7 s on the schematic, over 160 mismatch runs. The faults check reran detector_startup at every corner (26 s of wall time) besides. These have not been cut yet. The first things to try are the delay bench without its informative inv_1 and BOOST-low lanes in the mismatch runs (a separate bench of one run a corner), the default truncation error where the new lane no longer needs trtol=1, and fewer points in the 10 us wake runs where no lane switches.

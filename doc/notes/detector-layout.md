@@ -1,5 +1,7 @@
 # Detector layout
 
+The hand runs below were made with the cascode taps at 22/49 (VCASP) and 37/49 (VCASN). The rebuilt lane needs one cascode tap near 0.2 VDDH, so VCASP has since moved to tap 10 with its decoupling split in that ratio, and VCASN is gone. The CI run of commit 892376e checked the drawing after that change: DRC clean, LVS matched, and valid_rise, valid_fall and detector_startup met on the extraction.
+
 The detector is drawn by one KLayout script, layout/gl_detector.py, which places the kit's PCells (library SG13_dev) and wires them for this block alone. It reads the device sizes and nets from ip/gl_detector.sp, so the drawing follows the schematic, and LVS checks that the script drew what it meant. The top cell is gl_detector, and the GDS goes to build/gds/gl_detector.gds, which is never committed.
 
 To build it and check it, run:
@@ -41,8 +43,7 @@ Place the switching nets (VALID, validb, BOOST and the BOOST inverters) and the 
 | VSS | ground and substrate | |
 | PBIAS | reference PMOS gate line | each lane mirrors a few nA with a 0.15/10 um PMOS |
 | NBIAS | reference NMOS gate line | each lane sinks a few nA with a 0.15/10 um NMOS |
-| VCASP | divider tap 22/49 | PMOS cascode gate of the lanes |
-| VCASN | divider tap 37/49 | NMOS cascode gate of the lanes |
+| VCASP | divider tap 10/49 | PMOS cascode gate of the lanes |
 
 Each port is labelled on a Metal2 pad (10/25) at the left end of its track, in the top cell.
 

@@ -6,14 +6,18 @@ Every figure here comes from the delay and leak benches run by hand as plain ngs
 
 ## Where the time of an edge goes
 
-At ss_cold, VDDH 1.08 V, on the kept lane (delay bench, nominal):
+At ss_cold, VDDH 1.08 V, VDDL 0.5 V, nominal, from the delay deck run by hand on the kept schematic. The upper rows have the first wire estimates (1 fF on each coupled node), the lower ones the wire loads extracted from the first drawing (4 fF on GA and GP, 7 fF on N1, 10 fF on IN). Times run from IN crossing half VDDL.
 
-| Edge | IN 50% to 90% (or 10%) | Gate moves | N1 crosses half VDDH | OUT crosses half VDDH |
-|---|---|---|---|---|
-| rising | 1.7 ns | GA starts with IN, 0.2 V above VDDL at the end | 1.0 ns after IN at 50% | 2.4 ns |
-| falling | 2.5 ns | GP follows IN down by about 0.4 V | 3.8 ns after IN at 50% | 4.9 ns |
+| Wiring | Edge | IN to 90% (or 10%) | Gate before and after the edge | N1 at half VDDH | OUT at half VDDH |
+|---|---|---|---|---|---|
+| 1 fF | rising, after a 500 ns low hold | 2.57 ns | GA 0.44 to 0.68 V | 1.89 ns | 2.63 ns |
+| 1 fF | falling, first of the 10 ns pulses | 3.26 ns | GP 0.74 to 0.49 V | 3.88 ns | 4.55 ns |
+| 1 fF | falling, after a 500 ns high hold | 3.56 ns | GP 0.64 to 0.40 V | 2.07 ns | 2.66 ns |
+| extracted | rising, after a 500 ns low hold | 4.84 ns | GA 0.47 to 0.63 V | 3.83 ns | 4.90 ns |
+| extracted | falling, first of the 10 ns pulses | 4.42 ns | GP 0.77 to 0.57 V | missed | missed |
+| extracted | falling, after a 500 ns high hold | 6.80 ns | GP 0.62 to 0.44 V | 3.72 ns | 4.52 ns |
 
-The rising edge is fast, because GA rests one diode drop above IN and the pull-down acts while IN is still at a third of its swing. The falling edge waits for IN to come within about 0.15 V of ground, because GP starts about 0.35 V above the PMOS threshold at this corner, and the single 1 um pull-up then slews N1 through its cascode. The driver's own slow tail is about half of the falling delay.
+With the first estimates the rising edge is fast, because GA rests one diode drop above IN and the pull-down acts while IN is still at a third of its swing. The falling edge waits for IN to come within about 0.15 V of ground, and the pull-up then slews N1 through its cascode. The output stages take 0.6 to 0.7 ns. With the extracted loads the inv_4 driver sees 15 fF and more, so IN itself takes nearly 5 ns from half swing to 90%, and the wiring on GA and GP takes a third of each boost. The input's own wiring is therefore the first thing to shorten when the lane is drawn again.
 
 ## Versions
 
@@ -26,6 +30,9 @@ The rising edge is fast, because GA rests one diode drop above IN and the pull-d
 | E | Pull-up 1.5 um, 16 fF coupling, bias divided by 16, replica 12 um wide | 1.8 / 5.1 ns | 85 / 152 nA at VDDL 0.5 V | Static met at 1.2 V only; GA's offset current set the low-input current |
 | F | Pull-up 1 um with 19 fF coupling (ratio about 0.8), cascode at 0.2 VDDH, GA offset from five sources in series, GP source from two, follower 1 um by 0.5 um, replica 3 um | 2.4 / 4.9 ns at VDDH 1.08 V, 2.5 / 4.6 ns at 1.32 V | 41 / 49 nA at VDDL 0.5 V, 33 / 24 nA at 1.2 V | Falls too close to 5 ns with mismatch (5.39 ns, one sample of 24) |
 | G | F with a 1.5 um pull-up and 26 fF, a 3 um cascode, an N2 inverter skewed to trip early, and the keeper and static pull-up limited by long devices whose gates sit on VSS, so that N1 carries no long gate | 2.4 / 3.9 ns at VDDH 1.08 V | 48 / 39 nA at VDDL 0.5 V, 40 / 22 nA at 1.2 V | Kept |
+| H | G with the wire loads extracted from the first drawing (4 fF on GA and GP, 7 fF on N1, 10 fF on IN) | misses the 10 ns pulses; tt 3.4 / 5.9 ns worst of 12 samples, sf_cold 2.0 / 5.9 ns nominal | unchanged | Kept as the schematic of record; delay rows pending |
+
+Rows A to G used 1 fF wire estimates. With those, G met the delay rows at ss_cold over 12 samples at both VDDH ends (4.999 ns worst fall, delay bench, schematic; the other corners were run with mismatch only for F, 4.64 ns worst at fs_hot), but the first drawing showed the estimates 4 to 10 times low, and row H is the same schematic with the extracted loads.
 
 The kept lane trades the falling delay at ss_cold against the static current at ff_hot. Both come from how close GP rests to the PMOS threshold. The detector's reference current grows about four times from tt to ff_hot (96 nA to 242 nA in the leak bench), so a rest level that is close enough to the threshold at ss_cold for a 2.5 ns fall draws several hundred nA at ff_hot (versions A and B), and one that meets 50 nA at ff_hot leaves the ss_cold fall near 5 ns. A bias whose current falls with temperature, or a pull-up that is cut while N1 is held low, would move this trade. Neither has been tried yet.
 
