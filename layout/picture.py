@@ -1,5 +1,5 @@
 # Layout pictures
-# Generates doc/CELL.png from build/gds/CELL.gds for each cell in -rd cells=A,B (default gl_lane).
+# Generates doc/CELL.png from build/gds/CELL.gds for each cell in -rd cells=A,B (default gl_detector).
 # Run it after make layout.
 
 import os
@@ -9,8 +9,9 @@ import pya
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 LAYERS = os.path.join(KIT, "libs.tech", "klayout", "tech", "sg13g2.lyp")
-CELLS = globals().get("cells", "gl_lane").split(",")
+CELLS = globals().get("cells", "gl_detector").split(",")
 SCALE = 16
+MAX_WIDTH = 1200
 
 for cell in CELLS:
     gds = os.path.join(ROOT, "build", "gds", cell + ".gds")
@@ -26,8 +27,9 @@ for cell in CELLS:
     box = view.active_cellview().cell.dbbox()
     print("picture: loaded %s, %.1f by %.1f um" % (os.path.relpath(gds, ROOT), box.width(), box.height()))
 
-    # Write a small picture at a fixed scale
-    width, height = int(box.width() * SCALE) + 40, int(box.height() * SCALE) + 40
+    # Write a small picture, at a fixed scale unless the cell is wide
+    scale = min(SCALE, MAX_WIDTH / box.width())
+    width, height = int(box.width() * scale) + 40, int(box.height() * scale) + 40
     view.set_config("background-color", "#ffffff")
     view.save_image_with_options(png, width, height, 0, 0, 0, pya.DBox(), False)
     print("picture: wrote %s, %d by %d pixels" % (os.path.relpath(png, ROOT), width, height))

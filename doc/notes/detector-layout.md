@@ -11,7 +11,7 @@ make layout
 signoff run signoff/gl_detector.toml
 ```
 
-To redraw the picture in doc/gl_detector.png after a change, run `klayout -zz -r layout/gl_detector_png.py`.
+To redraw the picture in doc/gl_detector.png after a change, run `klayout -zz -r layout/picture.py` (which draws every cell named in `-rd cells=`, gl_detector by default).
 
 ![Detector layout](../gl_detector.png)
 

@@ -11,7 +11,7 @@ make layout
 signoff run signoff/gl_lane.toml
 ```
 
-signoff/gl_lane.toml judges DRC, LVS and one figure of the extracted lane (its falling delay at tt), with the detector as a schematic. Once the GDS exists, signoff/guelift.toml simulates the extracted lane in every lane and bank bench. To redraw the picture in doc/gl_lane.png, run `klayout -zz -r layout/picture.py` after `make layout`.
+signoff/gl_lane.toml judges DRC, LVS and one figure of the extracted lane (its falling delay at tt), with the detector as a schematic. Once the GDS exists, signoff/guelift.toml simulates the extracted lane in every lane and bank bench. The picture doc/gl_lane.png was drawn from that earlier GDS by `klayout -zz -rd cells=gl_lane -r layout/picture.py`.
 
 ![Lane layout](../gl_lane.png)
 
