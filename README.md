@@ -21,8 +21,8 @@ Every figure in this section comes from one run of `.ci/run` on a clean clone of
 | function | 10% of VDDH | 100.1% | ss_cold, VDDH 1.08 V, VDDL 0.5 V | missed |
 | stress_peak | 1.45 V | 2.16 V | ss_cold, VDDH 1.32 V | missed |
 | stress_sustained | 1 ns | 953 ns | ss_cold, VDDH 1.32 V | missed |
-| delay_rise | 5 ns | no edge at ss_cold (23 of 120 runs over 5 ns) | VDDL 0.5 V, 12 samples | missed |
-| delay_fall | 5 ns | no edge at ss_cold (68 of 120 runs over 5 ns) | VDDL 0.5 V, 12 samples | missed |
+| delay_rise | 5 ns | no edge at ss_cold and sf_cold; 3.59 ns at tt, 3.03 ns at ff_hot, 4.08 ns at fs_hot | VDDL 0.5 V, 12 samples at each VDDH end | missed |
+| delay_fall | 5 ns | no edge at ss_cold, 26.1 ns at sf_cold, 5.95 ns at tt, 6.03 ns at ff_hot, 7.10 ns at fs_hot | VDDL 0.5 V, 12 samples at each VDDH end | missed |
 | duty_distortion | 5 points | -1.65 points | fs_hot, VDDL 0.6 V | met |
 | lane_static_high | 50 nA | 47.9 nA | ff_hot, VDDL 0.5 V | met |
 | lane_static_low | 50 nA | 39.5 nA | ff_hot, VDDL 0.5 V | met |
