@@ -29,7 +29,7 @@ Every figure in this section comes from one run of `.ci/run` on a clean clone of
 | macro_static | 2 uA | 1.36 uA | tt, VDDL 0.5 V | met |
 | isolation_off | 10% of VDDH | 0.00043% | ff_hot | met |
 | isolation_ramp | 10% of VDDH | 0.0098% | ff_hot, 10 us ramp to 0.5 V | met |
-| wake_time | 500 ns | no value in 8 of 20 runs (operating point at ss_cold) | ss_cold | missed |
+| wake_time | 500 ns | 339 ns at tt; no value at ss_cold (operating point) and sf_cold (live phase left two lanes unset) | 100 ns and 10 us ramps | missed |
 | valid_rise | 0.5 V | 0.466 V | ff_hot, VDDH 1.32 V, 16 samples, extracted | met |
 | valid_fall | 0.3 V | 0.321 V | sf_cold, VDDH 1.08 V, 16 samples, extracted | met |
 | detector_startup | 10 us | 4.85 us | sf_cold, VDDL 0 V, extracted | met |
