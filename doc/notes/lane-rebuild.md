@@ -44,7 +44,7 @@ The stress bench (schematic, by itself at one corner) still fails. The last figu
 
 ## Live scaling and wake
 
-After a falling edge at VDDL 1.2 V, GP lies about 1 V under its rest level, and the nA source on GP would need microseconds to restore it. The lanes then stuck once VDDL had scaled down to 0.5 V. XMgd, a diode from the rest line VGP, now catches GP one threshold under its rest, and at ff_hot the lanes then follow the 10 ns pulses after the sweep down (stress bench, follow_pct 0.0005%).
+After a falling edge at VDDL 1.2 V, GP lies about 1 V under its rest level, and the nA source on GP would need microseconds to restore it. The lanes then stuck once VDDL had scaled down to 0.5 V. XMgd, a diode from the rest line VGP, now catches GP one threshold under its rest, and at ff_hot the lanes then follow the 10 ns pulses after the sweep down (stress bench, follow_pct 0.0005%). That was with the 1 fF wire estimates. With the extracted loads, the CI run of commit 892376e shows the lanes missing those pulses at every corner (follow_pct 100).
 
 At tt and ss_cold they still do not, and the wake bench gives 680 to 702 ns at ss_cold. Both come from GA. While BOOST is low or VDDL is not valid, GA is held at its input, and once the offset is switched on, a few hundred pA must lift GA by a diode drop through about 5 fF, which takes microseconds at ss_cold. A start-up path that presets GA from a stronger copy of the offset would close both, and has not been built yet.
 
