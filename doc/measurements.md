@@ -58,7 +58,7 @@ The measurement prints the lane, time and level of the worst sample on a line th
 
 ## Live phase
 
-The isolation and wake benches set each latch by running the bank live before isolating it, because an `.ic` on a latch node is overridden by the isolation clear. With `--live-before T`, the measurement finds the last rise of ISO before T, which ends the live phase, and prints each output's level there on a line that begins with `live:`, beside the lane's input level at the end of the run. Each lane listed in `--opposite` must end the live phase in the state opposite to its final input, otherwise the case was not set up and the measurement fails.
+The isolation and wake benches set each latch by running the bank live before isolating it, because an `.ic` on a latch node is overridden by the isolation clear. With `--live-before T`, the measurement finds the last rise of ISO before T, which ends the live phase, and prints each output's level 5 ns before it on a line that begins with `live:`, beside the lane's input level at the end of the run. It samples 5 ns early because the clamp pulls the outputs low within a gate delay of ISO. Where VDDL ends below 0.1 V, every input reads as low, because its level then means nothing. Each lane listed in `--opposite` must end the live phase in the state opposite to its final input, otherwise the case was not set up and the measurement fails.
 
 ## Device stress
 
