@@ -6,6 +6,14 @@ import sys
 
 import pya
 
+
+# Stop with a message and a failing status
+# KLayout exits with status 0 and prints nothing for sys.exit("text"), so a broken drawing would look built.
+def fail(message):
+    print(message)
+    sys.exit(1)
+
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "ip", "gl_detector.sp")
 OUTPUT = os.path.join(ROOT, "build", "gds", "gl_detector.gds")
@@ -103,7 +111,7 @@ class Block:
     def pcell(self, name, x, y, mirror=False, rotate=0, **params):
         cell = self.layout.create_cell(name, "SG13_dev", params)
         if cell is None:
-            sys.exit("PCell %s not found; set KLAYOUT_PATH to the kit's klayout folder" % name)
+            fail("PCell %s not found; set KLAYOUT_PATH to the kit's klayout folder" % name)
         trans = pya.DTrans(rotate, mirror, x, y)
         self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
         return cell
@@ -273,7 +281,7 @@ def draw_caps(block, devices, x0, y0):
             if all(abs(place - other) >= PAD + 0.25 for other in taken):
                 taken.append(place)
                 return place
-        sys.exit("gl_detector: no free place for a capacitor stub near x %.1f" % start)
+        fail("gl_detector: no free place for a capacitor stub near x %.1f" % start)
 
     x = x0
     for name in CAPS:
@@ -305,7 +313,7 @@ def wire(block, y_channel):
     nets = {pin[0] for pin in block.pins}
     missing = nets - set(TRACKS)
     if missing:
-        sys.exit("gl_detector: no track for %s" % ", ".join(sorted(missing)))
+        fail("gl_detector: no track for %s" % ", ".join(sorted(missing)))
     track = {net: y_channel + i * TRACK_PITCH for i, net in enumerate(TRACKS) if net}
     spans = {net: [None, None] for net in nets}
     vertical = {2: [], 4: []}

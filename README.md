@@ -89,7 +89,7 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 | Folder | Contents |
 |---|---|
 | ip/ | the circuits, one block a file |
-| layout/ | the KLayout scripts that draw the detector and the lane, and the one that draws their pictures |
+| layout/ | the KLayout script that draws the detector, and the one that draws the pictures of drawn cells |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | benches/ | the ngspice decks, and the generator of the pattern sources |
 | measure/ | the measurements that the benches' post commands run |

@@ -1,17 +1,10 @@
 # Lane layout
 
-This drawing is of the lane's schematic at commit d444731. The schematic has changed since (a rest line VGP and its diode XMgd, one long offset source in place of five, limited keeper and static pull-up, the footer and the static stack reordered), so the script no longer matches ip/gl_lane.sp, the lane has no layout key in signoff/guelift.toml, and signoff/gl_lane.toml is not in the project. The figures below stand for that earlier drawing. What they taught is in the schematic: its wire estimates on GA, GP, N1 and IN are now the extracted ones.
+This drawing is of the lane's schematic at commit d444731. The schematic has changed since (a rest line VGP and its diode XMgd, one long offset source in place of five, limited keeper and static pull-up, the footer and the static stack reordered), so its script, layout/gl_lane.py, was removed after commit 892376e (read it there), the lane has no layout key in signoff/guelift.toml, and signoff/gl_lane.toml is not in the project. The figures below stand for that earlier drawing. What they taught is in the schematic: its wire estimates on GA, GP, N1 and IN are now the extracted ones.
 
-One lane is drawn by a KLayout script, layout/gl_lane.py, which places the kit's PCells (library SG13_dev) and wires them for this block alone. The script reads every device's size and nets from ip/gl_lane.sp, so a change of size on the schematic needs no edit of the script. The tables at the top of the script only say where each device goes and how the channel tracks are shared. The top cell is gl_lane, and the GDS goes to build/gds/gl_lane.gds, which is never committed.
+One lane was drawn by a KLayout script, layout/gl_lane.py, which placed the kit's PCells (library SG13_dev) and wires them for this block alone. The script reads every device's size and nets from ip/gl_lane.sp, so a change of size on the schematic needs no edit of the script. The tables at the top of the script only say where each device goes and how the channel tracks are shared. The top cell is gl_lane, and the GDS goes to build/gds/gl_lane.gds, which is never committed.
 
-To build the lane and check it, run:
-
-```
-make layout
-signoff run signoff/gl_lane.toml
-```
-
-signoff/gl_lane.toml judges DRC, LVS and one figure of the extracted lane (its falling delay at tt), with the detector as a schematic. Once the GDS exists, signoff/guelift.toml simulates the extracted lane in every lane and bank bench. The picture doc/gl_lane.png was drawn from that earlier GDS by `klayout -zz -rd cells=gl_lane -r layout/picture.py`.
+The drawing was checked with a configuration of kind analog, gl_lane.toml, that judged DRC, LVS and one figure of the extracted lane (its falling delay at tt) with the detector as a schematic, and the macro's benches were run on the extraction by hand through a layout key for gl_lane. Neither is in the project while the drawing lags the schematic. The picture doc/gl_lane.png was drawn from that GDS by `klayout -zz -rd cells=gl_lane -r layout/picture.py`.
 
 ![Lane layout](../gl_lane.png)
 
@@ -71,7 +64,7 @@ Each port is labelled on a Metal2 pad (10/25) at the left end of its track, in t
 
 ## Results
 
-DRC and LVS come from `signoff run signoff/gl_lane.toml` on commit 26b104b. The delay, duty and leak figures come from `signoff sim signoff/guelift.toml BENCH --corner CORNER`, nominal (`--samples 0 --at vddl=0.5` for the delay), with the lane and the detector extracted. The schematic figures come from the same commands with `--schematic` on commit d444731, whose lane still carried its wire estimates.
+DRC and LVS come from `signoff run` on that configuration. The delay, duty and leak figures come from `signoff sim signoff/guelift.toml BENCH --corner CORNER`, nominal (`--samples 0 --at vddl=0.5` for the delay), with the lane and the detector extracted. The schematic figures come from the same commands with `--schematic` on commit d444731, whose lane still carried its wire estimates.
 
 | Check | Result |
 |---|---|
@@ -108,11 +101,11 @@ Each entry gives what failed, the cause and the fix. Figures are nominal runs of
 
 | Layout | Failure | Cause | Fix | Rise / fall |
 |---|---|---|---|---|
-| First drawing (864c4ff), every net on a channel track at 0.65 um pitch, capacitors with stubs to the channel | The lane missed its edges: 53 ns rising, 553 ns falling, 55 mV of boost | Wiring of 7.3 fF on GA, 16.6 fF on N1 and 13.6 fF on IN against estimates of 1 to 1.5 fF, mostly from neighbouring Metal3 tracks (0.2 fF/um at 0.26 um spacing) | Hand runs of the extracted deck without wiring capacitors gave 1.0 / 1.5 ns, so the wiring was the whole cause; the rows below cut it | 53.3 / 552.7 ns |
-| XMka beside the GA devices, capacitors landed on pins, straight strips, empty tracks beside the sensitive nets (7643178) | Rise still slow | GA 4.8 fF and N1 8.2 fF | GA on a Metal2 bar with no track (1caeded) | 6.05 / 2.62 ns, then 5.21 / 2.87 ns |
-| Lifted tap in place of the mid-row tap, narrower well gaps (11d8528) | Rise still slow | N1 spread over 19 um and crossed twice | 0.9 um track pitch, the bottom N1 pins on one bar (9b139f3) | 4.88 / 2.92 ns, then 4.24 / 2.90 ns |
-| Stack with sa at its top device | Rise still slow | sa (5.3 fF) loads GA through XMka; a hand run without it gave 2.90 ns rising | Stack reversed, then split into two chains so that sa and GP both leave on the side of their devices (f614c01, 02ab791) | 3.91 / 3.15 ns, then 3.73 / 3.28 ns |
-| VDDL inverter at the left end | Lane on the edge of working at ss_cold, VDDH 1.08 V | IN spread over 21 um | XMip and XMib moved beside the coupled devices (26b104b) | 3.66 / 3.24 ns; ss_cold 5.62 / 7.79 ns |
+| First drawing, every net on a channel track at 0.65 um pitch, capacitors with stubs to the channel | The lane missed its edges: 53 ns rising, 553 ns falling, 55 mV of boost | Wiring of 7.3 fF on GA, 16.6 fF on N1 and 13.6 fF on IN against estimates of 1 to 1.5 fF, mostly from neighbouring Metal3 tracks (0.2 fF/um at 0.26 um spacing) | Hand runs of the extracted deck without wiring capacitors gave 1.0 / 1.5 ns, so the wiring was the whole cause; the rows below cut it | 53.3 / 552.7 ns |
+| XMka beside the GA devices, capacitors landed on pins, straight strips, empty tracks beside the sensitive nets | Rise still slow | GA 4.8 fF and N1 8.2 fF | GA on a Metal2 bar with no track | 6.05 / 2.62 ns, then 5.21 / 2.87 ns |
+| Lifted tap in place of the mid-row tap, narrower well gaps | Rise still slow | N1 spread over 19 um and crossed twice | 0.9 um track pitch, the bottom N1 pins on one bar | 4.88 / 2.92 ns, then 4.24 / 2.90 ns |
+| Stack with sa at its top device | Rise still slow | sa (5.3 fF) loads GA through XMka; a hand run without it gave 2.90 ns rising | Stack reversed, then split into two chains so that sa and GP both leave on the side of their devices (, ) | 3.91 / 3.15 ns, then 3.73 / 3.28 ns |
+| VDDL inverter at the left end | Lane on the edge of working at ss_cold, VDDH 1.08 V | IN spread over 21 um | XMip and XMib moved beside the coupled devices | 3.66 / 3.24 ns; ss_cold 5.62 / 7.79 ns |
 
 At ss_cold, VDDH 1.08 V, hand runs of the final extracted deck show how little margin is left. Without any wiring capacitance the lane gives 2.03 ns rising and 2.91 ns falling with 228 mV of boost. Removing the wiring of GA, sa, N1, IN or GP alone gives 4.6 to 5.3 ns rising and 5.5 to 8.4 ns falling. A layout alone will not bring the lane under 5 ns there; the lane needs more boost margin in the schematic.
 

@@ -2,11 +2,11 @@
 
 The first cut put an input NAND and an inverter in VDDL before the boosted gate and gave no edge at ss_cold. The lane now couples IN through cap_cmim capacitors straight into the gate of the pull-down XMn1 (GA) and the gate of the pull-up XMp1 (GP), both on the latch node N1. This note keeps the versions that were simulated on the way, with what changed and what they gave, so that you can see why the kept lane looks as it does.
 
-Every figure here comes from the delay and leak benches run by hand as plain ngspice decks at one corner, on the schematic with wire estimates, with an inv_4 driver from VDDL at 0.5 V and a 10 ns pulse train followed by 500 ns holds. Unless a row says otherwise, the bias came from the detector's own reference and the figures are nominal, without mismatch. The worst falling edge is always the first periodic one after a long low hold.
+The figures here come from the delay and leak decks at one corner, run by hand or through `signoff sim`, on the schematic with an inv_4 driver from VDDL at 0.5 V and a 10 ns pulse train followed by 500 ns holds. Unless a line says otherwise, the wire estimates are the first ones (1 fF on each coupled node), the bias came from the detector's own reference, and the figures are nominal, without mismatch. Figures from the CI run of commit 892376e say so. The worst falling edge is always the first periodic one after a long low hold.
 
 ## Where the time of an edge goes
 
-At ss_cold, VDDH 1.08 V, VDDL 0.5 V, nominal, from the delay deck run by hand on the kept schematic. The upper rows have the first wire estimates (1 fF on each coupled node), the lower ones the wire loads extracted from the first drawing (4 fF on GA and GP, 7 fF on N1, 10 fF on IN). Times run from IN crossing half VDDL.
+At ss_cold, VDDH 1.08 V, VDDL 0.5 V, nominal, from the delay deck run by hand. The upper rows are of the lane one step before its final footer order (footer above the pull-down), whose first periodic fall was 0.4 ns slower than the kept lane's 4.1 ns; the lower rows are of the kept lane. The upper rows have the first wire estimates (1 fF on each coupled node), the lower ones the wire loads extracted from the first drawing (4 fF on GA and GP, 7 fF on N1, 10 fF on IN). Times run from IN crossing half VDDL.
 
 | Wiring | Edge | IN to 90% (or 10%) | Gate before and after the edge | N1 at half VDDH | OUT at half VDDH |
 |---|---|---|---|---|---|
@@ -34,28 +34,28 @@ With the first estimates the rising edge is fast, because GA rests one diode dro
 
 Rows A to G used 1 fF wire estimates. With those, G met the delay rows at ss_cold over 12 samples at both VDDH ends (4.999 ns worst fall, delay bench, schematic; the other corners were run with mismatch only for F, 4.64 ns worst at fs_hot), but the first drawing showed the estimates 4 to 10 times low, and row H is the same schematic with the extracted loads.
 
-The kept lane trades the falling delay at ss_cold against the static current at ff_hot. Both come from how close GP rests to the PMOS threshold. The detector's reference current grows about four times from tt to ff_hot (96 nA to 242 nA in the leak bench), so a rest level that is close enough to the threshold at ss_cold for a 2.5 ns fall draws several hundred nA at ff_hot (versions A and B), and one that meets 50 nA at ff_hot leaves the ss_cold fall near 5 ns. A bias whose current falls with temperature, or a pull-up that is cut while N1 is held low, would move this trade. Neither has been tried yet.
+The kept lane trades the falling delay at ss_cold against the static current at ff_hot. Both come from how close GP rests to the PMOS threshold. The detector's reference current grows about four times from tt to ff_hot (96 nA to 242 nA, leak deck by hand, schematic), so a rest level that is close enough to the threshold at ss_cold for a 2.5 ns fall draws several hundred nA at ff_hot (versions A and B), and one that meets 50 nA at ff_hot leaves the ss_cold fall near 5 ns. A bias whose current falls with temperature, or a pull-up that is cut while N1 is held low, would move this trade. Neither has been tried yet.
 
 ## Stress of the coupled pull-up gate
 
-With a coupling ratio of 0.8, GP rises about 0.7 V above its rest level when IN rises after a long low hold, which is 1.96 V at ff_hot, VDDH 1.32 V and VDDL 1.2 V (delay bench by hand). The pull-up's drain therefore sits behind a cascode whose gate is the detector's tap at 10/49 of VDDH, so the pull-up never sees more than about 1.4 V between gate and drain. The follower and the source on GP have their gates at VX and PBL, so neither sees the peak.
+With a coupling ratio of 0.8, GP rises about 0.7 V above its rest level when IN rises after a long low hold, which is 1.96 V at ff_hot, VDDH 1.32 V and VDDL 1.2 V (delay deck by hand, schematic with 1 fF wire estimates). The pull-up's drain therefore sits behind a cascode whose gate is the detector's tap at 10/49 of VDDH, so the pull-up never sees more than about 1.4 V between gate and drain. The follower and the source on GP have their gates at VX and PBL, so neither sees the peak.
 
-The stress bench (schematic, by itself at one corner) still fails. The last figures are 2.18 V at ss_cold and 2.15 V at tt, VDDH 1.32 V, on the static-path stack as VDDL collapses in 10 ns, and several hundred ns of a node a few millivolts outside a 1.32 V rail pair. These rows stay on the pending list.
+The stress rows still fail. In the CI run of commit 892376e (schematic lanes, extracted detector) the peak was 2.16 V at ss_cold and VDDH 1.32 V, on the drain-bulk pair of a lane's xms2 about 6 ns after VDDL starts its 10 ns collapse, and the longest time above 1.32 V was 953 ns, on a device of the extracted detector. These rows stay on the pending list.
 
 ## Live scaling and wake
 
-After a falling edge at VDDL 1.2 V, GP lies about 1 V under its rest level, and the nA source on GP would need microseconds to restore it. The lanes then stuck once VDDL had scaled down to 0.5 V. XMgd, a diode from the rest line VGP, now catches GP one threshold under its rest, and at ff_hot the lanes then follow the 10 ns pulses after the sweep down (stress bench, follow_pct 0.0005%). That was with the 1 fF wire estimates. With the extracted loads, the CI run of commit 892376e shows the lanes missing those pulses at every corner (follow_pct 100).
+After a falling edge at VDDL 1.2 V, GP lies about 1 V under its rest level, and the nA source on GP would need microseconds to restore it. The lanes then stuck once VDDL had scaled down to 0.5 V. XMgd, a diode from the rest line VGP, now catches GP one threshold under its rest. With the 1 fF wire estimates the lanes then followed the 10 ns pulses after the sweep down at ff_hot (stress bench alone, schematic, follow_pct 0.0005%) but not at tt or ss_cold, and the wake bench alone gave 680 to 702 ns at ss_cold. With the extracted loads, the CI run of commit 892376e shows the lanes missing those pulses at every corner (follow_pct 100).
 
-At tt and ss_cold they still do not, and the wake bench gives 680 to 702 ns at ss_cold. Both come from GA. While BOOST is low or VDDL is not valid, GA is held at its input, and once the offset is switched on, a few hundred pA must lift GA by a diode drop through about 5 fF, which takes microseconds at ss_cold. A start-up path that presets GA from a stronger copy of the offset would close both, and has not been built yet.
+The misses at tt and ss_cold, and the slow wake, come from GA. While BOOST is low or VDDL is not valid, GA is held at its input, and once the offset is switched on, a few hundred pA must lift GA by a diode drop through about 5 fF, which takes microseconds at ss_cold. A start-up path that presets GA from a stronger copy of the offset would close both, and has not been built yet.
 
 ## Operating point at ss_cold
 
 Several operating-point failures were found and mended on the way, each a node whose only DC path carried picoamperes at -20 C:
 - GA with BOOST low, when only the offset diode touched it. XMga now shorts GA to IN while the offset is cut, and the offset source drives GA directly, so there is no node between a source and a switch.
-- The node between the footer and the pull-down while both were off. The footer sits above the pull-down, and XMnd holds the node low while the lane is isolated.
+- The node between the pull-down and the footer while both were off. XMnd holds that node low while the lane is isolated; with the footer above the pull-down instead, the falling edge at ss_cold lost 0.6 ns.
 - The delay bench at ss_cold and VDDH 1.08 V stopped with "timestep too small" 44 ns into the run, and `.option trtol=1` in the deck cleared it, as it had in the stress bench.
 - The isolation benches with VDDH up and VDDL at 0 V from the start. They now raise VDDH from 0 V in 40 ns.
 
 ## Lane bias
 
-gl_bias sinks two equal currents from the detector's NBIAS through long NMOS pairs. One feeds the diode that sets PBL, the line of the lanes' offset sources. The other runs through a PMOS diode three lane pull-ups wide (VGP) and a second diode matched to the lanes' followers (VX). Every line is decoupled to VSS, so it starts low at power-up and its diode pulls it up at once. With 216 fF on VX and VGP the lines took 12 us to settle within 10 mV at ss_cold; with 54 fF they settle within the reference's own start-up, 4.8 us (startup bench, ss_cold, schematic).
+gl_bias sinks two equal currents from the detector's NBIAS through long NMOS pairs. One feeds the diode that sets PBL, the line of the lanes' offset sources. The other runs through a PMOS diode two lane pull-ups wide (VGP) and a second diode matched to the lanes' followers (VX). Every line is decoupled to VSS, so it starts low at power-up and its diode pulls it up at once. With 216 fF on VX and VGP the lines took 12 us to settle within 10 mV at ss_cold; with 54 fF they settle within the reference's own start-up, 4.8 us (startup bench alone at ss_cold, extracted detector with the schematic bias block).
