@@ -13,7 +13,7 @@ Guelift is an eight-lane up-level-shifter hard macro on IHP SG13G2. Each lane ca
 ```
 ## Results
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 892376e, on 2026-12-20, with an empty HOME, which took 3292 s (55 minutes) on 8 cores. The lane and the bank are simulated as schematics with junction areas and wire estimates; the estimates on the lane's coupled nodes and input are the ones extracted from its first drawing. The detector is drawn, and every row that uses it simulates its extraction. The last lines of the run were SIGNOFF PASS for gl_detector and SIGNOFF OPEN for guelift and guelift_project: every row that failed is on the pending list.
+Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 892376e, on 2026-12-20, with an empty HOME, which took 3292 s (55 minutes) on 8 cores. The lane and the bank are simulated as schematics with junction areas and wire estimates; the estimates on the lane's coupled nodes and input are the ones extracted from its first drawing. The detector is drawn, and every row that uses it simulates its extraction. The last lines of the run were SIGNOFF PASS for gl_detector and SIGNOFF OPEN for guelift and guelift_project: every row that failed is on the pending list. A second run of `.ci/run` on a clean clone of commit 49630ee, with the locked limits beside it, gave the same figures and verdicts in 3046 s, and printed 380 CPU-minutes (378 user, 1.6 system).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|

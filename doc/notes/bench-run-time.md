@@ -65,3 +65,5 @@ This run of `.ci/run` on a clean clone took 3292 s of wall time on 8 cores. The 
 | | Total | 430 | 411.5 |
 
 The delay bench costs 50 s a run, four times the first cut's, because each run holds three lanes, the extracted detector and two 500 ns holds, and lanes that miss their edges at ss_cold take many more time points. The detector rows cost 22 s a run on the extraction, against 7 s on the schematic, over 160 mismatch runs. The faults check reran detector_startup at every corner (26 s of wall time) besides. These have not been cut yet. The first things to try are the delay bench without its informative inv_1 and BOOST-low lanes in the mismatch runs (a separate bench of one run a corner), the default truncation error where the new lane no longer needs trtol=1, and fewer points in the 10 us wake runs where no lane switches.
+
+The run of commit 49630ee, which `.ci/run` now closes with the CPU time of every process it started, gave the same figures in 3046 s of wall time and 380 CPU-minutes (378 user, 1.6 system), over twice the 180 aimed at.
