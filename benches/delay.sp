@@ -17,7 +17,7 @@ VL vddl 0 {vddl}
 
 * Bias from the detector's reference, as in the bank
 XDET vddl valid boost_detector vddh 0 pbias nbias vcasp gl_detector
-XBIAS pbl vx vgp vddh 0 nbias gl_bias
+XBIAS pbl vx vgp vddh 0 nbias boost_on valid pre gl_bias
 
 * Enables, BOOST high on the main lane and low on the unboosted one
 VEN en_src 0 {vdd}
@@ -37,9 +37,9 @@ XDRU in_off src vddl 0 sg13g2_inv_4
 XDR1 in_weak src vddl 0 sg13g2_inv_1
 
 * Lanes under test
-XDUT in_dut en valid boost_on out_dut vddl vddh 0 pbl vx vgp vcasp gl_lane
-XOFF in_off en valid boost_off out_off vddl vddh 0 pbl vx vgp vcasp gl_lane
-XWEAK in_weak en valid boost_on out_weak vddl vddh 0 pbl vx vgp vcasp gl_lane
+XDUT in_dut en valid boost_on out_dut vddl vddh 0 pbl vx vgp vcasp pre gl_lane
+XOFF in_off en valid boost_off out_off vddl vddh 0 pbl vx vgp vcasp pre gl_lane
+XWEAK in_weak en valid boost_on out_weak vddl vddh 0 pbl vx vgp vcasp pre gl_lane
 
 * Output loads, a buf_1 input and 20 fF of wire each
 XLD load out_dut vddh_bench 0 sg13g2_buf_1

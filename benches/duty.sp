@@ -13,7 +13,7 @@ VL vddl 0 {vddl}
 
 * detector and lane bias, as in the bank
 XDET vddl valid boost vddh 0 pbias nbias vcasp gl_detector
-XBIAS pbl vx vgp vddh 0 nbias gl_bias
+XBIAS pbl vx vgp vddh 0 nbias boost valid pre gl_bias
 
 * enable from a kit buffer
 VEN en_src 0 {vdd}
@@ -24,7 +24,7 @@ VSRC src 0 pulse({vddl} 0 10n 100p 100p 9.9n 20n)
 XDRV in src vddl 0 sg13g2_inv_4
 
 * lane under test, loaded with a buf_1 input and 20 fF of wire
-XDUT in en valid boost out vddl vddh 0 pbl vx vgp vcasp gl_lane
+XDUT in en valid boost out vddl vddh 0 pbl vx vgp vcasp pre gl_lane
 XLD loaded out vddh 0 sg13g2_buf_1
 XWO out 0 cparasitic c=20f
 

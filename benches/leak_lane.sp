@@ -13,7 +13,7 @@ VL vddl 0 {vddl}
 
 * detector and lane bias on the bench's VDDH, so only the lanes' own current is measured
 XDET vddl valid boost vddh_bench 0 pbias nbias vcasp gl_detector
-XBIAS pbl vx vgp vddh_bench 0 nbias gl_bias
+XBIAS pbl vx vgp vddh_bench 0 nbias boost valid pre gl_bias
 
 * enable after a clear
 VEN en_src 0 pwl(0 0 5n 0 5.1n {vdd})
@@ -24,8 +24,8 @@ XDH in_high 0 vddl 0 sg13g2_inv_4
 XDL in_low vddl vddl 0 sg13g2_inv_4
 
 * lanes under test
-XHIGH in_high en valid boost out_high vddl vddh_high 0 pbl vx vgp vcasp gl_lane
-XLOW in_low en valid boost out_low vddl vddh_low 0 pbl vx vgp vcasp gl_lane
+XHIGH in_high en valid boost out_high vddl vddh_high 0 pbl vx vgp vcasp pre gl_lane
+XLOW in_low en valid boost out_low vddl vddh_low 0 pbl vx vgp vcasp pre gl_lane
 
 * output loads
 XLH load_high out_high vddh_bench 0 sg13g2_buf_1

@@ -29,7 +29,7 @@ cboost_wire boost 0 30f
 
 * Lane bias
 * The bias block loads the reference as the bank does, and its lines settle with it.
-xbias pbl vx vgp vddh 0 nbias gl_bias
+xbias pbl vx vgp vddh 0 nbias boost valid pre gl_bias
 cbias_wire pbias 0 20f
 cnbias_wire nbias 0 20f
 ccasp_wire vcasp 0 20f

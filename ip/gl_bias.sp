@@ -1,6 +1,6 @@
 * Guelift lane bias
 
-.subckt gl_bias PBL VX VGP VDDH VSS NBIAS
+.subckt gl_bias PBL VX VGP VDDH VSS NBIAS BOOST VALID PRE
 
 * Sink two equal currents from the reference
 XMs1 VX NBIAS s1 VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.7u pd=1.7u
@@ -21,8 +21,40 @@ XCx VX VSS cap_cmim w=6u l=6u
 XCp PBL VSS cap_cmim w=6u l=6u
 XCg VGP VSS cap_cmim w=6u l=6u
 
+* Detect the lanes' offset switching on
+XMa1 offn BOOST a1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.06p ps=1.3u pd=0.7u
+XMa2 a1 VALID VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.06p ad=0.1p ps=0.7u pd=1.3u
+XMa3 offn BOOST VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMa4 offn VALID VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMa5 offp offn VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMa6 offp offn VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+
+* Time the preset window
+* A copy of the reference discharges the timing node, so the window is a few hundred ns long and tracks the
+* lanes' offset current. The node is set high again at once whenever the offset is switched off.
+XMd1 timer offp VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMd2 timer offp d2 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.06p ps=1.3u pd=0.7u
+XMd3 d2 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XCd timer VSS cap_cmim w=3u l=3u
+
+* Snap the timer's slow ramp
+* Once the inverter starts to flip, XMd6 pulls the timer down, so the window closes in a few ns.
+XMd4 expired timer VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMd5 expired timer VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMd6 timer expired d6 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.06p ps=1.3u pd=0.7u
+XMd7 d6 offp VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.06p ad=0.1p ps=0.7u pd=1.3u      $ off with the offset, so XMd1 resets the timer unopposed
+
+* Pull PRE low while the offset is on and the timer has not expired
+XMw1 window offn w1 VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.06p ps=1.3u pd=0.7u
+XMw2 w1 expired VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.06p ad=0.1p ps=0.7u pd=1.3u
+XMw3 window offn VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMw4 window expired VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMw5 PRE window VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMw6 PRE window VDDH VDDH sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
+
 * Estimate wires
 XWx VX VSS cparasitic c=3f
 XWp PBL VSS cparasitic c=3f
 XWg VGP VSS cparasitic c=1f
+XWr PRE VSS cparasitic c=1f
 .ends gl_bias

@@ -1,15 +1,15 @@
 * Guelift lane
 
-.subckt gl_lane IN EN VALID BOOST OUT VDDL VDDH VSS PBL VX VGP VCASP
+.subckt gl_lane IN EN VALID BOOST OUT VDDL VDDH VSS PBL VX VGP VCASP PRE
 
 * Decode the enables
 * The offset follows VALID rather than EN, so an isolated lane keeps GA at its rest level for the release.
 XMe1 enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-XMe2 enb EN VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMe2 enb EN VDDH VDDH sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u   $ long, to cut its leakage at ff_hot; no edge waits on it
 XMe3 offn BOOST e3 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.06p ps=1.3u pd=0.7u
 XMe4 e3 VALID VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.06p ad=0.1p ps=0.7u pd=1.3u
-XMe5 offn BOOST VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-XMe6 offn VALID VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMe5 offn BOOST VDDH VDDH sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMe6 offn VALID VDDH VDDH sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
 * Couple the input edge into both boosted gates
 XCa GA IN cap_cmim w=3u l=3u           $ 13.5 fF on about 4 fF of gate, so GA takes about 0.75 of each edge
@@ -17,10 +17,18 @@ XCp GP IN cap_cmim w=4.2u l=4.2u       $ 26 fF on about 7 fF, a near 0.8, which 
 
 * Rest GA one diode drop above its input
 * One long source, as long as five bias units in series, keeps XMn1's rest current down at ff_hot.
-* The offset is cut by shorting GA to IN, so that no node is left between the source and a switch.
-XMsa GA PBL VDDH VDDH sg13_lv_pmos w=0.15u l=50u as=0.05p ad=0.05p ps=1u pd=1u
+* The offset is cut by switching the source off and shorting GA to IN. The short alone held GA at IN only while
+* IN was low: with IN high at VDDL 1.2 V the source lifted GA to VDDH.
+XMss sa offn VDDH VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
+XMsa GA PBL sa VDDH sg13_lv_pmos w=0.15u l=50u as=0.05p ad=0.05p ps=1u pd=1u
 XMda GA GA IN VSS sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=2.36u pd=2.36u         $ offset diode, as wide as XMn1 so its rest current tracks
 XMga GA offn IN VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u         $ cuts the offset above the BOOST trip and while VDDL is not valid
+
+* Preset GA when the offset is switched on
+* The bias block pulls PRE low for a few hundred ns after BOOST and VALID are both high, so this short copy of
+* XMsa lifts GA by its offset in about 200 ns rather than microseconds.
+XMsw sk PRE VDDH VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
+XMsk GA PBL sk VDDH sg13_lv_pmos w=0.15u l=1.5u as=0.05p ad=0.05p ps=1u pd=1u         $ about 30 times XMsa, few enough that the keeper still holds N1
 
 * Rest GP just under the PMOS threshold
 * The follower has the density of the bias block's replica, so GP rests at VGP, where XMr1 sits.
@@ -42,7 +50,7 @@ XMpc N1 VCASP pc VDDH sg13_lv_pmos w=3u l=0.13u as=0.54p ad=0.54p ps=3.36u pd=3.
 * Hold N1 high and clear it while isolated
 XMkh N1 N2 kl VDDH sg13_lv_pmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=1u pd=1u
 XMkl kl VSS VDDH VDDH sg13_lv_pmos w=0.15u l=4u as=0.05p ad=0.05p ps=1u pd=1u             $ limits the keeper, so XMn1 wins easily; its long gate sits on VDDH and VSS, not on N1
-XMcl N1 EN VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMcl N1 EN VDDH VDDH sg13_lv_pmos w=0.3u l=0.3u as=0.1p ad=0.1p ps=1.3u pd=1.3u   $ 0.3 um long for leakage; it has the whole isolation time to set N1
 
 * Resolve a steady low input
 XMib inb IN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
@@ -65,11 +73,12 @@ XMo5 OUT outb VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.27p ad=0.27p ps=2.3u pd=2
 XMo6 OUT outb VDDH VDDH sg13_lv_pmos w=1.6u l=0.13u as=0.54p ad=0.54p ps=3.9u pd=3.9u
 
 * Estimate wires
-* The figures on GA, GP, N1 and IN come from the extraction of an earlier drawing of this lane (doc/notes/lane-layout.md).
-XWga GA VSS cparasitic c=4f
-XWgp GP VSS cparasitic c=4f
-XWn1 N1 VSS cparasitic c=7f
+* GA, GP, N1 and IN carry the wiring that the compact drawing aims at; the first drawing had 4, 4, 7 and 10 fF
+* (doc/notes/lane-layout.md), and the lane missed its 10 ns pulses at ss_cold with those.
+XWga GA VSS cparasitic c=2f
+XWgp GP VSS cparasitic c=2f
+XWn1 N1 VSS cparasitic c=3f
 XWn2 N2 VSS cparasitic c=1f
 XWob outb VSS cparasitic c=1f
-XWin IN VSS cparasitic c=10f
+XWin IN VSS cparasitic c=4f
 .ends gl_lane

@@ -16,6 +16,12 @@ At ss_cold, VDDH 1.08 V, VDDL 0.5 V, nominal, from the delay deck run by hand. T
 | extracted | rising, after a 500 ns low hold | 4.84 ns | GA 0.47 to 0.63 V | 3.83 ns | 4.90 ns |
 | extracted | falling, first of the 10 ns pulses | 4.42 ns | GP 0.77 to 0.57 V | missed | missed |
 | extracted | falling, after a 500 ns high hold | 6.80 ns | GP 0.62 to 0.44 V | 3.72 ns | 4.52 ns |
+| compact | rising, first of the 10 ns pulses | 2.94 ns | GA 0.52 to 0.62 V | 2.22 ns | 3.03 ns |
+| compact | falling, first of the 10 ns pulses | 4.30 ns | GP 0.69 to 0.59 V | 5.05 ns | 5.84 ns |
+| compact | falling, after a 500 ns high hold | 4.78 ns | GP 0.57 to 0.49 V | 2.20 ns | 2.89 ns |
+| compact | rising, after a 500 ns low hold | 3.45 ns | GA 0.52 to 0.62 V | 2.25 ns | 3.10 ns |
+
+The rows marked compact are of the kept lane with its present wire estimates (2 fF on GA and GP, 3 fF on N1, 4 fF on IN, the targets of the lane's second drawing), from `signoff sim signoff/guelift.toml delay --corner ss_cold --samples 0 --at vddl=0.5 --schematic`. The gate columns give the gate at IN's half swing and 1 ns later.
 
 With the first estimates the rising edge is fast, because GA rests one diode drop above IN and the pull-down acts while IN is still at a third of its swing. The falling edge waits for IN to come within about 0.15 V of ground, and the pull-up then slews N1 through its cascode. The output stages take 0.6 to 0.7 ns. With the extracted loads the inv_4 driver sees 15 fF and more, so IN itself takes nearly 5 ns from half swing to 90%, and the wiring on GA and GP takes a third of each boost. The input's own wiring is therefore the first thing to shorten when the lane is drawn again.
 
@@ -59,3 +65,21 @@ Several operating-point failures were found and mended on the way, each a node w
 ## Lane bias
 
 gl_bias sinks two equal currents from the detector's NBIAS through long NMOS pairs. One feeds the diode that sets PBL, the line of the lanes' offset sources. The other runs through a PMOS diode two lane pull-ups wide (VGP) and a second diode matched to the lanes' followers (VX). Every line is decoupled to VSS, so it starts low at power-up and its diode pulls it up at once. With 216 fF on VX and VGP the lines took 12 us to settle within 10 mV at ss_cold; with 54 fF they settle within the reference's own start-up, 4.8 us (startup bench alone at ss_cold, extracted detector with the schematic bias block).
+
+## Falling edge at ss_cold: three attempts
+
+With the compact wiring every corner but ss_cold meets 5 ns with margin on the nominal lane (delay deck by hand, schematic, VDDH at the corner's value): the worst edge is 3.4 ns at sf_cold, 2.7 ns at tt, 2.2 ns at ff_hot and 3.0 ns at fs_hot, all on the first falling edge of the 10 ns pulses. At ss_cold that edge takes 5.84 ns at VDDH 1.08 V and 5.25 ns at 1.32 V (the run named in the table above); the rising edge takes 3.1 ns.
+
+Where its time goes, from the table above: the inv_4 takes 4.3 ns to bring IN from half swing to 10%, because it sees about 14 fF at VDDL 0.5 V; N1 reaches half VDDH 0.75 ns later; N2 and OUT add 0.8 ns. The same edge after a 500 ns high hold takes 2.9 ns, because GP starts 113 mV lower: after the rising edge 10 ns earlier GP is still above its rest level, since only the follower XMfp, in weak inversion, pulls it back. The first falling edge of a train is therefore set by the input's slew and by how far GP has recovered.
+
+The three attempts below were each run with the delay deck by hand at ss_cold, VDDH 1.08 V, nominal, schematic. The figure is the first falling edge of the 10 ns pulses, the worst edge in every case.
+
+| Attempt | What changed | Input capacitance | Worst fall | Rise | Outcome |
+|---|---|---|---|---|---|
+| 1. Cut the wiring | wire estimates from 4, 4, 7, 10 fF (GA, GP, N1, IN) to 2, 2, 3, 4 fF, and to 1.5, 1.5, 2.5, 3 fF | 24.4, 15.2, 13.3 fF | missed, 5.83, 5.08 ns | 4.7, 3.0, 2.7 ns | Kept at 2, 2, 3, 4 fF, the drawing's targets; even 1.5 fF wiring misses |
+| 2. Scale the coupled devices down | XMn1 and XMda halved, XCa 8.6 fF, and XMp1, XMpc and the VGP replica halved with XCp 16 fF (S1); three-quarter sizes (S2); XMn1 halved with XMp1 at three quarters (S3) | 12.3, 13.8, 13.3 fF | 5.65, 5.62, 5.46 ns | 3.3, 3.1, 3.4 ns | Not kept: the input speeds up less than the latch slows, and at the other corners the rise slows by up to 0.7 ns (S3 at fs_hot, 2.5 ns) |
+| 3. Restore GP faster | follower XMfp and its replica from 1 by 0.5 um to 2 by 0.25, 3 by 0.2 and 4 by 0.13 um | 15.2 fF | 5.68, 6.14, 6.70 ns | 2.9 to 3.1 ns | Not kept: a shorter follower restores GP faster but its DIBL leaves GP higher with IN high, so the gain turns into a loss |
+
+Two further levers were weighed and not built. Resting GP closer to the threshold moves it by only 70 mV a decade of rest current at -20 C, and the rest current already sets 18 nA of the 48 nA lane static current at ff_hot. A reset switch from GP to VGP after each rising edge would have to open before the next falling edge begins, and the signals that come early enough (IN, GA) swing below GP's level, so they cannot drive it.
+
+The falling delay at ss_cold stays on the pending list at its best figure. Every other corner must meet both rows with mismatch on the extracted lane.
