@@ -135,14 +135,18 @@ that held, with the change made and the test or run that now covers it. No limit
        the lanes with no offset after VDDL scales down.
      - Start-up, wake, live scaling
      - The bias lines (PBL, VX) are never discharged; each lane cuts its own offset with a switch, and the
-       lines are mirrors of the detector's reference, so they settle with it.
-     - startup (settle_us covers the bias lines); stress follows the sweep down to 0.5 V with 10 ns pulses
+       lines are mirrors of the detector's reference, so they settle with it. GA itself is preset: for a
+       timed window after the offset is switched on, a stronger copy of the offset source lifts it
+       (doc/notes/lane-offset-preset.md).
+     - startup (settle_us covers the bias lines); wake; stress follows the sweep down to 0.5 V with 10 ns
+       pulses
    * - DR17
      - VDDH 1.08 V, ss_cold, VDDL just above the BOOST trip. With the offset cut, GA's coupled step is
        short of the boosted 0.5 V case.
      - Function over the range
-     - Above the trip GA is held at IN itself, which is then 0.66 V or more.
-     - pattern_trip (project row at the trip plus 20 mV, every corner)
+     - Above the trip the offset source is switched off and GA follows IN, which is then 0.66 V or more,
+       and a small pull-down driven by IN itself joins XMn1.
+     - pattern_trip and delay_trip (project rows at the trip plus 20 mV, every corner)
    * - DR18
      - VDDL 1.2 V, VDDH 1.32 V. Eight lanes' edges inject about 10 fC into an undecoupled cascode tap.
      - stress_peak, BOOST chatter
