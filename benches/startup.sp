@@ -2,6 +2,7 @@
 
 .include ../ip/gl_detector.sp
 .include ../ip/gl_bias.sp
+.include ../ip/gl_lane.sp
 
 * Supplies
 * VDDH rises from 0 V in 10 us, and VDDL stays at its row value throughout.
@@ -33,6 +34,20 @@ xbias pbl vx vgp vddh 0 nbias boost valid pre gl_bias
 cbias_wire pbias 0 20f
 cnbias_wire nbias 0 20f
 ccasp_wire vcasp 0 20f
+
+* Eight lanes on the bias lines, isolated as the sequencer holds them at power-up
+* Their source gates make up most of the lines' capacitance, so the lines settle with them.
+vlane_en lane_en 0 0
+vlane_in lane_in 0 0
+xlane0 lane_in lane_en valid boost lane_out0 vddl vddh 0 pbl vx vgp vcasp pre gl_lane
+xlane1 lane_in lane_en valid boost lane_out1 vddl vddh 0 pbl vx vgp vcasp pre gl_lane
+xlane2 lane_in lane_en valid boost lane_out2 vddl vddh 0 pbl vx vgp vcasp pre gl_lane
+xlane3 lane_in lane_en valid boost lane_out3 vddl vddh 0 pbl vx vgp vcasp pre gl_lane
+xlane4 lane_in lane_en valid boost lane_out4 vddl vddh 0 pbl vx vgp vcasp pre gl_lane
+xlane5 lane_in lane_en valid boost lane_out5 vddl vddh 0 pbl vx vgp vcasp pre gl_lane
+xlane6 lane_in lane_en valid boost lane_out6 vddl vddh 0 pbl vx vgp vcasp pre gl_lane
+xlane7 lane_in lane_en valid boost lane_out7 vddl vddh 0 pbl vx vgp vcasp pre gl_lane
+cpre_wire pre 0 25f
 
 * Solver charge tolerance
 * The default 10 fC lets the step control miss edges on fF nodes, and some runs then stopped with a timestep too small.

@@ -15,6 +15,36 @@ XMl1 PBL PBL VDDH VDDH sg13_lv_pmos w=0.15u l=20u as=0.05p ad=0.05p ps=1u pd=1u
 XMr1 VGP VGP VDDH VDDH sg13_lv_pmos w=3u l=0.13u as=0.54p ad=0.54p ps=3.36u pd=3.36u     $ two lane pull-ups wide, so a lane rests at half this unit
 XMr2 VX VX VGP VDDH sg13_lv_pmos w=1u l=0.5u as=0.18p ad=0.18p ps=2.36u pd=2.36u
 
+* Time the start-up window
+* The timer node starts at VDDH through its capacitor, and a copy of the reference discharges it once the
+* reference has started, so the window covers the reference's start and about 10 us after it at ss_cold,
+* long enough for a slow VDDH ramp to finish.
+XCs startup VDDH cap_cmim w=5u l=5u
+XMu1 startup NBIAS u1 VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMu6 u1 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMu2 startn startup VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMu3 startn startup VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMu4 start startn VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMu5 start startn VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMu7 startup startn VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u     $ snaps the window shut, so the slow ramp does not stir NBIAS for microseconds
+
+* Settle the lines ten times faster in the window
+* Each line gets ten (PBL) or four (VGP, VX) more units of its own sink and diode, so the levels stay where
+* they are and only the current that charges the lanes' gates grows. A few nA alone took 14 us
+* to settle the lines under eight lanes at ss_cold.
+XMv1 PBL start v1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.06p ps=1.3u pd=0.7u
+XMv2 v1 NBIAS v2 VSS sg13_lv_nmos w=0.5u l=10u m=10 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMv3 v2 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=10u m=10 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMv4 v4 startn VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.06p ps=1.3u pd=0.7u
+XMv5 PBL PBL v4 VDDH sg13_lv_pmos w=0.15u l=20u m=10 as=0.05p ad=0.05p ps=1u pd=1u
+XMx1 VX start x1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.06p ps=1.3u pd=0.7u
+XMx2 x1 NBIAS x2 VSS sg13_lv_nmos w=0.5u l=10u m=4 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMx3 x2 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=10u m=4 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMx4 x4 startn VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.06p ps=1.3u pd=0.7u
+XMx5 VGP VGP x4 VDDH sg13_lv_pmos w=3u l=0.13u m=4 as=0.54p ad=0.54p ps=3.36u pd=3.36u
+XMx6 x6 startn VGP VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.06p ps=1.3u pd=0.7u
+XMx7 VX VX x6 VDDH sg13_lv_pmos w=1u l=0.5u m=4 as=0.18p ad=0.18p ps=2.36u pd=2.36u
+
 * Decouple the lines against the lanes' edges
 * Every line's capacitor goes to VSS, so the lines start low at power-up and their diodes pull them up fast.
 XCx VX VSS cap_cmim w=6u l=6u

@@ -10,6 +10,8 @@ XMe3 offn BOOST e3 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.06p ps=1.3u pd=0
 XMe4 e3 VALID VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.06p ad=0.1p ps=0.7u pd=1.3u
 XMe5 offn BOOST VDDH VDDH sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 XMe6 offn VALID VDDH VDDH sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMe8 offp offn VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
+XMe9 offp offn VDDH VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
 
 * Couple the input edge into both boosted gates
 XCa GA IN cap_cmim w=3u l=3u           $ 13.5 fF on about 4 fF of gate, so GA takes about 0.75 of each edge
@@ -17,12 +19,13 @@ XCp GP IN cap_cmim w=4.2u l=4.2u       $ 26 fF on about 7 fF, a near 0.8, which 
 
 * Rest GA one diode drop above its input
 * One long source, as long as five bias units in series, keeps XMn1's rest current down at ff_hot.
-* The offset is cut by switching the source off and shorting GA to IN. The short alone held GA at IN only while
-* IN was low: with IN high at VDDL 1.2 V the source lifted GA to VDDH.
+* The offset is cut by switching the source off and joining GA to IN through a transmission gate. An NMOS
+* short alone held GA at IN only while IN was low: with IN high at VDDL 1.2 V the source lifted GA to VDDH.
 XMss sa offn VDDH VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
 XMsa GA PBL sa VDDH sg13_lv_pmos w=0.15u l=50u as=0.05p ad=0.05p ps=1u pd=1u
 XMda GA GA IN VSS sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=2.36u pd=2.36u         $ offset diode, as wide as XMn1 so its rest current tracks
 XMga GA offn IN VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u         $ cuts the offset above the BOOST trip and while VDDL is not valid
+XMgb GA offp IN VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u        $ passes a high IN, which XMga cannot, so GA never floats while cut
 
 * Preset GA when the offset is switched on
 * The bias block pulls PRE low for a few hundred ns after BOOST and VALID are both high, so this short copy of
