@@ -20,8 +20,7 @@ XMr2 VX VX VGP VDDH sg13_lv_pmos w=1u l=0.5u as=0.18p ad=0.18p ps=2.36u pd=2.36u
 * reference has started, so the window covers the reference's start and about 10 us after it at ss_cold,
 * long enough for a slow VDDH ramp to finish.
 XCs startup VDDH cap_cmim w=5u l=5u
-XMu1 startup NBIAS u1 VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XMu6 u1 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMu1 startup NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.7u pd=1.7u
 XMu2 startn startup VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 XMu3 startn startup VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 XMu4 start startn VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
@@ -56,27 +55,29 @@ XMa1 offn BOOST a1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.06p ps=1.3u pd=0
 XMa2 a1 VALID VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.06p ad=0.1p ps=0.7u pd=1.3u
 XMa3 offn BOOST VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 XMa4 offn VALID VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMa7 a1 VALID VDDH VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u     $ holds the stack node while VALID is low, so it never sits a few mV past a rail
 XMa5 offp offn VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 XMa6 offp offn VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
 * Time the preset window
-* A copy of the reference discharges the timing node, so the window is a few hundred ns long and tracks the
-* lanes' offset current. The node is set high again at once whenever the offset is switched off.
+* A copy of the reference discharges the timing node, so the window is about 300 ns long at ss_cold and tracks
+* the lanes' offset current. It closes before VDDL, rising at 1 V/us from the VALID trip, reaches the BOOST trip. The node is set high again at once whenever the offset is switched off.
 XMd1 timer offp VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 XMd2 timer offp d2 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.06p ps=1.3u pd=0.7u
-XMd3 d2 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XCd timer VSS cap_cmim w=3u l=3u
+XMd3 d2 NBIAS VSS VSS sg13_lv_nmos w=1u l=10u as=0.18p ad=0.18p ps=2.36u pd=2.36u
+XMdh d2 offn VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u     $ holds d2 while the offset is off and before the reference starts
+XCd timer VSS cap_cmim w=1.5u l=1.5u
 
 * Snap the timer's slow ramp
 * Once the inverter starts to flip, XMd6 pulls the timer down, so the window closes in a few ns.
 XMd4 expired timer VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 XMd5 expired timer VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-XMd6 timer expired d6 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.06p ps=1.3u pd=0.7u
-XMd7 d6 offp VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.06p ad=0.1p ps=0.7u pd=1.3u      $ off with the offset, so XMd1 resets the timer unopposed
+XMd6 d2 expired VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u      $ acts through XMd2, so it is off with the offset and XMd1 resets the timer unopposed
 
 * Pull PRE low while the offset is on and the timer has not expired
 XMw1 window offn w1 VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.06p ps=1.3u pd=0.7u
 XMw2 w1 expired VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.06p ad=0.1p ps=0.7u pd=1.3u
+XMw7 w1 expired VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u     $ holds the stack node once the timer has expired
 XMw3 window offn VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 XMw4 window expired VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 XMw5 PRE window VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u

@@ -21,17 +21,20 @@ XCp GP IN cap_cmim w=4.2u l=4.2u       $ 26 fF on about 7 fF, a near 0.8, which 
 * One long source, as long as five bias units in series, keeps XMn1's rest current down at ff_hot.
 * The offset is cut by switching the source off and joining GA to IN through a transmission gate. An NMOS
 * short alone held GA at IN only while IN was low: with IN high at VDDL 1.2 V the source lifted GA to VDDH.
-XMss sa offn VDDH VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
-XMsa GA PBL sa VDDH sg13_lv_pmos w=0.15u l=50u as=0.05p ad=0.05p ps=1u pd=1u
+* XMsh holds the node between the source and its switch at VDDH while the offset is cut. Left to the switch
+* alone, that node took the 50 um channel's charge whenever PBL moved and reached -4 V at ss_cold.
+XMsa sa PBL VDDH VDDH sg13_lv_pmos w=0.15u l=50u as=0.05p ad=0.05p ps=1u pd=1u
+XMss GA offn sa VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
+XMsh sa offp VDDH VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
 XMda GA GA IN VSS sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=2.36u pd=2.36u         $ offset diode, as wide as XMn1 so its rest current tracks
 XMga GA offn IN VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u         $ cuts the offset above the BOOST trip and while VDDL is not valid
 XMgb GA offp IN VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u        $ passes a high IN, which XMga cannot, so GA never floats while cut
 
 * Preset GA when the offset is switched on
 * The bias block pulls PRE low for a few hundred ns after BOOST and VALID are both high, so this short copy of
-* XMsa lifts GA by its offset in about 200 ns rather than microseconds.
-XMsw sk PRE VDDH VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
-XMsk GA PBL sk VDDH sg13_lv_pmos w=0.15u l=1.5u as=0.05p ad=0.05p ps=1u pd=1u         $ about 30 times XMsa, few enough that the keeper still holds N1
+* XMsa lifts GA by its offset in about 150 ns rather than microseconds.
+XMsk sk PBL VDDH VDDH sg13_lv_pmos w=0.15u l=0.75u as=0.05p ad=0.05p ps=1u pd=1u      $ about 60 times XMsa, few enough that the keeper still holds N1
+XMsw GA PRE sk VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
 
 * Rest GP just under the PMOS threshold
 * The follower has the density of the bias block's replica, so GP rests at VGP, where XMr1 sits.
