@@ -5,6 +5,8 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
+.DELETE_ON_ERROR:
+
 .PHONY: all build layout patterns test test-measure test-sequencer signoff ci clean
 
 all: build
@@ -14,15 +16,23 @@ include mk/cosim.mk
 # Build everything the benches load
 build: cosim cosim-verilator patterns layout
 
-# Draw the detector
+# Draw the detector and the lane
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-layout: build/gds/gl_detector.gds
+layout: build/gds/gl_detector.gds build/gds/gl_lane.gds build/lvs/gl_lane.sp
 
 build/gds/gl_detector.gds: layout/gl_detector.py ip/gl_detector.sp
 	$(KLAYOUT) -zz -r layout/gl_detector.py
+
+build/gds/gl_lane.gds: layout/gl_lane.py ip/gl_lane.sp
+	$(KLAYOUT) -zz -r layout/gl_lane.py
+
+# Drop the lane's wire estimates for LVS, which cannot match ideal capacitors
+build/lvs/gl_lane.sp: ip/gl_lane.sp
+	mkdir -p $(dir $@)
+	sed '/ cparasitic /d' $< > $@
 
 patterns: benches/patterns.inc
 
