@@ -24,16 +24,16 @@ PORTS = ["IN", "EN", "VALID", "BOOST", "OUT", "VDDL", "VDDH", "VSS", "PBL", "VX"
 # next device's OWN edge UM beyond EDGE of a device placed before; the two device rows are placed first.
 STRIP = [("at", "XMda", "right", "right", 0.0), "XMsa"]
 NMOS = [
-    ("tap", "VSS"), "XMe4", "XMe3", "XMe1", ("gap", 0.4), ("tap", "VSS"), "XMo5", ("gap", 0.55), "XMo2", "XMo1",
-    "XMi1", "XMnd", "XMnf<", "XMn1", "XMga<", "XMda", "XMib", ("gap", 1.3), "XMip<", ("tap", "VDDL"), ("gap", 0.2), "XMs2<",
-    "XMs1<", ("tap", "VSS"),
+    ("tap", "VSS"), "XMe4", "XMe3", "XMe1", ("gap", 0.4), ("tap", "VSS"), ("gap", 8.0), "XMo5", ("gap", 0.55), "XMo2",
+    "XMo1", "XMi1", "XMnd", "XMnf<", "XMn1", "XMga<", "XMda", "XMib", ("gap", 1.3), "XMip<", ("tap", "VDDL"),
+    ("gap", 0.2), "XMs2<", "XMs1<", ("tap", "VSS"),
 ]
 PMOS = [
-    "XMe6=XMe4", "XMe5=XMe3", "XMe2=XMe1", "XMo6=XMo5", "XMo4=XMo2", "XMo3=XMo1", "XMi2=XMi1", "XMkh", "XMs5<",
-    "XMcl", "XMpc", "XMp1<", "XMfp<", "XMgd<", "XMs4=XMs2",
+    "XMe6=XMe4", "XMe5=XMe3", "XMe2=XMe1", ("at", "XMo5", "left", "right", -0.45), "XMs3", "XMo6=XMo5", "XMo4=XMo2",
+    "XMo3=XMo1", "XMi2=XMi1", "XMkh", "XMs5<", "XMcl", "XMpc", "XMp1<", "XMfp<", "XMgd<", "XMs4",
 ]
-LINE1 = [("at", "XMgd", "left", "right", 0.3), "XMsp", ("at", "XMsp", "left", "right", -0.9), "XMpl"]
-LINE2 = [("at", "XMkh", "left", "left", 0.0), "XMkl<", ("at", "XMkl", "left", "right", -1.5), "XMs3"]
+LINE1 = [("at", "XMgd", "left", "right", 0.3), "XMsp"]
+LINE2 = [("at", "XMkh", "left", "right", 0.3), "XMkl", ("at", "XMs5", "right", "left", 1.2), "XMpl<"]
 ROWS = [("strip", STRIP), ("nmos", NMOS), ("pmos", PMOS), ("line", LINE1), ("line", LINE2)]
 FINGERS = {"XMnf": 2, "XMpc": 2, "XMo6": 2}
 # Devices whose pins take the channel on this side when both have their net
@@ -41,17 +41,17 @@ PREFER = {"XMnd": "down"}
 # Long devices whose gate contact sits under or over that of another device
 GATE_AT = {"XMsa": "XMsp"}
 # Each capacitor lies over the device whose gate it drives and lands on that gate's track
-CAPS = {"XCa": "XMda", "XCp": "XMp1"}
+CAPS = {"XCa": "XMn1", "XCp": "XMp1"}
 
 # Channel tracks below each row, from the lower row up; nets on one level must not overlap
 # The first channel lies between the VSS rail and the strip. N1 has the level next to the PMOS row with an empty
 # level below it over its span, and the levels beside GA and GP stay empty.
 CHANNELS = [
     ["VDDH"],
-    ["EN", "enb", "GA PBL"],
-    ["N2 OUT VCASP VX VGP", "hold BOOST VALID enb", "outb inb", "N1"],
-    ["GP PBL kl", "offn", "pl"],
-    ["VDDH", "VSS"],
+    ["EN", "enb", "GA PBL inb"],
+    ["N2 OUT VCASP VX VGP", "BOOST VALID enb", "outb", "N1"],
+    ["GP PBL kl pl"],
+    ["VDDH", "VSS", "offn", "hold"],
 ]
 
 # Geometry (um)
@@ -265,6 +265,38 @@ def main():
         block.metal.append(("Metal1", pya.DBox(x + 0.08, y0 + 0.03, x + 0.92, y0 + 0.97), net))
     print("gl_lane: %d devices and %d ties placed in %d rows" % (len(placed), len(taps), len(ROWS)))
 
+    def direction(index, net, name=None):
+        kind = ROWS[index][0]
+        below = any(i == index for i, _ in track_level.get(net, []))
+        above = index + 1 < len(ROWS) and any(i == index + 1 for i, _ in track_level.get(net, []))
+        ways = ["up", "down"] if kind in ("nmos", "strip") else ["down", "up"]
+        if PREFER.get(name) == "down":
+            ways.reverse() if ways[0] == "up" else None
+        elif PREFER.get(name) == "up":
+            ways.reverse() if ways[0] == "down" else None
+        for way in ways:
+            if (way == "up" and above) or (way == "down" and below):
+                return way
+        if net == "VSS":
+            return "rail down"
+        if net == "VDDH":
+            return "rail up"
+        # Reach a track beyond the next row on Metal3
+        far = sorted((abs(i - index), i) for i, _ in track_level.get(net, []) if i > index + 1 or i < index)
+        if far:
+            return "far up" if far[0][1] > index else "far down"
+        return None
+
+    plate_net = {spec["nets"][1] for spec in caps.values()}
+
+    def gate_side(name):
+        device, index = placed[name][0], placed[name][4]
+        gate = device.spec["nets"][1]
+        if gate in plate_net:
+            return "up" if ROWS[index][0] == "nmos" else "down"
+        way = direction(index, gate, name)
+        return way.split()[-1] if way else None
+
     # Bridge facing strips of neighbours that share a net
     for index, order in rows.items():
         for (kind_a, a, xa), (kind_b, b, xb) in zip(order, order[1:]):
@@ -291,14 +323,18 @@ def main():
             if high - low < 0.16:
                 fail("%s and %s share %s but their strips do not face" % (a, b, left_strip.net))
             y = (low + high) / 2
-            block.box("Metal1", left_strip.x, y - 0.08, right_strip.x, y + 0.08, left_strip.net)
+            # Bridge short strips beyond the row, on the side away from both gate contacts
+            if high - low < 0.5 and gate_side(a) == gate_side(b) == "up":
+                y = min(left_strip.y0, right_strip.y0) - 0.26
+                for s in (left_strip, right_strip):
+                    block.box("Metal1", s.x - 0.08, y - 0.08, s.x + 0.08, s.y0 + 0.1, s.net)
+            block.box("Metal1", left_strip.x - 0.08, y - 0.08, right_strip.x + 0.08, y + 0.08, left_strip.net)
             left_strip.partner, right_strip.partner = right_strip, left_strip
             left_strip.bridge = right_strip.bridge = y
 
     # Group strips joined by bridges or by their device, and decide where each group leaves
     # A group leaves once for a signal, at every strip for a supply, and by a stack onto the plate for the
     # capacitors' bottom net.
-    plate_net = {spec["nets"][1] for spec in caps.values()}
     parent = {}
 
     def find(strip):
@@ -318,28 +354,6 @@ def main():
     groups = {}
     for s in every:
         groups.setdefault(id(find(s)), []).append(s)
-
-    def direction(index, net, name=None):
-        kind = ROWS[index][0]
-        below = any(i == index for i, _ in track_level.get(net, []))
-        above = index + 1 < len(ROWS) and any(i == index + 1 for i, _ in track_level.get(net, []))
-        ways = ["up", "down"] if kind in ("nmos", "strip") else ["down", "up"]
-        if PREFER.get(name) == "down":
-            ways.reverse() if ways[0] == "up" else None
-        elif PREFER.get(name) == "up":
-            ways.reverse() if ways[0] == "down" else None
-        for way in ways:
-            if (way == "up" and above) or (way == "down" and below):
-                return way
-        if net == "VSS":
-            return "rail down"
-        if net == "VDDH":
-            return "rail up"
-        # Reach a track beyond the next row on Metal3
-        far = sorted((abs(i - index), i) for i, _ in track_level.get(net, []) if i > index + 1 or i < index)
-        if far:
-            return "far up" if far[0][1] > index else "far down"
-        return None
 
     for members in groups.values():
         members.sort(key=lambda s: s.x)
@@ -397,7 +411,7 @@ def main():
         gate = device.spec["nets"][1]
         way = direction(index, gate, name)
         if gate in plate_net:
-            way = "down" if ROWS[index][0] == "nmos" else "up"
+            way = "up" if ROWS[index][0] == "nmos" else "down"
         if way is None or way.startswith("rail"):
             fail("%s: gate net %s has no track" % (name, gate))
         sign = -1 if way.endswith("down") else 1
@@ -415,7 +429,7 @@ def main():
                 start = polys[0][0] + 0.5 if not swap else polys[0][1] - 0.5
                 others = [p[1] for p in pins if p[0] == gate] + [s.x for m in groups.values() for s in m
                                                                  if s.net == gate and s.exit]
-                if others:
+                if others and gate not in ("VSS", "VDDH"):
                     start = snap(min(max(sum(others) / len(others), polys[0][0] + 0.5), polys[0][1] - 0.5))
                 # Keep an anchor clear of every stub in the channels that its own and its partner's contact enter
                 wide = []
@@ -479,11 +493,11 @@ def main():
         if os.environ.get("GL_LANE_PINS"):
             print("  %-5s gate %-6s %6.2f %s" % (name, gate, xc, way))
 
-    # Join the gate contacts of neighbours that share a gate net and side, and keep one pin for both
+    # Join the plate-net gate contacts of neighbours on one side, and stack only one of them
     dropped = set()
     for index, order in rows.items():
         for (kind_a, a, _), (kind_b, b, _) in zip(order, order[1:]):
-            if kind_a == kind_b == "device" and gate_ways[a][:3] == gate_ways[b][:3]:
+            if kind_a == kind_b == "device" and gate_ways[a][:3] == gate_ways[b][:3] and gate_ways[a][0] in plate_net:
                 gate, way, yc = gate_ways[a][:3]
                 block.box("Metal1", gate_pins[a][0], yc - 0.08, gate_pins[b][0], yc + 0.08, gate)
                 dropped.add(gate_ways[b][3])
@@ -569,7 +583,13 @@ def main():
     risers = []
     middle = [i for i in range(1, len(ROWS)) if ROWS[i - 1][0] == "nmos" and ROWS[i][0] == "pmos"]
     far_x = [s[1] for s in stubs if s[4] == "far"]
-    for net, entries in track_level.items():
+    def overlapping(net):
+        channels = sorted(i for i, _ in track_level[net] if (net, i) in spans)
+        return all(max(min(spans[(net, a)]), min(spans[(net, b)])) <= min(max(spans[(net, a)]), max(spans[(net, b)]))
+                   for a, b in zip(channels, channels[1:]))
+
+    # Place the risers that have no choice first
+    for net, entries in sorted(track_level.items(), key=lambda item: overlapping(item[0])):
         channels = sorted(i for i, _ in entries if (net, i) in spans)
         for lower, upper in zip(channels, channels[1:]):
             a, b = spans[(net, lower)], spans[(net, upper)]
@@ -577,9 +597,9 @@ def main():
             if low <= high:
                 hull = (min(a + b), max(a + b))
                 places = [snap(low + k * 0.05) for k in range(int((high - low) / 0.05) + 1)]
-                places += sorted((snap(p) for p in (low - k * 0.05 for k in range(1, 60)) if p >= hull[0]),
+                places += sorted((snap(p) for p in (low - k * 0.05 for k in range(1, 400)) if p >= hull[0]),
                                  key=lambda p: low - p)
-                places += [snap(p) for p in (high + k * 0.05 for k in range(1, 60)) if p <= hull[1]]
+                places += [snap(p) for p in (high + k * 0.05 for k in range(1, 400)) if p <= hull[1]]
                 clear = [p for p in places if all(abs(p - f) > 0.75 for f in far_x) and
                          all(abs(p - r[1]) > 0.6 for r in risers)]
                 x = clear[0] if clear else low
@@ -600,6 +620,8 @@ def main():
         if net in ("VSS", "VDDH") and channels:
             channel = channels[0] if net == "VSS" else channels[-1]
             x = min(spans[(net, channel)]) - 0.6
+            while any(abs(x - f) < 0.75 for f in far_x) or any(abs(x - r[1]) < 0.6 for r in risers):
+                x = snap(x - 0.05)
             spans[(net, channel)].append(x)
             y_rail = RAIL_W / 2 if net == "VSS" else top_rail + RAIL_W / 2
             risers.append((net, x, dict(entries)[channel], y_rail))
@@ -669,7 +691,8 @@ def main():
             lifted += 1
     print("gl_lane: %d stubs, %d of them lifted onto Metal3" % (len(stubs), lifted))
 
-    # Land each capacitor's top plate on its gate's track, with the plate just above the landing
+    # Land each capacitor's top plate on its gate's track, with the plate toward that gate's row
+    # The landing moves along the track until it is clear of Metal3 columns and the plate clear of other plates.
     plates = []
     landings = []
     for name, over in CAPS.items():
@@ -682,42 +705,49 @@ def main():
         if not beside:
             fail("%s: no track for %s beside %s" % (name, top_net, over))
         channel, y_land = beside[0]
-        # Move the landing along the track, off any Metal3 column that passes it
+        below = channel == index
+        y_mim = y_land + 1.15 if below else y_land - 1.15 - size
         passing = [c[1] for c in stubs + columns if c[4] in ("Metal3", "far") and
                    min(c[2], c[3]) - 0.3 < y_land < max(c[2], c[3]) + 0.3]
-        for k in range(60):
+        for k in range(240):
             x_try = snap(xc + (k // 2) * 0.05 * (1 if k % 2 else -1))
-            if all(abs(x_try - p) > 0.62 for p in passing):
+            plate = pya.DBox(x_try - size / 2 - 0.6, y_mim - 0.6, x_try + size / 2 + 0.6, y_mim + size + 0.6)
+            if all(abs(x_try - p) > 0.62 for p in passing) and not any(
+                    plate.left < p.right - 1e-6 and p.left < plate.right - 1e-6 and
+                    plate.bottom < p.top - 1e-6 and p.bottom < plate.top - 1e-6 for p in plates):
                 xc = x_try
                 break
         else:
             fail("%s: no place to land on %s" % (name, top_net))
-        y_mim = y_land + 0.55 + 0.6
         x_mim = xc - size / 2
         block.pcell("cmim", x_mim, y_mim, w=spec["params"]["w"], l=spec["params"]["l"])
         block.metal.append(("TopMetal1", pya.DBox(x_mim + 0.24, y_mim + 0.24, x_mim + size - 0.24,
                                                   y_mim + size - 0.24), top_net))
-        block.box("TopMetal1", xc - 0.82, y_land - 0.63, xc + 0.82, y_mim + 1.0, top_net)
+        near = y_mim + 1.0 if below else y_mim + size - 1.0
+        block.box("TopMetal1", xc - 0.82, y_land + (-0.63 if below else 0.63), xc + 0.82, near, top_net)
         block.square("TopVia1", xc, y_land, 0.42)
         block.square("Metal5", xc, y_land, 0.62, top_net)
         block.via(xc, y_land, 2, 5, top_net)
         spans.setdefault((top_net, channel), []).append(xc)
         plates.append(pya.DBox(x_mim - 0.6, y_mim - 0.6, x_mim + size + 0.6, y_mim + size + 0.6))
         landings.append((xc, y_land))
-    plates.sort(key=lambda p: p.bottom)
-    for a, b in zip(plates, plates[1:]):
-        if b.bottom < a.top and b.left < a.right and a.left < b.right:
-            fail("capacitor plates overlap")
     print("gl_lane: %d capacitors landed" % len(plates))
 
-    # Join the plates with one Metal5 trunk clear of the landings, and each stack to its nearest plate
+    # Join plates that do not touch with a Metal5 trunk clear of the landings, and each stack to its nearest plate
     in_net = sorted(plate_net)[0]
     for plate in plates:
         block.box("Metal5", plate.left, plate.bottom, plate.right, plate.top, in_net)
     for a, b in zip(plates, plates[1:]):
+        low, high = max(a.bottom, b.bottom) + 0.3, min(a.top, b.top) - 0.3
+        if high - low > 0.4:
+            a, b = sorted((a, b), key=lambda p: p.left)
+            if b.left > a.right:
+                block.box("Metal5", a.right - 0.1, low - 0.3, b.left + 0.1, high + 0.3, in_net)
+            continue
+        a, b = sorted((a, b), key=lambda p: p.bottom)
         low, high = max(a.left, b.left) + 0.3, min(a.right, b.right) - 0.3
         if high < low:
-            fail("capacitor plates do not overlap in x, so no trunk joins them")
+            fail("capacitor plates neither touch nor overlap in x, so no trunk joins them")
         candidates = [low + k * 0.05 for k in range(int((high - low) / 0.05) + 1)]
         x = max(candidates, key=lambda c: min(abs(c - lx) for lx, ly in landings))
         if min(abs(x - lx) for lx, ly in landings) < 0.75:
@@ -822,7 +852,7 @@ def main():
                 dx = max(b.left - a.right, a.left - b.right, 0.0)
                 dy = max(b.bottom - a.top, a.bottom - b.top, 0.0)
                 if dx * dx + dy * dy < spacing * spacing - 1e-6:
-                    print("clash on %s at %.2f, %.2f: %s and %s" % (layer, a.center().x, a.center().y, net_a, net_b))
+                    print("clash on %s: %s %s and %s %s" % (layer, net_a, a, net_b, b))
                     clashes += 1
     if os.environ.get("GL_LANE_SPANS"):
         for (net, channel), (low, high, y) in sorted(spans.items(), key=lambda s: (s[0][1], s[1][2])):
