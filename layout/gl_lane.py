@@ -24,16 +24,16 @@ PORTS = ["IN", "EN", "VALID", "BOOST", "OUT", "VDDL", "VDDH", "VSS", "PBL", "VX"
 # next device's OWN edge UM beyond EDGE of a device placed before; the two device rows are placed first.
 STRIP = [("at", "XMda", "right", "right", 0.0), "XMsa"]
 NMOS = [
-    ("tap", "VSS"), "XMe4", "XMe3", "XMe1", ("gap", 0.4), ("tap", "VSS"), ("gap", 8.0), "XMo5", ("gap", 0.55), "XMo2",
+    ("tap", "VSS"), "XMe4", "XMe3", "XMe1", ("gap", 0.4), ("tap", "VSS"), ("gap", 9.5), "XMo5", ("gap", 0.55), "XMo2",
     "XMo1", "XMi1", "XMnd", "XMnf<", "XMn1", "XMga<", "XMda", "XMib", ("gap", 1.3), "XMip<", ("tap", "VDDL"),
     ("gap", 0.2), "XMs2<", "XMs1<", ("tap", "VSS"),
 ]
 PMOS = [
-    "XMe6=XMe4", "XMe5=XMe3", "XMe2=XMe1", ("at", "XMo5", "left", "right", -0.45), "XMs3", "XMo6=XMo5", "XMo4=XMo2",
-    "XMo3=XMo1", "XMi2=XMi1", "XMkh", "XMs5<", "XMcl", "XMpc", "XMp1<", "XMfp<", "XMgd<", "XMs4",
+    "XMe6=XMe4", "XMe5=XMe3", "XMe2=XMe1", "XMs4", ("at", "XMo5", "left", "right", -0.45), "XMs3", "XMo6=XMo5",
+    "XMo4=XMo2", "XMo3=XMo1", "XMi2=XMi1", "XMcl<", "XMkh", "XMs5<", "XMpc", "XMp1<", "XMfp<", "XMgd<",
 ]
 LINE1 = [("at", "XMgd", "left", "right", 0.3), "XMsp"]
-LINE2 = [("at", "XMkh", "left", "right", 0.3), "XMkl", ("at", "XMs5", "right", "left", 1.2), "XMpl<"]
+LINE2 = [("at", "XMkh", "left", "right", 0.3), "XMkl", ("at", "XMs5", "right", "left", -0.3), "XMpl<"]
 ROWS = [("strip", STRIP), ("nmos", NMOS), ("pmos", PMOS), ("line", LINE1), ("line", LINE2)]
 FINGERS = {"XMnf": 2, "XMpc": 2, "XMo6": 2}
 # Devices whose pins take the channel on this side when both have their net
@@ -267,13 +267,17 @@ def main():
 
     def direction(index, net, name=None):
         kind = ROWS[index][0]
-        below = any(i == index for i, _ in track_level.get(net, []))
-        above = index + 1 < len(ROWS) and any(i == index + 1 for i, _ in track_level.get(net, []))
+        channels = [i for i, _ in track_level.get(net, [])]
+        below = index in channels
+        above = index + 1 in channels
         ways = ["up", "down"] if kind in ("nmos", "strip") else ["down", "up"]
-        if PREFER.get(name) == "down":
-            ways.reverse() if ways[0] == "up" else None
-        elif PREFER.get(name) == "up":
-            ways.reverse() if ways[0] == "down" else None
+        if PREFER.get(name) in ways:
+            ways.remove(PREFER[name])
+            ways.insert(0, PREFER[name])
+            if PREFER[name] == "up" and not above and any(i > index + 1 for i in channels):
+                return "far up"
+            if PREFER[name] == "down" and not below and any(i < index for i in channels):
+                return "far down"
         for way in ways:
             if (way == "up" and above) or (way == "down" and below):
                 return way
@@ -282,7 +286,7 @@ def main():
         if net == "VDDH":
             return "rail up"
         # Reach a track beyond the next row on Metal3
-        far = sorted((abs(i - index), i) for i, _ in track_level.get(net, []) if i > index + 1 or i < index)
+        far = sorted((abs(i - index), i) for i in channels if i > index + 1 or i < index)
         if far:
             return "far up" if far[0][1] > index else "far down"
         return None
@@ -456,6 +460,9 @@ def main():
             if diode:
                 candidates = [diode[0].x]
             free = [c for c in candidates if all(abs(c - b) > 0.42 for b in blocked)]
+            if way.startswith("far"):
+                columns_far = [s.x for m in groups.values() for s in m if s.exit and s.exit.startswith("far")]
+                free = [c for c in free if all(abs(c - f) > 0.6 for f in columns_far)]
             # Failing that, contact the gate beside the device, where the row leaves room
             if not free:
                 order = rows[index]
@@ -614,6 +621,11 @@ def main():
                           any(abs(y - y_upper) < 1e-6 for i, y in track_level[n] if i == upper)]
                 if any(min(s) - 0.8 < max(x, max(b)) and min(x, min(b)) < max(s) + 0.8 for s in others):
                     x = min(b) if max(a) < min(b) else max(b)
+            if low > high:
+                nearby = sorted((snap(x + k * 0.05) for k in range(-20, 21)), key=lambda p: abs(p - x))
+                clear = [p for p in nearby if all(abs(p - f) > 0.75 for f in far_x) and
+                         all(abs(p - r[1]) > 0.6 for r in risers)]
+                x = clear[0] if clear else x
             spans[(net, lower)].append(x)
             spans[(net, upper)].append(x)
             risers.append((net, x, dict(entries)[lower], dict(entries)[upper]))
