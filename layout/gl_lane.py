@@ -49,7 +49,7 @@ CAPS = {"XCa": "XMn1", "XCp": "XMp1"}
 CHANNELS = [
     ["VDDH"],
     ["EN", "enb", "GA PBL inb"],
-    ["N2 OUT VCASP VX VGP", "BOOST VALID enb", "outb", "N1"],
+    ["N2 OUT VCASP VX VGP BOOST VALID enb", "outb", "N1"],
     ["GP PBL kl pl"],
     ["VDDH", "VSS", "offn", "hold"],
 ]
@@ -726,7 +726,7 @@ def main():
             plate = pya.DBox(x_try - size / 2 - 0.6, y_mim - 0.6, x_try + size / 2 + 0.6, y_mim + size + 0.6)
             if all(abs(x_try - p) > 0.62 for p in passing) and not any(
                     plate.left < p.right - 1e-6 and p.left < plate.right - 1e-6 and
-                    plate.bottom < p.top - 1e-6 and p.bottom < plate.top - 1e-6 for p in plates):
+                    plate.bottom < p.top - 1e-6 and p.bottom < plate.top - 1e-6 for _, p in plates):
                 xc = x_try
                 break
         else:
@@ -741,20 +741,21 @@ def main():
         block.square("Metal5", xc, y_land, 0.62, top_net)
         block.via(xc, y_land, 2, 5, top_net)
         spans.setdefault((top_net, channel), []).append(xc)
-        plates.append(pya.DBox(x_mim - 0.6, y_mim - 0.6, x_mim + size + 0.6, y_mim + size + 0.6))
+        plates.append((spec["nets"][1], pya.DBox(x_mim - 0.6, y_mim - 0.6, x_mim + size + 0.6, y_mim + size + 0.6)))
         landings.append((xc, y_land))
     print("gl_lane: %d capacitors landed" % len(plates))
 
-    # Join plates that do not touch with a Metal5 trunk clear of the landings, and each stack to its nearest plate
-    in_net = sorted(plate_net)[0]
-    for plate in plates:
-        block.box("Metal5", plate.left, plate.bottom, plate.right, plate.top, in_net)
-    for a, b in zip(plates, plates[1:]):
+    # Join plates of one net that do not touch with Metal5, clear of the landings, and each stack to its nearest plate
+    for net, plate in plates:
+        block.box("Metal5", plate.left, plate.bottom, plate.right, plate.top, net)
+    for (net, a), (net_b, b) in zip(plates, plates[1:]):
+        if net_b != net:
+            continue
         low, high = max(a.bottom, b.bottom) + 0.3, min(a.top, b.top) - 0.3
         if high - low > 0.4:
             a, b = sorted((a, b), key=lambda p: p.left)
             if b.left > a.right:
-                block.box("Metal5", a.right - 0.1, low - 0.3, b.left + 0.1, high + 0.3, in_net)
+                block.box("Metal5", a.right - 0.1, low - 0.3, b.left + 0.1, high + 0.3, net)
             continue
         a, b = sorted((a, b), key=lambda p: p.bottom)
         low, high = max(a.left, b.left) + 0.3, min(a.right, b.right) - 0.3
@@ -764,14 +765,15 @@ def main():
         x = max(candidates, key=lambda c: min(abs(c - lx) for lx, ly in landings))
         if min(abs(x - lx) for lx, ly in landings) < 0.75:
             fail("no room for the trunk between the capacitor plates")
-        block.box("Metal5", x - 0.2, a.top - 0.1, x + 0.2, b.bottom + 0.1, in_net)
+        block.box("Metal5", x - 0.2, a.top - 0.1, x + 0.2, b.bottom + 0.1, net)
     for net, x, y in stacks:
         block.box("Metal1", x - 0.145, y - 0.105, x + 0.145, y + 0.105, net)
         block.square("Via1", x, y, 0.19)
         block.via(x, y, 2, 5, net)
-        if any(p.left + 0.2 <= x <= p.right - 0.2 and p.bottom + 0.2 <= y <= p.top - 0.2 for p in plates):
+        mine = [p for n, p in plates if n == net]
+        if any(p.left + 0.2 <= x <= p.right - 0.2 and p.bottom + 0.2 <= y <= p.top - 0.2 for p in mine):
             continue
-        plate = min(plates, key=lambda p: max(p.left - x, x - p.right, 0) + max(p.bottom - y, y - p.top, 0))
+        plate = min(mine, key=lambda p: max(p.left - x, x - p.right, 0) + max(p.bottom - y, y - p.top, 0))
         x_join = min(max(x, plate.left + 0.3), plate.right - 0.3)
         y_join = min(max(y, plate.bottom + 0.3), plate.top - 0.3)
         block.box("Metal5", x - 0.2, y, x + 0.2, y_join, net)
@@ -836,8 +838,9 @@ def main():
             block.label("Metal1.label", net, x_left + 0.5, RAIL_W / 2)
         elif net == "VDDH":
             block.label("Metal1.label", net, x_left + 0.5, top_rail + RAIL_W / 2)
-        elif net == in_net:
-            block.label("Metal5.label", net, plates[0].center().x, plates[0].center().y)
+        elif net in plate_net:
+            plate = [p for n, p in plates if n == net][0]
+            block.label("Metal5.label", net, plate.center().x, plate.center().y)
         elif tracks and not any(n == net for n, _, _, _ in risers if n not in ("VSS", "VDDH")):
             low, high, y = tracks[0]
             block.label("Metal2.label", net, low + 0.1, y)
