@@ -30,9 +30,9 @@ NMOS = [
 ]
 PMOS = [
     "XMe6=XMe4", "XMe5=XMe3", "XMe2=XMe1", "XMs4", ("at", "XMo5", "left", "right", -0.45), "XMs3", "XMo6=XMo5",
-    "XMo4=XMo2", "XMo3=XMo1", "XMi2=XMi1", "XMcl<", "XMkh", "XMs5<", "XMpc", "XMp1<", "XMfp<", "XMgd<",
+    "XMo4=XMo2", "XMo3=XMo1", "XMi2=XMi1", "XMcl<", "XMkh", "XMs5<", "XMpc", "XMp1<", "XMgd", "XMfp",
 ]
-LINE1 = [("at", "XMgd", "left", "right", 0.3), "XMsp"]
+LINE1 = [("at", "XMgd", "right", "right", 0.0), "XMsp"]
 LINE2 = [("at", "XMkh", "left", "right", 0.3), "XMkl", ("at", "XMs5", "right", "left", -0.3), "XMpl<"]
 ROWS = [("strip", STRIP), ("nmos", NMOS), ("pmos", PMOS), ("line", LINE1), ("line", LINE2)]
 FINGERS = {"XMnf": 2, "XMpc": 2, "XMo6": 2}
@@ -369,7 +369,9 @@ def main():
             elif way and way.startswith("rail"):
                 strip.exit = way
             elif way:
-                strip.exit = way if strip is members[len(members) // 2] else None
+                diodes = [s for s in members if placed[s.device][0].spec["nets"][1] == s.net]
+                chosen = diodes[0] if diodes else members[len(members) // 2]
+                strip.exit = way if strip is chosen else None
 
     # Join same-net strips of one device across the side where nothing else leaves
     joins = {}
