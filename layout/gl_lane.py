@@ -30,7 +30,7 @@ NMOS = [
 ]
 PMOS = [
     "XMe6=XMe4", "XMe5=XMe3", "XMe2=XMe1", "XMs4", ("at", "XMo5", "left", "right", -0.45), "XMs3", "XMo6=XMo5",
-    "XMo4=XMo2", "XMo3=XMo1", "XMi2=XMi1", "XMcl<", "XMkh", "XMs5<", "XMpc", "XMp1<", "XMgd", "XMfp",
+    "XMo4=XMo2", "XMo3=XMo1", "XMi2=XMi1", "XMkh", "XMs5<", "XMcl", "XMpc", "XMp1<", "XMgd", "XMfp",
 ]
 LINE1 = [("at", "XMgd", "right", "right", 0.0), "XMsp"]
 LINE2 = [("at", "XMkh", "left", "right", 0.3), "XMkl", ("at", "XMs5", "right", "left", -0.3), "XMpl<"]
@@ -48,10 +48,10 @@ CAPS = {"XCa": "XMn1", "XCp": "XMp1"}
 # level below it over its span, and the levels beside GA and GP stay empty.
 CHANNELS = [
     ["VDDH"],
-    ["EN", "enb", "GA PBL inb"],
+    ["offn", "EN", "enb", "GA PBL inb"],
     ["N2 OUT VCASP VX VGP BOOST VALID enb", "outb", "N1"],
     ["GP PBL kl pl"],
-    ["VDDH", "VSS", "offn", "hold"],
+    ["VDDH", "VSS", "hold"],
 ]
 
 # Geometry (um)
