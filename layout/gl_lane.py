@@ -63,6 +63,8 @@ STUB_W = 0.16
 TRACK_W = 0.2
 TIE_STEP = 16.0
 EDGE = 0.5
+# Landing to the capacitor edge: the island, its gap to the plate and the plate's margin
+LAND = 1.45
 SPACING = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21, "TopMetal1": 1.64}
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.label": (8, 25),
@@ -720,7 +722,7 @@ def main():
             fail("%s: no track for %s beside %s" % (name, top_net, over))
         channel, y_land = beside[0]
         below = channel == index
-        y_mim = y_land + 1.15 if below else y_land - 1.15 - size
+        y_mim = y_land + LAND if below else y_land - LAND - size
         passing = [c[1] for c in stubs + columns if c[4] in ("Metal3", "far") and
                    min(c[2], c[3]) - 0.3 < y_land < max(c[2], c[3]) + 0.3]
         for k in range(240):
