@@ -25,12 +25,12 @@ PORTS = ["IN", "EN", "VALID", "BOOST", "OUT", "VDDL", "VDDH", "VSS", "PBL", "VX"
 STRIP = [("at", "XMda", "right", "right", 0.0), "XMsa"]
 NMOS = [
     ("tap", "VSS"), "XMe4", "XMe3", "XMe1", ("gap", 0.4), ("tap", "VSS"), ("gap", 9.5), "XMo5", ("gap", 0.55), "XMo2",
-    "XMo1", "XMi1", "XMnd", "XMnf<", "XMn1", "XMga<", "XMda", "XMib", ("gap", 1.3), "XMip<", ("tap", "VDDL"),
+    "XMo1", ("gap", 1.26), "XMi1", "XMnd", "XMnf<", "XMn1", "XMga<", "XMda", "XMib", ("gap", 1.3), "XMip<", ("tap", "VDDL"),
     ("gap", 0.2), "XMs2<", "XMs1<", ("tap", "VSS"),
 ]
 PMOS = [
     "XMe6=XMe4", "XMe5=XMe3", "XMe2=XMe1", "XMs4", ("at", "XMo5", "left", "right", -0.45), "XMs3", "XMo6=XMo5",
-    "XMo4=XMo2", "XMo3=XMo1", "XMi2=XMi1", "XMkh", "XMs5<", "XMcl", "XMpc", "XMp1<", "XMgd", "XMfp",
+    "XMo4=XMo2", "XMo3=XMo1", "XMcl", "XMi2=XMi1", "XMkh", "XMs5<", "XMpc", "XMp1<", "XMgd", "XMfp",
 ]
 LINE1 = [("at", "XMgd", "right", "right", 0.0), "XMsp"]
 LINE2 = [("at", "XMkh", "left", "right", 0.3), "XMkl", ("at", "XMs5", "right", "left", -0.3), "XMpl<"]
@@ -49,8 +49,8 @@ CAPS = {"XCa": "XMn1", "XCp": "XMp1"}
 CHANNELS = [
     ["VDDH"],
     ["offn", "EN", "enb", "GA PBL inb"],
-    ["N2 OUT VCASP VX VGP BOOST VALID enb", "outb", "N1"],
-    ["GP PBL kl pl"],
+    ["N2 OUT VX VGP BOOST VALID enb", "outb", "N1"],
+    ["GP PBL kl pl VCASP"],
     ["VDDH", "VSS", "hold"],
 ]
 
