@@ -80,16 +80,16 @@ You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45, Icarus Verilog, Verilat
 make ci
 ```
 
-It builds the sequencer for d_cosim, the bench patterns and the detector's layout (KLayout), runs the measurement tests and the sequencer's Icarus benches, then runs `signoff run` whole on each configuration in signoff/. `.ci/run` installs pytest and NumPy, runs `make ci` and prints signoff/pending. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+It builds the sequencer for d_cosim, the bench patterns and the layouts of the detector and the lane (KLayout), runs the measurement tests and the sequencer's Icarus benches, then runs `signoff run` whole on each configuration in signoff/. `.ci/run` installs pytest and NumPy, runs `make ci` and prints signoff/pending. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-There are three configurations. signoff/guelift.toml includes the locked limits and holds their benches. signoff/gl_detector.toml judges the drawn detector alone: DRC, LVS and one extracted row. signoff/guelift_project.toml holds the project's own rows, which the locked limits do not cover: the VDDL current of isolated lanes (iso_current), the outputs' response to a VDDL collapse (collapse) and the pattern just above the BOOST trip (pattern_trip).
+There are four configurations. signoff/guelift.toml includes the locked limits and holds their benches. signoff/gl_detector.toml judges the drawn detector alone: DRC, LVS and one extracted row. signoff/gl_lane.toml does the same for the drawn lane, whose one row is its falling delay at tt; its LVS compares against build/lvs/gl_lane.sp, the lane without its wire estimates, which `make layout` writes. doc/notes/lane-layout.md gives the lane's drawing and its extracted figures; the macro's rows still simulate the lane's schematic. signoff/guelift_project.toml holds the project's own rows, which the locked limits do not cover: the VDDL current of isolated lanes (iso_current), the outputs' response to a VDDL collapse (collapse) and the pattern just above the BOOST trip (pattern_trip).
 
 While you design, run one bench at one corner, for example `signoff sim signoff/guelift.toml delay --corner tt`.
 
 | Folder | Contents |
 |---|---|
 | ip/ | the circuits, one block a file |
-| layout/ | the KLayout script that draws the detector, and the one that draws the pictures of drawn cells |
+| layout/ | the KLayout scripts that draw the detector and the lane, and the one that draws the pictures of drawn cells |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | benches/ | the ngspice decks, and the generator of the pattern sources |
 | measure/ | the measurements that the benches' post commands run |

@@ -1,119 +1,142 @@
 # Lane layout
 
-This drawing is of the lane's schematic at commit d444731. The schematic has changed since (a rest line VGP and its diode XMgd, one long offset source in place of five, limited keeper and static pull-up, the footer and the static stack reordered), so its script, layout/gl_lane.py, was removed after commit 892376e (read it there), the lane has no layout key in signoff/guelift.toml, and signoff/gl_lane.toml is not in the project. The figures below stand for that earlier drawing. What they taught is in the schematic: its wire estimates on GA, GP, N1 and IN are now the extracted ones.
+One lane is drawn by a KLayout script, layout/gl_lane.py, which places the kit's PCells (library SG13_dev) and wires them for this block alone. The script reads every device's size and nets from ip/gl_lane.sp, so a change of size on the schematic needs no edit of the script; its tables only say where each device stands and which channel level each net takes. The top cell is gl_lane, and the GDS goes to build/gds/gl_lane.gds, which is never committed.
 
-One lane was drawn by a KLayout script, layout/gl_lane.py, which placed the kit's PCells (library SG13_dev) and wires them for this block alone. The script reads every device's size and nets from ip/gl_lane.sp, so a change of size on the schematic needs no edit of the script. The tables at the top of the script only say where each device goes and how the channel tracks are shared. The top cell is gl_lane, and the GDS goes to build/gds/gl_lane.gds, which is never committed.
+The script stops with the reason and status 1 when a device of the schematic has no place, two neighbours overlap, a pin finds no track, or two nets come closer than the metal spacing. It also prints its progress and, with `GL_LANE_SPANS=1` in the environment, every track with its span.
 
-The drawing was checked with a configuration of kind analog, gl_lane.toml, that judged DRC, LVS and one figure of the extracted lane (its falling delay at tt) with the detector as a schematic, and the macro's benches were run on the extraction by hand through a layout key for gl_lane. Neither is in the project while the drawing lags the schematic. The picture doc/gl_lane.png was drawn from that GDS by `klayout -zz -rd cells=gl_lane -r layout/picture.py`.
+signoff/gl_lane.toml judges the drawn lane alone: DRC, LVS, extraction and its falling delay at tt (lane_delay_fall). LVS compares against build/lvs/gl_lane.sp, the subcircuit without its wire estimates (XWga to XWin), because LVS cannot match ideal capacitors; `make layout` writes that file. The lane has no layout key in signoff/guelift.toml yet, so the macro's rows still simulate the schematic with its estimates.
+
+To build the lane and check it, run:
+
+```
+make layout
+signoff run signoff/gl_lane.toml
+```
+
+To redraw the picture after a change, run `klayout -zz -rd cells=gl_lane -r layout/picture.py`.
 
 ![Lane layout](../gl_lane.png)
 
 ## Floor plan
 
-The lane is a row cell of 71.2 by 28.6 um. VSS runs along the bottom edge and VDDH along the top edge on 0.8 um Metal1 rails across the whole width, so that eight lanes placed side by side join their rails. Between the two device rows lies a channel of 14 Metal3 tracks at a 0.9 um pitch. Every pin reaches its track by one vertical stub, Metal4 from the bottom row and Metal2 from the top row, and nets whose spans do not overlap share a track.
+The lane is a row cell of 61.3 by 19.2 um (1180 um²), with VSS along the bottom and VDDH along the top on 0.8 um Metal1 rails across the whole width, so that eight lanes placed side by side join their rails. Devices stand in rows with their gates vertical. Between the rows run channels of horizontal Metal2 tracks at a 0.6 um pitch. Every pin reaches its track by a vertical Metal1 stub, or by a Metal3 stub where the track lies beyond the next row. Metal3 risers join the tracks of one net in two channels.
 
-| Region | Contents |
+| Region, bottom up | Contents |
 |---|---|
-| Bottom row, left | ptap, XMs1, XMs2, the VDDL well with its ntap and XMip, XMib, a VDDH well with its ntap and XMka |
-| Bottom row, middle | XMga, XMda, XMn1 (two fingers), XMi1, XMnf, the output NMOS and the enable decode, with a ptap every few devices |
-| Bottom row, right | a VDDH well with the output PMOS XMo3, XMo4 and XMo6 |
-| Over the bottom row | XCa (3 by 3 um), its top plate landed on XMda's drain (GA) and its bottom plate on XMda's source (IN) |
-| Top row | ntap, the stack of seven 0.15/10 um current sources, XMfp, XMp1, XMpc, the N1 PMOS (XMcl, XMi2, XMkh, XMs5, XMs3), XMs4, the enable decode PMOS, ntap, and one more ntap lifted above the row |
-| Over the top row | XCp (4.2 by 4.2 um), its top plate landed on XMp1's gate (GP) and its bottom plate on XMfp's drain (IN) |
+| VSS rail | Metal1, 0.8 um |
+| Strip | XMsa (0.15/50 um) in its own VDDH well, its drain at the right under XMda; ntaps on a Metal2 VDDH line below it |
+| Channel below the NMOS row | offn, EN and enb, the long static lines; GA, PBL and inb on the level next to the row |
+| NMOS row | enable decode, output stage, N2 inverter, footer, XMn1, XMga and XMda, XMib with XMip in a VDDL well, static path (XMs2, XMs1) |
+| Middle channel | N2 with the pads of OUT, VX, VGP, BOOST, VALID and enb; outb; N1 next to the PMOS row |
+| PMOS row | enable decode, XMs3 and XMs4, output stage, XMcl, N2 inverter, XMkh, XMs5, XMpc, XMp1, XMgd and XMfp |
+| Channel above the PMOS row | GP, alone over its span; PBL, kl, pl and VCASP pads |
+| Line 1 | XMsp (0.15/20 um), its drain at the right above XMgd |
+| Channel between the lines | VDDH, VSS and hold |
+| Line 2 | XMkl (0.15/4 um) above XMkh and XMpl (0.15/8 um) above XMs5 |
+| VDDH rail | Metal1, 0.8 um, with ntaps under it |
+| Capacitors | XCa over XMn1, its plate above its landing on GA's track; XCp beside it over XMp1, XMgd and XMfp, its plate below its landing on GP's track; the two Metal5 bottom plates touch and are IN |
 
-The VDDL devices have their own places. XMip sits in its own n-well, tied to VDDL by its own ntap, and XMib stands beside it in the substrate.
+The VDDL well holds XMip and its tie, 1.8 um from every VDDH well. XMs3 stands in the PMOS row beside the output stage rather than on a line, because its gate is outb: there its contact needs no riser.
 
 ## Keeping the coupled nodes light
 
-The drawn lane is much more sensitive to wiring than the schematic's estimates suggested. At tt every fF on GA costs about 14 mV of boost, and sa counts nearly as much as GA, because XMka joins them while the offset is on. These measures keep GA, sa, N1, GP and IN short:
+- Each capacitor's top plate leaves on TopMetal1 to a TopVia1 and a stack straight down onto its gate's track, 1.45 um from the MIM edge. The bottom plates touch, so IN needs no trunk, and every IN pin (XMda and XMga sources, XMfp's drain, the joined gates of XMib and XMip) has its own stack up into the plate.
+- XMsa's drain rises straight into the GA track. GA's devices stand together, and XMda's gate contact sits on its own drain strip. XMsp's drain drops straight into the GP track, the next level above the PMOS row, and XMgd stands between XMp1 and XMfp. GP's track runs 3.5 um, from XMp1's gate to the landing, which stands where XCp's plate clears XCa's.
+- Only N1, N2, outb and short pads cross between the device rows, on three levels. N1 takes the level next to the PMOS row, and no track beside it overlaps its span. The long static lines (EN, enb, offn, hold) run below the NMOS row and between the lines, and their PMOS pins reach them on Metal3.
+- No Metal3 column runs under the plates: each adds about 0.25 fF to IN. XMcl, XMs4 and offn's stub to XMga are placed for that reason.
+- Devices with one gate net stand in columns (the decode, the output stage, the N2 inverter), so that their NMOS and PMOS stubs meet instead of crossing.
+- XMkl and XMpl stand directly above the strips they feed, which keeps kl and pl under 1 fF.
 
-- XMka sits in a VDDH well of its own in the bottom row, beside the other GA devices, so GA never crosses the channel. GA is joined by a Metal2 bar over its own devices and has no track.
-- The bottom N1 pins (XMn1 and XMi1) share a Metal2 bar, so that one stub crosses the channel.
-- A diffusion strip on GA, GP or N1 runs straight to its pin with no jog, and the gate pad moves over the other strip.
-- Each capacitor lands both plates directly on a pin from Metal5, with no stub of its own.
-- The current sources are two chains in one stack, so that sa leaves the lowest device straight down above XMka and GP leaves the top device beside XMfp. VDDH rises from the stack to the rail on Metal2.
-- The tracks next to GP, N1 and IN are left empty over their spans.
+## Wiring
 
-The extracted wiring capacitance, from `signoff extract signoff/gl_lane.toml gl_lane` on the final layout, is still well above the schematic's old estimates:
+The extracted wiring capacitance of each net comes from build/signoff/gl_lane/netlists/gl_lane.spice, written by `signoff run signoff/gl_lane.toml` on commit 7aa25f4. It is the sum of every capacitor of the net that is not a device terminal, coupling to other nets included. The earlier figures are from the first drawing of an older schematic (commit 892376e).
 
-| Net | Extracted wiring | Of which to IN | Schematic estimate |
-|---|---|---|---|
-| GA | 3.69 fF | 1.33 fF | 1 fF |
-| GP | 4.16 fF | 0.92 fF | 1 fF |
-| N1 | 7.20 fF | | 1.5 fF |
-| IN | 10.0 fF | | 1 fF |
-| sa | 3.2 fF | | none |
+| Net | Target | This drawing | Of which to IN | Earlier drawing |
+|---|---|---|---|---|
+| GA | 2 fF | 2.85 fF | 0.62 fF | 3.69 fF |
+| GP | 2 fF | 2.69 fF | 0.64 fF | 4.16 fF |
+| N1 | 3 fF | 3.02 fF | | 7.20 fF |
+| IN | 4 fF | 3.84 fF | | 10.0 fF |
+| N2 | 1.5 fF | 2.75 fF | | |
+| outb | 1.5 fF | 4.65 fF | | |
+
+The whole lane carries 72.9 fF of wiring (gl_lane.wiring_fF), against 118 fF in the earlier drawing. The extraction counts the top plate of each capacitor as wiring: on the drawing of commit f01a90d, with its landing cut in a copy of the extracted GDS, XCp's top plate alone carried 1.0 fF (0.39 fF to VSS, 0.32 fF to IN). By the kit's extraction rules, XMs3's 8 um gate adds about 1 fF to outb from the poly beside its channel.
 
 ## Ports
 
-Each port is labelled on a Metal2 pad (10/25) at the left end of its track, in the top cell, in the subcircuit's port order.
+Each port is labelled in the top cell, in the subcircuit's order.
 
-| Port | Use |
-|---|---|
-| IN | input from an inv_4 in VDDL |
-| EN | enable, VALID and not ISO |
-| VALID | from the detector |
-| BOOST | from the detector |
-| OUT | output in VDDH |
-| VDDL | supply of XMip and its well |
-| VDDH | supply and the top rail |
-| VSS | ground, substrate and the bottom rail |
-| PBL | gate line of the lane's current sources |
-| VX | gate of the GP follower XMfp |
-| VCASP | gate of the cascode XMpc |
+| Port | Label | Use |
+|---|---|---|
+| IN | Metal5, on the plates | input from an inv_4 in VDDL |
+| EN | Metal2, left end of its track | enable, VALID and not ISO |
+| VALID | Metal2 | from the detector |
+| BOOST | Metal2 | from the detector |
+| OUT | Metal2 | output in VDDH |
+| VDDL | Metal1, on XMip's tie | supply of XMip and its well |
+| VDDH | Metal1, top rail | supply |
+| VSS | Metal1, bottom rail | ground and substrate |
+| PBL | Metal2 | gate line of XMsa and XMsp |
+| VX | Metal2 | gate of the GP follower XMfp |
+| VGP | Metal2 | rest line of XMgd |
+| VCASP | Metal2 | gate of the cascode XMpc |
 
 ## Results
 
-DRC and LVS come from `signoff run` on that configuration. The delay, duty and leak figures come from `signoff sim signoff/guelift.toml BENCH --corner CORNER`, nominal (`--samples 0 --at vddl=0.5` for the delay), with the lane and the detector extracted. The schematic figures come from the same commands with `--schematic` on commit d444731, whose lane still carried its wire estimates.
+DRC, LVS and lane_delay_fall come from `signoff run signoff/gl_lane.toml` on commit 7aa25f4 (SIGNOFF PASS). The delays come from `signoff sim signoff/gl_lane.toml delay --corner tt --samples 0` and `--corner ss_cold --samples 0` on the same commit: extracted lane, schematic detector and bias, VDDL 0.5 V, VDDH at the corner's own value.
 
 | Check | Result |
 |---|---|
-| DRC | 0 markers |
+| DRC (kit KLayout decks) | 0 markers |
 | LVS | match |
-| gl_lane.area_um2 | 2039.5 um² |
-| lane_delay_fall, tt, VDDH 1.2 V, extracted lane, schematic detector | 3.24 ns (rise 3.66 ns), met |
+| gl_lane.area_um2 | 1180 um² (61.3 by 19.2 um) |
+| lane_delay_fall, tt | 2.19 ns, met |
 
-| Figure | Corner | VDDH | Extracted | Schematic |
-|---|---|---|---|---|
-| delay rise, VDDL 0.5 V | tt | 1.08 V | 3.25 ns | 1.48 ns |
-| delay fall, VDDL 0.5 V | tt | 1.08 V | 4.28 ns | 2.76 ns |
-| delay rise, VDDL 0.5 V | tt | 1.32 V | 3.86 ns | 1.62 ns |
-| delay fall, VDDL 0.5 V | tt | 1.32 V | 3.19 ns | 2.52 ns |
-| delay rise, VDDL 0.5 V | ss_cold | 1.08 V | no edge (1006 ns) | 2.81 ns |
-| delay fall, VDDL 0.5 V | ss_cold | 1.08 V | no edge (516 ns) | 4.47 ns |
-| delay rise, VDDL 0.5 V | ss_cold | 1.32 V | 5.42 ns | 2.94 ns |
-| delay fall, VDDL 0.5 V | ss_cold | 1.32 V | 6.98 ns | 4.15 ns |
-| boost, VDDL 0.5 V | tt / ss_cold | both | 74 to 78 / 126 to 132 mV | 107 to 110 / 189 to 194 mV |
-| input capacitance | tt / ss_cold | both | 19.5 / 14.3 fF | 9.7 to 10.0 / 6.6 fF |
-| duty distortion, VDDL 0.6 V | ff_hot | 1.32 V | -2.52 points | 0.12 points |
-| static VDDH current, input high | ff_hot | 1.32 V | 43.3 nA (VDDL 0.5 V), 35.4 nA (1.2 V) | 47.5 nA, 39.1 nA |
-| static VDDH current, input low | ff_hot | 1.32 V | 35.9 nA (VDDL 0.5 V), 22.0 nA (1.2 V) | 39.0 nA, 22.0 nA |
+| Corner | VDDH | Rise | Fall | Boost | Input capacitance |
+|---|---|---|---|---|---|
+| tt | 1.2 V | 1.56 ns | 2.19 ns | 93 mV | 13.0 fF |
+| ss_cold | 1.08 V | 3.01 ns | 5.00 ns | 147 mV | 12.2 fF |
 
-"No edge" means that the lane missed the 10 ns pulses and only followed after the 500 ns holds, so the figure is the hold's length.
+At ss_cold the fall meets 5 ns by 1 ps. On the worst edge N1 crosses half VDDH about 4.2 ns after IN, and N2 and OUT take the rest, so the fall is set by the GP step and the load on N1. The earlier drawing missed its edges there.
 
-With mismatch (`signoff sim signoff/guelift.toml delay --corner tt` and `--corner ss_cold`, 12 samples at each VDDH end, lane and detector extracted) the lane gives 2.53 to 5.30 ns rising and 3.33 to 4.94 ns falling at tt, VDDH 1.08 V. At ss_cold it works in 5 of 12 samples at VDDH 1.08 V (4.73 to 6.75 ns rising, 5.33 to 8.72 ns falling) and in 6 of 12 at 1.32 V (4.73 to 7.09 ns rising, 4.25 to 6.89 ns falling); the other samples miss the 10 ns pulses. Four runs (two at tt, VDDH 1.32 V, and two at ss_cold, 1.08 V) stopped at the bench's 3-minute limit and gave no figure. With the detector as a schematic (signoff/gl_lane.toml, ss_cold, VDDH 1.08 V) the same lane gives 5.62 ns rising and 7.79 ns falling. It sits at the edge of working there.
+How much each net's wiring costs the ss_cold fall was measured by hand runs of the deck that `signoff sim signoff/gl_lane.toml delay --corner ss_cold --samples 0` writes. Each run removed the extracted wiring capacitors of one net, on a drawing between commits b8b4962 and f01a90d that gave 5.42 ns.
 
-The extracted lane misses the 5 ns delay limit at ss_cold and is slower than the schematic at tt. Mismatch runs, the other corners and the bank benches (pattern, stress, wake, isolation) with eight extracted lanes have not been run on this layout.
+| Net | Wiring then | Fall without it | Cost |
+|---|---|---|---|
+| GP | 2.80 fF | 4.34 ns | 0.39 ns/fF |
+| N1 | 3.42 fF | 4.63 ns | 0.23 ns/fF |
+| IN | 4.57 fF | 4.59 ns | 0.18 ns/fF |
+| GA | 2.71 fF | 5.08 ns | 0.12 ns/fF |
+| N2 and outb | 7.6 fF | 4.97 ns | 0.06 ns/fF |
+
+Spend layout effort on GP first, then N1 and IN. N2 and outb are over their targets, but they cost the fall little.
+
+## Changing the schematic
+
+A change of size needs no edit as long as the rows still fit. With XMn1 at 1.4 um, XMp1 at 2 um, XCp at 4.6 um and XMs3 at 9 um, the script first stopped with "XMe2 and XMs4 overlap in the pmos row". Widening the gap before XMo5 in the NMOS table by 1 um then gave a clean DRC and LVS. A new device needs a place in a row and, for a new net, a level in CHANNELS. A new capacitor needs a line in CAPS naming the device whose gate it drives.
 
 ## Design failures
 
-Each entry gives what failed, the cause and the fix. Figures are nominal runs of the delay bench at tt, VDDH 1.2 V, through `signoff sim signoff/gl_lane.toml delay --corner tt` on the extracted lane, unless the entry says otherwise.
+The delays are ss_cold falls from `signoff sim signoff/gl_lane.toml delay --corner ss_cold --samples 0` on the extraction of each drawing.
 
-| Layout | Failure | Cause | Fix | Rise / fall |
+| Drawing | Failure | Cause | Fix | Fall |
 |---|---|---|---|---|
-| First drawing, every net on a channel track at 0.65 um pitch, capacitors with stubs to the channel | The lane missed its edges: 53 ns rising, 553 ns falling, 55 mV of boost | Wiring of 7.3 fF on GA, 16.6 fF on N1 and 13.6 fF on IN against estimates of 1 to 1.5 fF, mostly from neighbouring Metal3 tracks (0.2 fF/um at 0.26 um spacing) | Hand runs of the extracted deck without wiring capacitors gave 1.0 / 1.5 ns, so the wiring was the whole cause; the rows below cut it | 53.3 / 552.7 ns |
-| XMka beside the GA devices, capacitors landed on pins, straight strips, empty tracks beside the sensitive nets | Rise still slow | GA 4.8 fF and N1 8.2 fF | GA on a Metal2 bar with no track | 6.05 / 2.62 ns, then 5.21 / 2.87 ns |
-| Lifted tap in place of the mid-row tap, narrower well gaps | Rise still slow | N1 spread over 19 um and crossed twice | 0.9 um track pitch, the bottom N1 pins on one bar | 4.88 / 2.92 ns, then 4.24 / 2.90 ns |
-| Stack with sa at its top device | Rise still slow | sa (5.3 fF) loads GA through XMka; a hand run without it gave 2.90 ns rising | Stack reversed, then split into two chains so that sa and GP both leave on the side of their devices (, ) | 3.91 / 3.15 ns, then 3.73 / 3.28 ns |
-| VDDL inverter at the left end | Lane on the edge of working at ss_cold, VDDH 1.08 V | IN spread over 21 um | XMip and XMib moved beside the coupled devices | 3.66 / 3.24 ns; ss_cold 5.62 / 7.79 ns |
-
-At ss_cold, VDDH 1.08 V, hand runs of the final extracted deck show how little margin is left. Without any wiring capacitance the lane gives 2.03 ns rising and 2.91 ns falling with 228 mV of boost. Removing the wiring of GA, sa, N1, IN or GP alone gives 4.6 to 5.3 ns rising and 5.5 to 8.4 ns falling. A layout alone will not bring the lane under 5 ns there; the lane needs more boost margin in the schematic.
+| First, capacitors stacked over the rows | LVS refused the schematic | its wire estimates are ideal capacitors | LVS against build/lvs/gl_lane.sp, the subcircuit without them | |
+| First | N1 4.6, N2 4.9 and outb 6.4 fF | the stacked plates needed 10.7 um between GA and GP, so 6.8 um between the rows; offn ran beside N2 (0.7 fF) | XCp's plate over the lines; the static lines out of the middle channel | 5.62 ns |
+| Commit b8b4962 | IN 4.8 fF | the two plates lay apart, joined by a 5 um trunk | plates side by side, each toward its own row | 5.32 ns |
+| After commit b8b4962 | GP 2.8 fF; IN 0.36 fF to inb | offn and hold between the PMOS row and line 1 lengthened XMsp's drain stub; inb's bridge ran 0.25 um from IN's gate bridge | offn and hold between the lines; short strips bridged below the row | 5.42 ns |
+| Commit f01a90d | IN 0.36 fF to EN | Metal3 stubs of EN under the plates | XMcl and XMs4 placed off the plates | 5.22 ns |
+| Commit cfbaeb3 | N1 and N2 stubs 3.3 um long | four levels in the middle channel | three levels | 5.17 ns |
+| Commit a32e97b | GP's track 3.1 um long | XMgd beyond XMfp | XMgd between XMp1 and XMfp, its gate on its drain | 5.13 ns |
+| Commit b6f8381 | IN 0.28 fF to offn | offn's stub to XMga ran under XCa's plate | offn from the channel below the NMOS row | 5.11 ns |
+| Commit 791748c | GA 0.27 fF to EN | XMcl's EN stub passed GA's landing | XMcl beside the N2 inverter, VCASP above the PMOS row | 5.07 ns |
+| Commit 7aa25f4 | | | | 5.00 ns |
 
 Smaller failures on the way:
 
-- Two capacitor drops on TopMetal1 came 1.635 um apart, under the 1.64 um of TM1.b. Landing each capacitor on its own row removed the case.
-- Capacitor stubs to the channel found no free place among the bottom row's stubs. The capacitors now land both plates on pins.
-- Moving the mid-row tap out of the top row broke LU.a (P+ more than 20 um from a tie). The tap now sits above the row, tied to the rail alone.
-- A well gap of 0 broke NW.f (NWell to a substrate tie, 0.24 um). The gap is 0.3 um.
-- The PMOS PCell draws its poly and its Metal1 strips twice, which the script first read as two fingers. It now drops the copies.
-- KLayout turns `sys.exit("text")` into exit status 0 and prints nothing, so a failing script looked successful. The script stops through `fail()`, which prints the reason and exits with 1.
+- The PMOS PCells left 0.09 um gaps in pSD between neighbours (pSD.b). One pSD box now covers each row of PMOS.
+- Two stubs of one net landing side by side drew overlapping Via1 (V1.a, V1.b). They now share one via.
+- A gate contact placed at the mean of its net's pins fell off the 5 nm grid. Computed places are snapped to the grid.
+- NMOS and PMOS stubs at one x crossed each other's levels. Devices with one gate net stand in columns, and a stub that still meets another moves to Metal3.
+- The script wrote its GDS before its own check failed, and make then took the old file as built. The GDS is written only after every check, and the Makefile deletes a target whose recipe fails.
+- A Metal1 bridge 0.03 um short of a ptap's Metal1 broke M1.b. Tap stubs now start inside the tap.
