@@ -21,18 +21,13 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-layout: build/gds/gl_detector.gds build/gds/gl_lane.gds build/lvs/gl_lane.sp
+layout: build/gds/gl_detector.gds build/gds/gl_lane.gds
 
 build/gds/gl_detector.gds: layout/gl_detector.py ip/gl_detector.sp
 	$(KLAYOUT) -zz -r layout/gl_detector.py
 
 build/gds/gl_lane.gds: layout/gl_lane.py ip/gl_lane.sp
 	$(KLAYOUT) -zz -r layout/gl_lane.py
-
-# Drop the lane's wire estimates for LVS, which cannot match ideal capacitors
-build/lvs/gl_lane.sp: ip/gl_lane.sp
-	mkdir -p $(dir $@)
-	sed '/ cparasitic /d' $< > $@
 
 patterns: benches/patterns.inc
 
