@@ -1,7 +1,7 @@
 #!/bin/bash
-# Detector at crossed corners
+# Detector and lane at crossed corners
 
-# Runs the startup and detector benches where the specification's ranges cross the signed-off corners:
+# Runs the startup, detector, delay and duty benches where the specification's ranges cross the signed-off corners:
 # slow and cold at VDDH 1.32 V, fast and hot at VDDH 1.08 V, and the resistor and capacitor corners
 # against the opposite MOS corner. Plain decks are made from signoff's own decks by changing the .lib lines.
 set -euo pipefail
@@ -26,8 +26,16 @@ signoff sim -j 2 --out "$out/base_startup" signoff/guelift.toml startup --corner
 signoff sim -j 2 --out "$out/base_detector" signoff/guelift.toml detector --corner ff_hot,ss_cold \
     --samples "$samples" > "$out/base_detector.log"
 
+# Make the lane's base decks at the four skewed and extreme corners
+# The delay rows already run both VDDH ends at every corner, so only the passive crossings are new for the lane.
+echo "crossed: lane base decks"
+signoff sim -j 2 --out "$out/base_delay" signoff/guelift.toml delay --corner ff_hot,ss_cold,sf_cold,fs_hot \
+    --samples 0 --at vddl=0.5 > "$out/base_delay.log"
+signoff sim -j 2 --out "$out/base_duty" signoff/guelift.toml duty --corner ff_hot,ss_cold,sf_cold,fs_hot \
+    > "$out/base_duty.log"
+
 # Swap the passive corners and run each deck again
-for pair in "ff_hot:wcs:bcs" "ss_cold:bcs:wcs"; do
+for pair in "ff_hot:wcs:bcs" "ss_cold:bcs:wcs" "sf_cold:bcs:wcs" "fs_hot:wcs:bcs"; do
     corner=${pair%%:*}
     rest=${pair#*:}
     new=${rest%%:*}
@@ -40,6 +48,12 @@ for pair in "ff_hot:wcs:bcs" "ss_cold:bcs:wcs"; do
         cp "$run/../../../spice/.spiceinit" "$out/plain/$name/"
         sed -e "s/res_$old/res_$new/; s/cap_$old/cap_$new/; s/hbt_$old/hbt_$new/" "$deck" > "$out/plain/$name/run.sp"
         (cd "$out/plain/$name" && ngspice -b run.sp > run.log 2>&1) || echo "crossed: $name failed"
+        # Run the bench's own measurement where it has one
+        if [ -f "$run/post.log.cmd" ]; then
+            post=$(sed -n "s/.*-c '\(.*\)'$/\1/p" "$run/post.log.cmd")
+            SIGNOFF_DIR="$(cd "$out/plain/$name" && pwd)" bash -c "$post" >> "$out/plain/$name/run.log" 2>&1 \
+                || echo "crossed: $name measurement failed"
+        fi
         echo "crossed: $name: $(grep -E '^[a-z_]+ += ' "$out/plain/$name/run.log" | sed 's/ *= */=/' | tr '\n' ' ')"
     done
 done
