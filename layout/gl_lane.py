@@ -16,44 +16,51 @@ def fail(message):
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "ip", "gl_lane.sp")
 OUTPUT = os.path.join(ROOT, "build", "gds", "gl_lane.gds")
-PORTS = ["IN", "EN", "VALID", "BOOST", "OUT", "VDDL", "VDDH", "VSS", "PBL", "VX", "VGP", "VCASP"]
+PORTS = ["IN", "EN", "VALID", "BOOST", "OUT", "VDDL", "VDDH", "VSS", "PBL", "VX", "VGP", "VCASP", "PRE"]
 
 # Rows from the bottom up
 # Sizes and nets come from the schematic; these tables only place the devices, left to right. A name ending in "<"
 # has its drain on the left, and "A=B" stands A over B. ("tap", NET) is a tie, ("gap", UM) a space, and
 # ("at", DEVICE, EDGE, OWN, UM) puts the next device's OWN edge UM beyond EDGE of a device placed before.
 # The NMOS and PMOS rows are placed first, then the strip and the lines of long devices.
-STRIP = [("at", "XMda", "right", "right", 0.0), "XMsa"]
+STRIP = [
+    ("at", "XMn1", "left", "right", 0.45), "XMsa", "XMsk", "XMsw", "XMss<", "XMsh<", "XMe9",
+]
 NMOS = [
-    ("tap", "VSS"), "XMe4", "XMe3", "XMe1", ("gap", 0.4), ("tap", "VSS"), ("gap", 9.5), "XMo5", ("gap", 0.55), "XMo2",
-    "XMo1", ("gap", 1.26), "XMi1", "XMnd", "XMnf<", "XMn1", "XMga<", "XMda", "XMib", ("gap", 1.3), "XMip<",
-    ("tap", "VDDL"), ("gap", 0.2), "XMs2<", "XMs1<", ("tap", "VSS"),
+    ("tap", "VSS"), "XMe4", ("gap", 0.4), "XMe3", ("gap", 0.4), "XMe1", ("gap", 0.4), ("tap", "VSS"), ("gap", 9.5),
+    "XMo5", ("gap", 0.55), "XMo7", "XMo2<", "XMo1", "XMs6<", ("gap", 0.7), ("tap", "VSS"), ("gap", 0.75), "XMi1", "XMnd", "XMnf<", "XMn1", "XMn2",
+    "XMga<", "XMda", ("gap", 0.2), "XMgb<", ("gap", 0.4), "XMe8<", "XMib", ("gap", 1.3), "XMip<", ("tap", "VDDL"),
+    ("gap", 0.2), "XMs2<", "XMs1<", ("tap", "VSS"),
 ]
 PMOS = [
-    "XMe6=XMe4", "XMe5=XMe3", "XMe2=XMe1", ("at", "XMo5", "left", "right", -0.45), "XMs3",
-    ("at", "XMs3", "left", "right", -0.45), "XMs4", "XMo6=XMo5", "XMo4=XMo2", "XMo3=XMo1", "XMcl", "XMi2=XMi1",
-    "XMkh", "XMs5<", "XMpc", "XMp1<", "XMgd", "XMfp",
+    "XMe7<", "XMe6=XMe4", "XMe5=XMe3", "XMe2=XMe1", "XMo6=XMo5", "XMo4=XMo2", "XMo3=XMo1", "XMs3<=XMs6", "XMlk<",
+    "XMcl", "XMi2=XMi1", "XMkh", "XMs5<", "XMpc", "XMp1<", "XMgd", "XMfp",
 ]
 LINE1 = [("at", "XMgd", "right", "right", 0.0), "XMsp"]
-LINE2 = [("at", "XMkh", "left", "right", 0.3), "XMkl", ("at", "XMs5", "right", "left", -0.3), "XMpl<"]
+LINE2 = [
+    ("at", "XMkh", "left", "right", 0.3), "XMkl", ("at", "XMkl", "left", "right", -1.45), "XMhl",
+    ("at", "XMs5", "right", "left", -0.3), "XMpl<",
+]
 ROWS = [("strip", STRIP), ("nmos", NMOS), ("pmos", PMOS), ("line", LINE1), ("line", LINE2)]
-FINGERS = {"XMnf": 2, "XMpc": 2, "XMo6": 2}
+FINGERS = {"XMnf": 2, "XMpc": 2, "XMo6": 2, "XMo2": 2}
 # Devices whose pins take the channel on this side when their net runs on both
-PREFER = {"XMnd": "down"}
+PREFER = {"XMnd": "down", "XMo7": "down"}
 # Long devices whose gate contact lines up with that of another
 GATE_AT = {"XMsa": "XMsp"}
+# Devices in the strip whose gate is a poly extension of their left neighbour's, with no contact of their own
+GATE_POLY = {"XMsk": "XMsa"}
 # Each capacitor lies beside the device whose gate it drives and lands on that gate's track
 CAPS = {"XCa": "XMn1", "XCp": "XMp1"}
 
 # Channel tracks below each row, from the lower row up; nets on one level must not overlap
 # The first channel lies between the VSS rail and the strip. Only N1, N2, outb and short nets cross between the
 # device rows; the long static nets run below the NMOS row and between the lines, and GA and GP have their
-# channels to themselves over their spans.
+# channels to themselves over their spans. The offset switches' short nets (sa, PRE, offp) lie beside GA's cluster.
 CHANNELS = [
     ["VDDH"],
-    ["offn", "EN", "enb", "GA PBL inb"],
-    ["N2 OUT VX VGP BOOST VALID enb", "outb", "N1"],
-    ["GP PBL kl pl VCASP"],
+    ["offn", "EN", "enb sa", "PRE offp", "GA PBL inb"],
+    ["N2 OUT VX VGP BOOST VALID enb", "outb e3", "N1"],
+    ["GP PBL kl pl VCASP lift"],
     ["VDDH", "VSS", "hold"],
 ]
 
@@ -302,6 +309,11 @@ class Lane:
             self.block.metal.append(("Metal1", pya.DBox(x + 0.08, y0 + 0.03, x + 0.92, y0 + 0.97), net))
         print("gl_lane: %d devices and %d ties placed in %d rows" % (len(self.placed), len(self.taps), len(ROWS)))
 
+        # Print the places with GL_LANE_SPANS=1 in the environment
+        if os.environ.get("GL_LANE_SPANS"):
+            for name, (device, x, y0, swap, index) in sorted(self.placed.items(), key=lambda p: (p[1][4], p[1][1])):
+                print("  row %d %-5s %5.2f to %5.2f" % (index, name, x, x + device.width))
+
     # Find the way from a row to a net's track: the next channel, a supply rail, or a far channel on Metal3
     def direction(self, index, net, name=None):
         channels = [i for i, _ in self.track_level.get(net, [])]
@@ -463,7 +475,7 @@ class Lane:
         candidates = [middle] + sorted((s.x for s in self.strips[name]), key=lambda v: abs(v - middle))
         if diode:
             candidates = [diode[0].x]
-        free = [c for c in candidates if all(abs(c - b) > 0.42 for b in blocked)]
+        free = [c for c in candidates if all(abs(c - b) > room for b, room in blocked)]
         if way.startswith("far"):
             far = [s.x for m in self.groups.values() for s in m if s.exit and s.exit.startswith("far")]
             free = [c for c in free if all(abs(c - f) > 0.6 for f in far)]
@@ -482,6 +494,23 @@ class Lane:
             return edge_x + step * 0.3
         fail("%s: no place for its gate contact; leave 0.8 um beside it" % name)
 
+    # Run a gate's poly band on to the band of its left neighbour, which carries the same net
+    def join_poly(self, name, way):
+        device, x, y0, swap, index = self.placed[name]
+        other, x_other, y_other = self.placed[GATE_POLY[name]][:3]
+        if other.gate != device.gate or (way, y0 + device.height) != (self.gate_way(other.name),
+                                                                      y_other + other.height):
+            fail("%s: its gate cannot join that of %s" % (name, other.name))
+        names = [o[1] for o in self.rows[index]]
+        if names.index(name) - names.index(other.name) != 1 or "up" in (self.joins.get(name), self.joins.get(other.name)):
+            fail("%s: its gate band cannot reach that of %s" % (name, other.name))
+        edge = y0 + device.height
+        band = (edge + 0.11, edge + 0.41)
+        self.block.box("GatPoly", x_other + other.polys[-1][1] - 0.15, band[0], x + device.polys[-1][1], band[1])
+        for left, right in device.polys:
+            self.block.box("GatPoly", x + left, edge, x + right, band[1])
+        self.gate_ways[name] = (device.gate, "poly", None, None)
+
     # Contact every gate on the side of its track
     def contact_gates(self):
         long_gates = {}
@@ -490,13 +519,17 @@ class Lane:
             device, x, y0, swap, index = self.placed[name]
             gate = device.gate
             way = self.gate_way(name)
+            if name in GATE_POLY:
+                self.join_poly(name, way)
+                continue
             if way is None or way.startswith("rail"):
                 fail("%s: gate net %s has no track" % (name, gate))
             side = way.split()[-1]
             sign = -1 if side == "down" else 1
             edge = y0 if side == "down" else y0 + device.height
             polys = [(x + left, x + right) for left, right in device.polys]
-            blocked = [s.x for s in self.strips[name] if s.exit and side in s.exit and s.net != gate]
+            blocked = [(s.x, 0.46 if s.exit.startswith("far") else 0.42) for s in self.strips[name]
+                       if s.exit and side in s.exit and s.net != gate]
             level = 2 if self.joins.get(name) == side else 1
             # Contact a diode's gate on its own drain strip, which then carries both
             diode = [s for s in self.strips[name] if s.net == gate and s.exit == way and way in ("up", "down")]
@@ -586,15 +619,17 @@ class Lane:
     # Tie the strip's well along its VDDH track, clear of the stubs that cross to the VSS rail
     def tie_strip(self):
         device, x0, y0, swap, index = self.placed[entry_name([e for e in STRIP if isinstance(e, str)][0])]
-        self.strip_box = (x0, x0 + device.width)
+        members = [p for p in self.placed.values() if p[4] == index]
+        self.strip_box = (min(p[1] for p in members), max(p[1] + p[0].width for p in members))
         crossing = [p[1] for p in self.pins if p[5] == "rail" and p[3] == "down"]
         y_vddh = self.track_y("VDDH", 0)
+        near = [b for layer, b, net in self.block.metal if layer == "Metal1" and net not in (None, "VDDH")
+                and b.bottom < y_vddh + 0.65 and b.top > y_vddh - 0.65]
         x = x0 + 0.6
-        while x < x0 + device.width:
-            while any(-0.6 < c - x < 1.6 for c in crossing):
+        while x + 1.0 < self.strip_box[1]:
+            if any(-0.6 < c - x < 1.6 for c in crossing) or any(b.left < x + 1.1 and b.right > x - 0.1 for b in near):
                 x += 0.1
-            if x + 1.0 > x0 + device.width:
-                break
+                continue
             self.block.pcell("ntap1", x, y_vddh - 0.5, w="1u", l="1u")
             self.block.box("Metal1", x + 0.08, y_vddh - 0.47, x + 0.92, y_vddh + 0.47, "VDDH")
             self.block.square("Via1", x + 0.5, y_vddh, 0.19)
@@ -768,7 +803,7 @@ class Lane:
 
         # Stack every plate pin up to Metal5, joining one beside the plates to its nearest plate
         for net, x, y in self.stacks:
-            self.block.box("Metal1", x - 0.145, y - 0.105, x + 0.145, y + 0.105, net)
+            self.block.box("Metal1", x - 0.145, y - 0.105, x + 0.145, y + 0.215, net)
             self.block.square("Via1", x, y, 0.19)
             self.block.via(x, y, 2, 5, net)
             mine = [p for n, p in self.plates if n == net]
@@ -810,7 +845,8 @@ class Lane:
             self.block.pcell("ntap1", x, self.top_rail + RAIL_W / 2 - 0.5, w="1u", l="1u")
             x += TIE_STEP
 
-        # Draw one well over the PMOS row and the lines, one under the strip, and an island round each VDDL device
+        # Draw one well over the PMOS row and the lines, one under the strip, and an island round each PMOS of the
+        # NMOS row; an island on VDDH reaches down into the strip's well, which ties it
         upper = [i for i, (kind, _) in enumerate(ROWS) if kind in ("pmos", "line")]
         y_well = min(self.row_y[i][0] for i in upper) - 0.31
         self.block.box("NWell", self.x_left, y_well, x_right, self.top_rail + RAIL_W / 2 + 0.74)
@@ -821,7 +857,12 @@ class Lane:
             if device.kind == "pmos" and ROWS[index][0] == "nmos":
                 ties = [t for t in self.taps if t[0] != "VSS" and t[3] == index and abs(t[1] - x) < device.width + 2.0]
                 right = max([x + device.width + 0.31] + [t[1] + 1.24 for t in ties])
-                self.block.box("NWell", x - 0.31, y0 - 0.31, right, max(y0 + device.height + 0.31, y0 + 1.24))
+                bottom = y0 - 0.31
+                if device.spec["nets"][3] == "VDDH":
+                    if not self.strip_box[0] + 0.31 < x < x + device.width < self.strip_box[1] - 0.31:
+                        fail("%s has no strip below it to tie its well" % device.name)
+                    bottom = self.row_y[0][1]
+                self.block.box("NWell", x - 0.31, bottom, right, max(y0 + device.height + 0.31, y0 + 1.24))
 
         # Cover each row of PMOS with one implant, so that neighbours leave no narrow gap
         for index, (kind, row) in enumerate(ROWS):
