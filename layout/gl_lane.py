@@ -24,12 +24,12 @@ PORTS = ["IN", "EN", "VALID", "BOOST", "OUT", "VDDL", "VDDH", "VSS", "PBL", "VX"
 # ("at", DEVICE, EDGE, OWN, UM) puts the next device's OWN edge UM beyond EDGE of a device placed before.
 # The NMOS and PMOS rows are placed first, then the strip and the lines of long devices.
 STRIP = [
-    ("at", "XMn1", "left", "right", 0.45), "XMsa", "XMsk", "XMsw", "XMss<", "XMsh<", "XMe9",
+    ("at", "XMn1", "left", "right", 1.21), "XMsa", "XMsk", "XMsw", "XMss<", "XMsh<", "XMe9",
 ]
 NMOS = [
     ("tap", "VSS"), "XMe4", ("gap", 0.4), "XMe3", ("gap", 0.4), "XMe1", ("gap", 0.4), ("tap", "VSS"), ("gap", 9.5),
     "XMo5", ("gap", 0.55), "XMo7", "XMo2<", "XMo1", "XMs6<", ("gap", 0.7), ("tap", "VSS"), ("gap", 0.75), "XMi1", "XMnd", "XMnf<", "XMn1", "XMn2",
-    "XMga<", "XMda", ("gap", 0.2), "XMgb<", ("gap", 0.4), "XMe8<", "XMib", ("gap", 1.3), "XMip<", ("tap", "VDDL"),
+    "XMga<", "XMda", ("gap", 0.2), "XMgb<", ("gap", 1.0), "XMe8<", "XMib", ("gap", 1.3), "XMip<", ("tap", "VDDL"),
     ("gap", 0.2), "XMs2<", "XMs1<", ("tap", "VSS"),
 ]
 PMOS = [
@@ -468,7 +468,8 @@ class Lane:
                 return xc
         fail("%s: no place for its gate contact" % name)
 
-    # Place a short device's gate contact over the middle, over a strip that leaves the other way, or beside it
+    # Place a short device's gate contact over the middle, over a strip that leaves the other way, or beside it,
+    # clear of the pins that come into the same channel from the other row where it can
     def short_gate(self, name, polys, x, index, way, blocked, diode):
         device = self.devices[name]
         middle = (polys[0][0] + polys[-1][1]) / 2
@@ -476,13 +477,17 @@ class Lane:
         if diode:
             candidates = [diode[0].x]
         free = [c for c in candidates if all(abs(c - b) > room for b, room in blocked)]
+        channel = index if way.split()[-1] == "down" else index + 1
+        facing = [p[1] for p in self.pins if (p[4] if p[3] == "down" else p[4] + 1) == channel]
+        free = [c for c in free if all(abs(c - f) > 0.5 for f in facing)] or free
         if way.startswith("far"):
             far = [s.x for m in self.groups.values() for s in m if s.exit and s.exit.startswith("far")]
             free = [c for c in free if all(abs(c - f) > 0.6 for f in far)]
-        if free:
-            return free[0]
         order = self.rows[index]
         k = [o[1] for o in order].index(name)
+
+        if free:
+            return free[0]
         for step in (1, -1):
             edge_x = x + device.width if step > 0 else x
             if 0 <= k + step < len(order):
@@ -616,25 +621,31 @@ class Lane:
             self.spans.setdefault((net, channel), []).append(x)
             self.stubs.append([net, x, y, y_track, layer, way])
 
-    # Tie the strip's well along its VDDH track, clear of the stubs that cross to the VSS rail
+    # Tie the strip's well along its VDDH track, clear of the stubs that cross it and of the strip's own
     def tie_strip(self):
         device, x0, y0, swap, index = self.placed[entry_name([e for e in STRIP if isinstance(e, str)][0])]
         members = [p for p in self.placed.values() if p[4] == index]
         self.strip_box = (min(p[1] for p in members), max(p[1] + p[0].width for p in members))
-        crossing = [p[1] for p in self.pins if p[5] == "rail" and p[3] == "down"]
+        crossing = [p[1] for p in self.pins if p[3] == "down" and (p[5] == "rail" or p[4] == index)]
         y_vddh = self.track_y("VDDH", 0)
-        near = [b for layer, b, net in self.block.metal if layer == "Metal1" and net not in (None, "VDDH")
+        near = [b for layer, b, net in self.block.metal if layer == "Metal1" and net
                 and b.bottom < y_vddh + 0.65 and b.top > y_vddh - 0.65]
-        x = x0 + 0.6
-        while x + 1.0 < self.strip_box[1]:
-            if any(-0.6 < c - x < 1.6 for c in crossing) or any(b.left < x + 1.1 and b.right > x - 0.1 for b in near):
-                x += 0.1
-                continue
+        places = [snap(x0 + 0.6 + k * 0.1) for k in range(int((self.strip_box[1] - x0 - 1.6) / 0.1) + 1)]
+        places = [x for x in places if not any(-0.6 < c - x < 1.6 for c in crossing) and
+                  not any(b.left < x + 1.1 and b.right > x - 0.1 for b in near)]
+        ties = []
+        for x in places:
+            if not ties or x >= ties[-1] + TIE_STEP:
+                ties.append(x)
+
+        # Add a tie near the right end, where the strip's short devices stand
+        if places and places[-1] - ties[-1] > TIE_STEP / 2:
+            ties.append(places[-1])
+        for x in ties:
             self.block.pcell("ntap1", x, y_vddh - 0.5, w="1u", l="1u")
             self.block.box("Metal1", x + 0.08, y_vddh - 0.47, x + 0.92, y_vddh + 0.47, "VDDH")
             self.block.square("Via1", x + 0.5, y_vddh, 0.19)
             self.spans.setdefault(("VDDH", 0), []).append(x + 0.5)
-            x += TIE_STEP
         source = [s for s in self.strips[device.name] if s.net == "VDDH"][0]
         self.block.box("Metal1", source.x - 0.08, y_vddh, source.x + 0.08, source.y0, "VDDH")
         self.block.box("Metal1", source.x - 0.13, y_vddh - 0.145, source.x + 0.13, y_vddh + 0.145, "VDDH")
