@@ -28,9 +28,9 @@ STRIP = [
 ]
 NMOS = [
     ("tap", "VSS"), "XMe4", ("gap", 0.4), "XMe3", ("gap", 0.4), "XMe1", ("gap", 0.4), ("tap", "VSS"), ("gap", 9.5),
-    "XMo5", ("gap", 0.55), "XMo7", "XMo2<", "XMo1", "XMs6<", ("gap", 0.7), ("tap", "VSS"), ("gap", 0.75), "XMi1", "XMnd", "XMnf<", "XMn1", "XMn2",
-    "XMga<", "XMda", ("gap", 0.2), "XMgb<", ("gap", 1.0), "XMe8<", "XMib", ("gap", 1.3), "XMip<", ("tap", "VDDL"),
-    ("gap", 0.2), "XMs2<", "XMs1<", ("tap", "VSS"),
+    "XMo5", ("gap", 0.55), "XMo7", "XMo2<", "XMo1", "XMs6<", ("gap", 0.7), ("tap", "VSS"), ("gap", 0.75),
+    "XMi1", "XMnd", "XMnf<", "XMn1", "XMn2", "XMga<", "XMda", ("gap", 0.2), "XMgb<", ("gap", 1.0), "XMe8<", "XMib",
+    ("gap", 1.3), "XMip<", ("tap", "VDDL"), ("gap", 0.2), "XMs2<", "XMs1<", ("tap", "VSS"),
 ]
 PMOS = [
     "XMe7<", "XMe6=XMe4", "XMe5=XMe3", "XMe2=XMe1", "XMo6=XMo5", "XMo4=XMo2", "XMo3=XMo1", "XMs3<=XMs6", "XMlk<",
@@ -483,11 +483,10 @@ class Lane:
         if way.startswith("far"):
             far = [s.x for m in self.groups.values() for s in m if s.exit and s.exit.startswith("far")]
             free = [c for c in free if all(abs(c - f) > 0.6 for f in far)]
-        order = self.rows[index]
-        k = [o[1] for o in order].index(name)
-
         if free:
             return free[0]
+        order = self.rows[index]
+        k = [o[1] for o in order].index(name)
         for step in (1, -1):
             edge_x = x + device.width if step > 0 else x
             if 0 <= k + step < len(order):
@@ -507,7 +506,8 @@ class Lane:
                                                                       y_other + other.height):
             fail("%s: its gate cannot join that of %s" % (name, other.name))
         names = [o[1] for o in self.rows[index]]
-        if names.index(name) - names.index(other.name) != 1 or "up" in (self.joins.get(name), self.joins.get(other.name)):
+        joins = (self.joins.get(name), self.joins.get(other.name))
+        if names.index(name) - names.index(other.name) != 1 or "up" in joins:
             fail("%s: its gate band cannot reach that of %s" % (name, other.name))
         edge = y0 + device.height
         band = (edge + 0.11, edge + 0.41)
@@ -621,7 +621,7 @@ class Lane:
             self.spans.setdefault((net, channel), []).append(x)
             self.stubs.append([net, x, y, y_track, layer, way])
 
-    # Tie the strip's well along its VDDH track, clear of the stubs that cross it and of the strip's own
+    # Tie the strip's well along its VDDH track, clear of every stub and bridge there
     def tie_strip(self):
         device, x0, y0, swap, index = self.placed[entry_name([e for e in STRIP if isinstance(e, str)][0])]
         members = [p for p in self.placed.values() if p[4] == index]
