@@ -45,7 +45,7 @@ The lane misses its delay rows once its wiring is counted. With 1 fF estimates o
 
 | Block | File | Ports | Domain |
 |---|---|---|---|
-| gl_lane | ip/gl_lane.sp | IN EN VALID BOOST OUT VDDL VDDH VSS PBL VX VGP VCASP | both |
+| gl_lane | ip/gl_lane.sp | IN EN VALID BOOST OUT VDDL VDDH VSS PBL VX VGP VCASP PRE | both |
 | gl_bias | ip/gl_bias.sp | PBL VX VGP VDDH VSS NBIAS | VDDH, one per macro |
 | gl_detector | ip/gl_detector.sp | VDDL VALID BOOST VDDH VSS PBIAS NBIAS VCASP | VDDH, senses VDDL |
 | gl_bank | ip/gl_bank.sp | IN0..IN7 ISO OUT0..OUT7 VALID VDDL VDDH VSS | top: eight lanes, the detector, the bias and the EN gate |
@@ -82,7 +82,7 @@ make ci
 
 It builds the sequencer for d_cosim, the bench patterns and the layouts of the detector and the lane (KLayout), runs the measurement tests and the sequencer's Icarus benches, then runs `signoff run` whole on each configuration in signoff/. `.ci/run` installs pytest and NumPy, runs `make ci` and prints signoff/pending. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-There are four configurations. signoff/guelift.toml includes the locked limits and holds their benches. signoff/gl_detector.toml judges the drawn detector alone: DRC, LVS and one extracted row. signoff/gl_lane.toml does the same for the drawn lane, whose one row is its falling delay at tt; its LVS compares against build/lvs/gl_lane.sp, the lane without its wire estimates, which `make layout` writes. doc/notes/lane-layout.md gives the lane's drawing and its extracted figures; the macro's rows still simulate the lane's schematic. signoff/guelift_project.toml holds the project's own rows, which the locked limits do not cover: the VDDL current of isolated lanes (iso_current), the outputs' response to a VDDL collapse (collapse) and the pattern just above the BOOST trip (pattern_trip).
+There are four configurations. signoff/guelift.toml includes the locked limits and holds their benches. signoff/gl_detector.toml judges the drawn detector alone: DRC, LVS and one extracted row. signoff/gl_lane.toml does the same for the drawn lane, whose one row is its falling delay at tt; its LVS compares against ip/gl_lane.sp. doc/notes/lane-layout.md gives the lane's drawing and its extracted figures; the macro's rows still simulate the lane's schematic. signoff/guelift_project.toml holds the project's own rows, which the locked limits do not cover: the VDDL current of isolated lanes (iso_current), the outputs' response to a VDDL collapse (collapse) and the pattern just above the BOOST trip (pattern_trip).
 
 While you design, run one bench at one corner, for example `signoff sim signoff/guelift.toml delay --corner tt`.
 
