@@ -12,7 +12,7 @@ XMss now switches the offset source itself off while offn is high, and XMga stil
 
 When the offset is switched on (VALID rising at wake, or BOOST rising as VDDL falls through the trip), GA must climb by its offset on the offset current alone, about 1 nA at ss_cold into about 20 fF. In a deck run by hand (one lane with its bias, VDDL 0.5 V, BOOST stepped high with 10 ns pulses from 100 ns later), a lane without a preset missed every edge for the 700 ns simulated at tt and at ss_cold.
 
-The bias block now holds PRE low for a timed window once BOOST and VALID are both high, and in that window XMsk, a short copy of the offset source about 60 times as strong, lifts GA. The window's timer is a cap_cmim discharged by a copy of the reference, so it lasts about 600 ns at ff_hot and several microseconds at ss_cold; it is reset at once when the offset is switched off. In the same deck the preset lane followed from its first edge at tt and ff_hot and missed the first 14 edges (130 ns) at ss_cold.
+The bias block now holds PRE low for a timed window once BOOST and VALID are both high, and in that window XMsk, a short copy of the offset source about 60 times as strong, lifts GA. The window's timer is a cap_cmim discharged by a copy of the reference, so it lasts about 300 ns at ss_cold and closes before VDDL, rising at 1 V/us from the VALID trip, reaches the BOOST trip; it is reset at once when the offset is switched off. In the same deck a first version, half as strong with a window of microseconds, followed from its first edge at tt and ff_hot and missed the first 14 edges (130 ns) at ss_cold; the kept version misses the first 4 edges (40 ns) at ss_cold.
 
 Two versions failed on the way:
 - PRE was first an analog line, switched between PBL and VDDH. The timer's slow ramp left the switch and the pull-up on together for hundreds of ns as the window closed, which lifted PBL by 0.35 V at ff_hot. A regenerative device on the timer now snaps the window shut.
