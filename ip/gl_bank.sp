@@ -10,8 +10,16 @@ XDET VDDL VALID BOOST VDDH VSS pbias nbias vcasp gl_detector
 XBIAS pbl vx vgp VDDH VSS nbias gl_bias
 
 * enable, EN = VALID AND NOT ISO, buffered to eight lanes
-XENG en_gate ISO VALID VDDH VSS sg13g2_nor2b_1
-XENB EN en_gate VDDH VSS sg13g2_buf_2
+* The NAND is of transistors, so that its stack node is held in every state: a standard NOR2B left its PMOS
+* stack node above VDDH through the power-up, and a standard NAND leaves its stack node below VSS when its
+* lower input falls while the upper one is low.
+XISN iso_n ISO VDDH VSS sg13g2_inv_1
+XMg1 en_gate VALID VDDH VDDH sg13_lv_pmos w=1.12u l=0.13u as=0.38p ad=0.38p ps=2.92u pd=2.92u
+XMg2 en_gate iso_n VDDH VDDH sg13_lv_pmos w=1.12u l=0.13u as=0.38p ad=0.38p ps=2.92u pd=2.92u
+XMg3 en_gate iso_n en_stack VSS sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u
+XMg4 en_stack VALID VSS VSS sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u
+XMg5 en_stack VALID VDDH VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u $ holds the stack node while VALID is low
+XENB EN en_gate VDDH VSS sg13g2_inv_2
 
 * lanes
 XL0 IN0 EN VALID BOOST OUT0 VDDL VDDH VSS pbl vx vgp vcasp gl_lane

@@ -100,9 +100,13 @@ xcpb PBIAS VDDH cap_cmim w=10u l=10u
 * Start the reference
 * The VDDH ramp couples kick high, and xms1 pulls PBIAS down until NBIAS rises and xms2 clears kick.
 * xms3 lifts kick from a divider tap if the reference ever sits at zero current with VDDH steady.
+* xms2 rests kick on tap02, 2/49 of VDDH, because the few nA of the reference cannot hold a node within
+* 1 mV of VSS against the VDDL and VALID edges that couple into it, and a dip below VSS stresses xms3 and xmvs.
+* xms5 opens xms1's path only while VALID is low, so that kick's rest cannot pull on PBIAS through xms1's leakage.
 xcsk kick VDDH cap_cmim w=4u l=4u
-xms1 PBIAS kick VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xms2 kick NBIAS VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms1 PBIAS kick startup_src VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms5 startup_src validb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms2 kick NBIAS tap02 VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four units, so xms3 stays far below it with the source lifted
 xms3 kick tap35 VDDH VDDH sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 2 nA at tt, far below xms2
 
 * Select the VALID threshold
@@ -112,19 +116,25 @@ xsvf refv validb tap16 refv sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u
 xcvr refv VSS cap_cmim w=8u l=8u
 
 * Compare VDDL with refv
-* Clamps limit the swing of vout1 and bleeds keep the starved side of the mirror biased, both to shorten the lag.
+* Clamps limit the swing of vout1, and bleeds into the cascodes keep the starved side and its cascode biased, both to shorten the lag.
+* A 10 ns fall of VDDL pulled vout1 0.19 V below VSS through the pair's gates. Cascodes on tap06 keep the pair's
+* charge off the mirror. Each has a well of its own on its source: on vsrc, which that fall moves by 0.5 V, the well
+* coupled into vout1, and on VDDH the body effect left too little headroom at VDDL 0 V.
 xmvt vsrc PBIAS VDDH VDDH sg13_lv_pmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmvb1 vdiode PBIAS VDDH VDDH sg13_lv_pmos w=0.2u l=2u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xmvb2 vout1 PBIAS VDDH VDDH sg13_lv_pmos w=0.2u l=2u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xmvi1 vout1 VDDL vsrc vsrc sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmvi2 vout1 VDDL vsrc vsrc sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmvr1 vdiode refv vsrc vsrc sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmvr2 vdiode refv vsrc vsrc sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvb1 vr_drain PBIAS VDDH VDDH sg13_lv_pmos w=0.2u l=2u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xmvb2 vi_drain PBIAS VDDH VDDH sg13_lv_pmos w=0.2u l=2u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xmvi1 vi_drain VDDL vsrc vsrc sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvi2 vi_drain VDDL vsrc vsrc sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvr1 vr_drain refv vsrc vsrc sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvr2 vr_drain refv vsrc vsrc sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvq1 vout1 tap06 vi_drain vi_drain sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvq2 vdiode tap06 vr_drain vr_drain sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmvn1 vdiode vdiode VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 4 um2, because the mirror sets the offset
 xmvn2 vout1 vdiode VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmvc1 vdiode vdiode VSS VSS sg13_lv_nmos w=0.3u l=2.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ kept on both sides for symmetry
 xmvc2 vout1 vout1 VSS VSS sg13_lv_nmos w=0.3u l=2.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmvn3 vcmp vout1 VSS VSS sg13_lv_nmos w=1.6u l=0.5u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ trips near mirror balance
+xmvn3 vshield vout1 VSS VSS sg13_lv_nmos w=1.6u l=0.5u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ trips near mirror balance
+xmvs3 vcmp VDDH vshield VSS sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ shields vcmp, which only a current source holds at VDDH, from vout1's edges
 xmvp3 vcmp PBIAS VDDH VDDH sg13_lv_pmos w=1.5u l=1u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * Hold VALID low while unbiased
@@ -151,18 +161,22 @@ xmbk2 bref NBIAS VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.
 
 * Compare bin with bref
 xmbt bsrc PBIAS VDDH VDDH sg13_lv_pmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmbb1 bdiode PBIAS VDDH VDDH sg13_lv_pmos w=0.2u l=2u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xmbb2 bout1 PBIAS VDDH VDDH sg13_lv_pmos w=0.2u l=2u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xmbb1 br_drain PBIAS VDDH VDDH sg13_lv_pmos w=0.2u l=2u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xmbb2 bi_drain PBIAS VDDH VDDH sg13_lv_pmos w=0.2u l=2u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 * The pair is small to keep bout1 light, which the BOOST window allows, and is split in halves for a common-centroid drawing.
-xmbi1 bout1 bin bsrc bsrc sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmbi2 bout1 bin bsrc bsrc sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmbr1 bdiode bref bsrc bsrc sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmbr2 bdiode bref bsrc bsrc sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Cascodes keep the pair's charge off bout1, as for vout1.
+xmbi1 bi_drain bin bsrc bsrc sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmbi2 bi_drain bin bsrc bsrc sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmbr1 br_drain bref bsrc bsrc sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmbr2 br_drain bref bsrc bsrc sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmbq1 bout1 tap06 bi_drain bi_drain sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmbq2 bdiode tap06 br_drain br_drain sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmbn1 bdiode bdiode VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmbn2 bout1 bdiode VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmbc1 bdiode bdiode VSS VSS sg13_lv_nmos w=0.3u l=2.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmbc2 bout1 bout1 VSS VSS sg13_lv_nmos w=0.3u l=2.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmbn3 bcmp bout1 VSS VSS sg13_lv_nmos w=1.6u l=0.5u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xmbn3 bshield bout1 VSS VSS sg13_lv_nmos w=1.6u l=0.5u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xmbs3 bcmp VDDH bshield VSS sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ shields bcmp from bout1's edges
 xmbp3 bcmp PBIAS VDDH VDDH sg13_lv_pmos w=1.5u l=1u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * Add the BOOST hysteresis

@@ -8,6 +8,7 @@ XMe1 enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 XMe2 enb EN VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 XMe3 offn BOOST e3 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.06p ps=1.3u pd=0.7u
 XMe4 e3 VALID VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.06p ad=0.1p ps=0.7u pd=1.3u
+XMe7 e3 VALID VDDH VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u     $ holds e3 while VALID is low; left floating, VALID's fall took it below VSS
 XMe5 offn BOOST VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 XMe6 offn VALID VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
@@ -47,10 +48,12 @@ XMcl N1 EN VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 * Resolve a steady low input
 XMib inb IN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
 XMip inb IN VDDL VDDL sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
-XMs2 hold EN s1 VSS sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.1p ps=2.36u pd=1.2u          $ on top, so INB's edges couple into s1 and not into hold
+XMs2 hold EN s1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.06p ps=1.3u pd=0.7u       $ on top, so INB's edges couple into s1 and not into hold; narrow, as eight of its gates lifted EN above VDDH
 XMs1 s1 inb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.1p ad=0.18p ps=1.2u pd=2.36u
-XMs3 hold outb VDDH VDDH sg13_lv_pmos w=0.15u l=8u as=0.05p ad=0.05p ps=1u pd=1u         $ gated from outb to keep its long gate off N1; loses to XMs1 at VDDL 0.5 V and ss_cold
-XMs4 hold EN VDDH VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
+XMs6 hold outb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u        $ holds hold low while N1 is high or the lane isolated, since after a collapse XMs1 has no VDDL
+XMhl lift VSS VDDH VDDH sg13_lv_pmos w=0.15u l=8u as=0.05p ad=0.05p ps=1u pd=1u          $ limits the pull-up of hold, so that it loses to XMs1 at VDDL 0.5 V and ss_cold
+XMs3 hold outb lift VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u      $ short: with 8 um of gate on outb, its channel charge threw hold to 2.1 V
+XMlk lift N2 VDDH VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u        $ ties lift to VDDH while N1 is high, so charge from XMs3 cannot stay on it
 XMs5 N1 hold pl VDDH sg13_lv_pmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=1u pd=1u
 XMpl pl VSS VDDH VDDH sg13_lv_pmos w=0.15u l=8u as=0.05p ad=0.05p ps=1u pd=1u            $ limits the slow pull-up, off the speed path
 
@@ -59,6 +62,7 @@ XMi1 N2 N1 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u  
 XMi2 N2 N1 VDDH VDDH sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
 XMo1 outb N2 o1 VSS sg13_lv_nmos w=0.8u l=0.13u as=0.27p ad=0.14p ps=2.3u pd=1.16u
 XMo2 o1 EN VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.14p ad=0.27p ps=1.16u pd=2.3u
+XMo7 o1 enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u        $ holds o1 while EN is low, as XMnd holds foot; left floating, EN's fall took it to -0.16 V
 XMo3 outb N2 VDDH VDDH sg13_lv_pmos w=0.8u l=0.13u as=0.27p ad=0.27p ps=2.3u pd=2.3u
 XMo4 outb EN VDDH VDDH sg13_lv_pmos w=0.8u l=0.13u as=0.27p ad=0.27p ps=2.3u pd=2.3u
 XMo5 OUT outb VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.27p ad=0.27p ps=2.3u pd=2.3u     $ drives a buf_1 and 20 fF of wire

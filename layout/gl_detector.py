@@ -22,26 +22,33 @@ PORTS = ["VDDL", "VALID", "BOOST", "VDDH", "VSS", "PBIAS", "NBIAS", "VCASP"]
 # Rows, left to right
 # Dummies (d_*) have every terminal on their well net, so LVS drops them.
 PMOS_ROW = [
-    ("well", "vsrc"), ("tap", "vsrc"), "d_vsrc", "xmvi1", "xmvr1", "xmvr2", "xmvi2", "d_vsrc", ("tap", "vsrc"), ("end",),
-    ("well", "bsrc"), ("tap", "bsrc"), "d_bsrc", "xmbi1", "xmbr1", "xmbr2", "xmbi2", "d_bsrc", ("tap", "bsrc"), ("end",),
+    ("well", "vsrc"), ("tap", "vsrc"), "d_vsrc", "xmvi1", "xmvr1", "xmvr2", "xmvi2", "d_vsrc",
+    ("tap", "vsrc"), ("end",),
+    ("well", "bsrc"), ("tap", "bsrc"), "d_bsrc", "xmbi1", "xmbr1", "xmbr2", "xmbi2", "d_bsrc",
+    ("tap", "bsrc"), ("end",),
     ("well", "refv"), "xsvf", ("tap", "refv"), ("end",),
+    ("well", "vi_drain"), "xmvq1", ("tap", "vi_drain"), ("end",), ("well", "vr_drain"), "xmvq2", ("tap", "vr_drain"), ("end",),
+    ("well", "bi_drain"), "xmbq1", ("tap", "bi_drain"), ("end",), ("well", "br_drain"), "xmbq2", ("tap", "br_drain"), ("end",),
     ("well", "VDDH"), ("tap", "VDDH"), "xmr4", "xmr3", "xms3", ("tap", "VDDH"), "xmvt", "xmvb1", "xmvb2", ("tap", "VDDH"),
     "xmvp3", "xivp1", "xivp2", "xmbt", "xmbb1", "xmbb2", ("tap", "VDDH"), "xmbp3", "xmbh", "xmbs",
     "xmbd", ("tap", "VDDH"), "xmbk", "xibp1", "xibp2", "xibp3", ("tap", "VDDH"), ("end",),
 ]
 NMOS_ROW = [
-    ("tap", "VSS"), "xmr2a", "xmr2b", "xmr1", "xmr2c", "xmr2d", ("tap", "VSS"), "xms1", "xms2", "xmvs",
-    "xmvk", "xsvr", ("tap", "VSS"), "xmvc1", "xmvn1", "xmvn2", "xmvc2", "xmvn3", ("tap", "VSS"),
+    ("tap", "VSS"), "xmr2a", "xmr2b", "xmr1", "xmr2c", "xmr2d", ("tap", "VSS"), "xms1", "xms5", "xms2", "xmvs",
+    "xmvk", "xsvr", ("tap", "VSS"), "xmvc1", "xmvn1", "xmvn2", "xmvc2", "xmvn3", "xmvs3", ("tap", "VSS"),
     "xivn1", "xivn2", "xmbf1a", "xmbf1b", "xmbf2", "xmbf1c", ("tap", "VSS"), "xmbk1a", "xmbk1b", "xmbk2",
-    "xmbk1c", ("tap", "VSS"), "xmbc1", "xmbn1", "xmbn2", "xmbc2", "xmbn3", ("tap", "VSS"), "xibn1",
+    "xmbk1c", ("tap", "VSS"), "xmbc1", "xmbn1", "xmbn2", "xmbc2", "xmbn3", "xmbs3", ("tap", "VSS"), "xibn1",
     "xibn2", "xibn3", ("tap", "VSS"),
 ]
 # Channel tracks, from the NMOS side up; the bias lines sit between supplies and the switching nets
 # stay together at the top, with empty tracks between them and the comparators.
+# Keep kick among quiet nets: beside bsrc it took 11 fF from a net that follows VDDL.
+# Keep vcmp and bcmp apart, since only a current source holds each at VDDH, and each slow edge of one lifted the other.
 TRACKS = [
-    "tap31", "bfilt", "VCASP", "tap35", "tap30", "tap06", "VSS", "NBIAS", "rsrc", "PBIAS", "VDDH",
-    "kick", "bsrc", "bin", "bref", "bdiode", "bout1", "bhyst", "vsrc", "VDDL", "vdiode", "vout1", "refv",
-    "tap17", "tap16", "", "bcmp", "vcmp", "", "boost_int", "boostn", "BOOST", "", "validb", "VALID",
+    "tap31", "bfilt", "VCASP", "tap35", "tap30", "tap06", "tap02", "kick", "startup_src", "VSS", "NBIAS", "rsrc", "PBIAS",
+    "VDDH", "bsrc", "bi_drain", "br_drain", "bin", "bref", "bdiode", "bout1", "bshield", "bhyst", "vi_drain", "vr_drain", "vsrc",
+    "VDDL", "vdiode", "vout1", "vshield", "refv",
+    "tap17", "tap16", "vcmp", "", "", "bcmp", "", "boost_int", "boostn", "BOOST", "", "validb", "VALID",
 ]
 CAPS = ["xcvr", "xcsk", "xcpb", "xccpt", "xccpb", "xcbft", "xcbfb"]
 
@@ -237,7 +244,7 @@ def draw_resistors(block, x0, row_top):
             block.box("Metal3", a, pin_y - 0.1, b, pin_y + 0.1)
             tap_y, tap_layer = pin_y, 3
         net = node(unit)
-        if net == "VCASP" or net in ("tap06", "tap16", "tap17", "tap30", "tap31", "tap35"):
+        if net == "VCASP" or net in ("tap02", "tap06", "tap16", "tap17", "tap30", "tap31", "tap35"):
             block.pin(net, mid, tap_y, tap_layer, "below")
     block.pin("VSS", place_x(divider_place(1)) + 0.25, lower, 1, "below")
     block.pin("VDDH", place_x(divider_place(49)) + 0.25, upper, 1, "below")
