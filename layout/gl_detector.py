@@ -48,7 +48,7 @@ TRACKS = [
     "tap31", "bfilt", "VCASP", "tap35", "tap30", "tap06", "tap02", "kick", "startup_src", "VSS", "NBIAS", "rsrc", "PBIAS",
     "VDDH", "bsrc", "bi_drain", "br_drain", "bin", "bref", "bdiode", "bout1", "bshield", "bhyst", "vi_drain", "vr_drain", "vsrc",
     "VDDL", "vdiode", "vout1", "vshield", "refv",
-    "tap17", "tap16", "vcmp", "", "", "bcmp", "", "boost_int", "boostn", "BOOST", "", "validb", "VALID",
+    "tap17", "tap16", "", "bcmp", "", "", "vcmp", "", "boost_int", "boostn", "BOOST", "", "validb", "VALID",
 ]
 CAPS = ["xcvr", "xcsk", "xcpb", "xccpt", "xccpb", "xcbft", "xcbfb"]
 
