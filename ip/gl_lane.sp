@@ -63,12 +63,12 @@ XMcl N1 EN VDDH VDDH sg13_lv_pmos w=0.3u l=0.3u as=0.1p ad=0.1p ps=1.3u pd=1.3u 
 * Resolve a steady low input
 XMib inb IN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
 XMip inb IN VDDL VDDL sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
-XMs2 hold EN s1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.06p ps=1.3u pd=0.7u       $ on top, so INB's edges couple into s1 and not into hold; narrow, since eight of its gates on EN took EN above VDDH as hold rose
+XMs2 hold EN s1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.06p ps=1.3u pd=0.7u       $ on top, so INB's edges couple into s1 and not into hold; narrow, as eight of its gates lifted EN above VDDH
 XMs1 s1 inb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.1p ad=0.18p ps=1.2u pd=2.36u
-XMs6 hold outb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u        $ holds hold low while N1 is high or the lane isolated, as after a collapse XMs1 has no VDDL to do it; 0.3 um against N1's fall through XMs5
+XMs6 hold outb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u        $ holds hold low while N1 is high or the lane isolated, since after a collapse XMs1 has no VDDL
 XMhl lift VSS VDDH VDDH sg13_lv_pmos w=0.15u l=8u as=0.05p ad=0.05p ps=1u pd=1u          $ limits the pull-up of hold, so that it loses to XMs1 at VDDL 0.5 V and ss_cold
 XMs3 hold outb lift VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u      $ short: with 8 um of gate on outb, its channel charge threw hold to 2.1 V
-XMlk lift N2 VDDH VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u        $ ties lift to VDDH while N1 is high, so no charge from XMs3 stays on it
+XMlk lift N2 VDDH VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u        $ ties lift to VDDH while N1 is high, so charge from XMs3 cannot stay on it
 XMs5 N1 hold pl VDDH sg13_lv_pmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=1u pd=1u
 XMpl pl VSS VDDH VDDH sg13_lv_pmos w=0.15u l=8u as=0.05p ad=0.05p ps=1u pd=1u            $ limits the slow pull-up, off the speed path
 
