@@ -3,26 +3,26 @@ Guelift isolation through a VDDL ramp
 .include ../ip/gl_bank.sp
 .include ../ip/gl_bias.sp
 .include sequencer_verilator.inc
-.include sequencer.inc
 .include live_phase.inc
+.include sequencer.inc
 .include loads.inc
 
 * solver
 * Tighten the truncation error, because a latch flipping within one long step stopped runs at tt
 * with "timestep too small", whatever the step cap.
-.option trtol=1
+* Loosen the relative tolerance to the ngspice default of 1e-3, because the project's 1e-4 doubles the
+* time points of every lane edge, and the figure is a level against a 10% limit.
+.option trtol=1 reltol=1e-3
 
 .param ramp_time={ramp_ns}
-.param ramp_start=800n
+.param ramp_start={live_start + 2300n}
 .param ramp_end={ramp_start + ramp_time*1n}
 .csparam stop_time={ramp_end + 800n}
 
-* supplies
-* VDDL rises to 1.2 V for the live phase, is removed, and ramps from 0 V at 800 ns.
-* Raise VDDH from 0 V, because the operating point with VDDH up and VDDL at 0 V fails at ss_cold.
-VH vddh 0 pwl(0 0 40n {vdd})
-VHB vddh_bench 0 pwl(0 0 40n {vdd})
-VL vddl 0 pwl(0 0 50n 0 150n {live_vddl} 550n {live_vddl} {off_end} 0 {ramp_start} 0 {ramp_end} {vddl})
+* supply VDDL
+* VDDL rises to 1.2 V for the live phase, is removed, and ramps from 0 V at 2300 ns after live_start.
+VL vddl 0 pwl(0 0 {live_start + 50n} 0 {live_start + 150n} {live_vddl} {off_start} {live_vddl}
++ {off_end} 0 {ramp_start} 0 {ramp_end} {vddl})
 
 * inputs as a fraction of VDDL, through VDDL inverters
 * Even lanes are low in the live phase and high in the ramp, odd lanes the opposite, so every latch
@@ -44,7 +44,8 @@ XD7 in7 drive_odd vddl 0 sg13g2_inv_4
 XDUT in0 in1 in2 in3 in4 in5 in6 in7 iso out0 out1 out2 out3 out4 out5 out6 out7 valid vddl vddh 0 gl_bank
 
 .control
-tran 5n $&stop_time
+* Cap the step at 200 ns, because the lane edges set their own steps and the clock's events set none
+tran 10n $&stop_time 0 200n
 write waves.raw v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(vddl) v(vddh) v(valid) v(iso)
 .endc
 .end

@@ -10,18 +10,20 @@ Guelift bank pattern
 * with "timestep too small", whatever the step cap.
 .option trtol=1
 
-.param pattern_delay=0
+* supplies from 0 V, with the bench drivers on their own VDDH
+* Raise VDDH from 0 V and let the detector and the bias lines start for 8 us before anything else, because the
+* operating point with the supplies up failed at ss_cold with the drawn lanes. VDDL then rises in 100 ns under
+* isolation, 1 us before the release, since the settled detector takes up to 300 ns to raise VALID at the cold
+* corners, and the patterns start at the release.
+.param settle=8u
+.param pattern_delay={settle}
+.csparam run_start={settle}
+VH vddh 0 pwl(0 0 40n {vdd})
+VHB vddh_bench 0 pwl(0 0 40n {vdd})
+VL vddl 0 pwl(0 0 {settle - 1100n} 0 {settle - 1000n} {vddl})
 
-* supplies, with the bench drivers on their own VDDH
-VH vddh 0 {vdd}
-VHB vddh_bench 0 {vdd}
-* Start VDDL under VDDH and raise it while isolated, because the operating point with VDDL 1.2 V over
-* VDDH 1.08 V fails at ss_cold.
-.param vddl_start={vddl > 0.9*vdd ? 0.9*vdd : vddl}
-VL vddl 0 pwl(0 {vddl_start} 5n {vddl_start} 15n {vddl})
-
-* isolation held for the first 20 ns, then released
-VISO iso_src 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+* isolation held for the first 20 ns of the patterns, then released
+VISO iso_src 0 pwl(0 {vdd} {settle + 20n} {vdd} {settle + 20.1n} 0)
 XISO iso iso_src vddh_bench 0 sg13g2_buf_1
 
 * inputs through VDDL inverters
@@ -38,7 +40,9 @@ XD7 in7 pattern7 vddl 0 sg13g2_inv_4
 XDUT in0 in1 in2 in3 in4 in5 in6 in7 iso out0 out1 out2 out3 out4 out5 out6 out7 valid vddl vddh 0 gl_bank
 
 .control
-tran 5n $&pattern_stop
+* Cap the step at 20 ns, because the wait needs no finer one and the edges set their own
+let run_stop = run_start + pattern_stop
+tran 5n $&run_stop 0 20n
 write waves.raw v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(vddl) v(vddh) v(valid) v(iso)
 .endc
 .end
