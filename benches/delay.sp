@@ -50,7 +50,8 @@ XL1 load_weak out_weak vddh_bench 0 sg13g2_buf_1
 XW1 out_weak 0 cparasitic c=20f
 
 .control
-tran 1n 1100n
+* Cap the step at 20 ns, because the holds need no finer one and the edges set their own
+tran 1n 1100n 0 20n
 write waves.raw v(in_dut) v(out_dut) v(in_off) v(out_off) v(in_weak) v(out_weak) v(xdut.ga) v(xdut.gp) v(xdut.n1) v(xdut.n2) v(vddl) v(vx) v(vcasp) v(xdut.pc) v(xdut.hold) i(vsense)
 
 * Time every edge from the input at half VDDL to the output at half VDDH
@@ -94,8 +95,11 @@ let t_after = t_last + 3n
 meas tran ga_peak max v(xdut.ga) from=$&t_last to=$&t_after
 let boost_mv = (ga_peak - $&vddl_level)*1e3
 let t_before = t_last - 3n
-meas tran charge integ i(vsense) from=$&t_before to=$&t_after
-let cin_ff = charge/$&vddl_level*1e15
+* Take the charge from the running integral, because meas integ misreads a window that starts inside a long step.
+let input_charge = integ(i(vsense))
+meas tran charge_before find input_charge at=$&t_before
+meas tran charge_after find input_charge at=$&t_after
+let cin_ff = (charge_after - charge_before)/$&vddl_level*1e15
 
 * Print the figures
 if missing_dut eq 0

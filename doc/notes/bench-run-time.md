@@ -35,7 +35,7 @@ The sum is well over the 90 CPU-minutes aimed at for these benches, and with the
 
 - Every bank bench that switches lanes sets `.option trtol=1`. The pattern deck at tt, VDDH 1.2 V, VDDL 0.5 V stopped with "timestep too small" on an output edge with a 5 ns step cap, the stress deck at tt and VDDH 1.32 V stopped on a latch flip with a 2 ns cap and as BOOST switched with a 1 ns cap, and the BOOST search of pattern_trip stopped as BOOST switched with a 20 ns cap. Each of those runs completed with trtol=1. It costs about 60% in the pattern deck (by hand at tt, 84 s and 2,446 points at trtol 7 with a 2 ns cap, 136 s and 4,459 points at trtol 1 with a 5 ns cap) and nothing in the wake deck, whose steps the sequencer's clock events already set (4,121 points either way at tt with a 100 ns ramp). Once the rebuilt lane is in, try the default again on the slow and fast corners before CI relies on it.
 - The lock asks for 20 runs each of wake and iso_ramp and 22 of pattern, and each lane edge costs about 100 time points of the whole bank.
-- The 10 us wake run takes 12,316 points for 11 us at tt, although its toggling inputs now reach the lanes only from VALID on (12,822 points when they toggled from VDDL 0.35 V). Most of those points fall where no lane switches, about one a nanosecond, or ten for each edge of the 50 MHz clock into the sequencer. Check whether the clock's events set those steps before anything else is cut.
+- The 10 us wake run takes 12,316 points for 11 us at tt, although its toggling inputs now reach the lanes only from VALID on (12,822 points when they toggled from VDDL 0.35 V). The section on the cuts below shows where those points fall: the digital clock's events set no time step, and where no lane switches the 5 ns cap of `tran 5n` did.
 
 The step cap matters less than expected, because the switching and the clock events set the steps. At tt the stress deck took 214 s with a 2 ns cap and 220 s with a 5 ns cap, the wake run with a 100 ns ramp 154 s and 156 s, and the wake run with a 10 us ramp 450 s with either.
 
@@ -64,6 +64,103 @@ This run of `.ci/run` on a clean clone took 3292 s of wall time on 8 cores. The 
 | guelift | leak_lane | 2 | 0.2 |
 | | Total | 430 | 411.5 |
 
-The delay bench costs 50 s a run, four times the first cut's, because each run holds three lanes, the extracted detector and two 500 ns holds, and lanes that miss their edges at ss_cold take many more time points. The detector rows cost 22 s a run on the extraction, against 7 s on the schematic, over 160 mismatch runs. The faults check reran detector_startup at every corner (26 s of wall time) besides. These have not been cut yet. The first things to try are the delay bench without its informative inv_1 and BOOST-low lanes in the mismatch runs (a separate bench of one run a corner), the default truncation error where the new lane no longer needs trtol=1, and fewer points in the 10 us wake runs where no lane switches.
+The delay bench costs 50 s a run, four times the first cut's, because each run holds three lanes, the extracted detector and two 500 ns holds, and lanes that miss their edges at ss_cold take many more time points. The detector rows cost 22 s a run on the extraction, against 7 s on the schematic, over 160 mismatch runs. The faults check reran detector_startup at every corner (26 s of wall time) besides. The section on the cuts below gives what was changed after this run.
 
 The run of commit 49630ee, which `.ci/run` now closes with the CPU time of every process it started, gave the same figures in 3046 s of wall time and 380 CPU-minutes (378 user, 1.6 system), over twice the 180 aimed at.
+
+## Cuts after the CI run of 49630ee
+
+Every time below is the CPU time (user plus system, from `/usr/bin/time`) of `signoff sim CONFIG BENCH --corner C -j 1` with the bench's own parameters, divided by the runs that the call made, so it holds signoff's share of a few seconds a call and the post command. The lanes are schematics with extracted wire loads, and the detector is extracted in signoff/guelift.toml and a schematic in signoff/guelift_project.toml. The machine was shared with up to three other workers, so a time can read 10 to 40% high: two hand runs of nearly the same delay deck took 13 s and 19 s an hour apart. Before and after are the decks of commit 4c93069 and of this change, run on the same machine on 2026-12-20.
+
+### What changed
+
+| Change | Benches | Why |
+|---|---|---|
+| KLU as the linear solver (`klu` in `[spice] options` of all three configurations) | all | The extracted detector's resistor network makes the matrix large. By hand at tt the detector bench took 5.1 s in place of 10.4 s and the delay bench 13 s in place of 21 s, with the same figures to 0.01 mV and 0.001 ns; the bank benches, which spend their time in the PSP models, gain little (pattern 163 s against 172 s). |
+| The mismatch runs hold the lane under test and two boosted neighbours; the BOOST-low and inv_1 lanes moved to the bench delay_reference, run once a corner without mismatch as four stretch rows of signoff/guelift_project.toml | delay, delay_reference | The neighbours stay, because their kick on PBL, VX and VGP slows the lane's first falling edge (see below). |
+| A 20 ns step cap in place of the 1 ns that `tran 1n` set; the input charge taken from the running integral | delay, delay_reference | The holds need no finer step. `meas integ` misreads a window that starts inside a long step (-10.4 fF in place of 22.4 fF), so input_ff reads `integ()` at both ends of the window. |
+| A 500 ns step cap in place of 50 ns | detector | 10 mV of the slow ramp; the comparators' edges set their own steps. |
+| VDDH rises from 0 V, the detector settles for 10 us, the sleep request comes at 1000 ns after the settling and is dropped at 2200 ns, and the ramp starts at 2300 ns (benches/live_phase.inc) | wake, iso_off, iso_ramp | The wake deck stopped in the operating point at ss_cold. The detector needs the settling: without it VALID rose 40 ns early on the ramp and the wake figure came out 40 ns short. The settled detector raises VALID up to 270 ns and drops it up to 400 ns after VDDL, so the old schedule (request at 450 ns, dropped at 700 ns) left the lanes unset at ss_cold and sf_cold. |
+| A 200 ns step cap in place of 5 ns | wake, iso_off, iso_ramp | The clock's events set no time step, so the cap alone set one point every 5 ns where nothing switched. |
+| Toggling starts no earlier than 200 ns before VDDL crosses 0.5 V, dropping whole 240 ns periods so that every remaining edge falls where it did | wake | Each input edge costs the bank about 100 time points, and on a 10 us ramp the lanes toggled for over a microsecond below 0.5 V. |
+| `reltol=1e-3` in the deck | pattern, pattern_trip, wake, iso_off, iso_ramp | The project's 1e-4 doubles the time points of every lane edge, and these figures are levels against a 10% limit and times against a 500 ns limit. |
+| Default truncation error; `trtol=1` kept at the cold corners in pattern and everywhere in wake, iso_off and iso_ramp | pattern, pattern_trip, stress | Every CI run of stress and pattern_trip, and every tt and hot run of pattern, completed without it. |
+| A 20 ns step cap in place of 2 ns | stress | Quiet stretches took a point every 2 ns. |
+| A 50 ns step cap on the search ramp | pattern_trip | 2.5 mV of the ramp; BOOST's edge sets its own steps. |
+| A 0.5 ns step cap in place of 50 ps | duty | The edges set their own steps. |
+
+### Figures before and after
+
+| Bench, case | CPU per run, before | CPU per run, after | Figures, before | Figures, after |
+|---|---|---|---|---|
+| delay, tt, VDDL 0.5 V, 2 samples and nominal at each VDDH end | 46 s | 21 s | nominal rise 2.525 / 2.666 ns, fall 4.792 / 4.260 ns, boost_mv 57.5, input_ff 22.4 | 2.523 / 2.659 ns, 4.772 / 4.252 ns, 57.8, 22.4 |
+| delay, ss_cold, the same | 24 s | 15 s | nominal rise 1046 ns, fall 555 ns (no edge) | the same to 0.02 ns |
+| detector, tt, 2 samples at each VDDH end | 17 s | 7.3 s | rise_v 0.37257 to 0.45864 V, fall_v 0.33365 to 0.41571 V | 0.37254 to 0.45862 V, 0.33362 to 0.41569 V |
+| detector, ss_cold, the same | 22 s | 8.2 s | rise_v 0.37426 to 0.45932 V, fall_v 0.33225 to 0.41059 V | 0.37418 to 0.45926 V, 0.33222 to 0.41059 V |
+| pattern, tt, VDDH 1.08 V, VDDL 0.5 V | 172 s | 40 s | 3.1e-5 % | 4.2e-5 % |
+| pattern, ss_cold, VDDH 1.08 V, VDDL 0.5 V | 283 s | 84 s | 100.1 % | 100.5 % |
+| stress, tt, VDDH 1.32 V | 156 s | 94 s | 2.134 V, 741.6 ns | 2.129 V, 741.9 ns |
+| stress, ss_cold, VDDH 1.32 V | 214 s | 80 s | 2.161 V, 952.9 ns | 2.161 V, 952.9 ns |
+| wake, tt, 100 ns ramp to 0.6 V | 118 s | 51 s | 338.3 ns | 338.3 ns |
+| wake, tt, 10 us ramp to 0.6 V | 328 s | 110 s | 0 ns | 0 ns |
+| wake, ss_cold, 100 ns ramp to 0.6 V | stopped in the operating point | 56 s | none | 701 ns |
+| wake, sf_cold, 100 ns ramp to 0.6 V | live phase refused (CI run of 892376e) | 61 s | none | 419 ns |
+| iso_ramp, tt, 100 ns ramp to 1.2 V | 73 s | 35 s | 0.0072 % | 0.0068 % |
+| iso_ramp, tt, 10 us ramp to 0.5 V | 118 s | 33 s | 0.0074 % | 0.0068 % |
+| iso_ramp, ss_cold, 100 ns ramp to 1.2 V | 84 s | 35 s | 0.0056 % | 0.0054 % |
+| iso_off, tt | 67 s | 27 s | 6.5e-6 % | 6.4e-6 % |
+| iso_off, ss_cold | 78 s | 29 s | 1.2e-5 % | 3.7e-7 % |
+| pattern_trip, tt | 138 s | 38 s (mean of the five corners) | trip 0.757 V, 1.2e-4 % | 0.7568 V, 2.1e-4 % |
+| pattern_trip, ss_cold | 100 s | | trip 0.6793 V, 100 % | 0.6793 V, 100 % |
+| duty, five corners | 27 s (with KLU) | 15 s | -1.646 points at fs_hot | -1.645 points |
+
+The mismatch samples of the delay bench are not the same draws as before, because the draws follow the netlist, so a single sample moves (tt, VDDH 1.08 V, sample 1: fall 4.917 ns before, 4.842 ns after); the nominal runs compare like for like. The ss_cold and sf_cold wake figures are new: the old deck gave none there.
+
+### What was tried and left out
+
+| Trial | Run | Result |
+|---|---|---|
+| delay with the lane under test alone | delay, every corner, nominal, VDDL 0.5 V | The first falling edge comes 6 to 12% sooner than with the two neighbours (tt, VDDH 1.08 V: 4.33 against 4.77 ns; fs_hot 4.77 against 5.42 ns; sf_cold, VDDH 1.32 V, 4.80 against 5.16 ns), because the neighbours' edges kick PBL, VX and VGP. With the neighbours on a bias block of their own the lane's figure was that of the lane alone. One lane costs about half as much (tt, VDDH 1.08 V, by hand: 12 s against 25 s a mismatch run). |
+| delay with the default truncation error | delay, every corner, nominal | Falling delays 0.7 to 2.4% shorter (sf_cold, VDDH 1.08 V: 5.69 against 5.83 ns), boost_mv up to 23% lower |
+| delay and detector with `reltol=1e-3` | delay, every corner, nominal; detector, tt and ss_cold, 2 samples | Falling delays 0.6 to 2.5% shorter; thresholds moved by up to 4 mV |
+| pattern with the default truncation error | pattern, every corner and parameter | With `reltol=1e-4`, sf_cold at VDDH 1.32 V and VDDL 0.5 V stopped with "timestep too small" at 115 ns; with `reltol=1e-3`, ss_cold at the same point stopped at 125 ns. The tt and hot runs completed both ways. |
+| detector with a 1 us or 2 us cap | detector, tt, by hand | 1 us gained 8%; 2 us left too few points on the 1.2 V plateau and `idd_ua` failed |
+| the sequencer's clock idled by VALID | wake, tt, by hand | A source that reads VALID stopped the run with "timestep too small" at node valid, and the clock costs no time points anyway |
+
+### Estimated CI share
+
+Runs counts every run that `signoff run` makes over the three configurations. The estimate takes each run's time from the measured runs of its corner where there are some, and otherwise the tt figure for tt, ff_hot and fs_hot and the ss_cold figure for ss_cold and sf_cold.
+
+| Bench | Runs | CPU per run, tt | CPU per run, ss_cold | Measured by | Estimate, CPU-minutes | CI run of 892376e |
+|---|---|---|---|---|---|---|
+| delay | 122 | 21 s | 15 s | tt and ss_cold, 2 samples at each VDDH end | 37.7 | 101.5 |
+| wake | 20 | 51 s (100 ns), 110 s (10 us) | 56 s (100 ns), 87 s (10 us) | also sf_cold and ff_hot with 100 ns ramps | 26.7 | 77.0 |
+| detector (guelift) | 160 | 7.3 s | 8.2 s | tt and ss_cold, 2 samples at each VDDH end | 20.4 | 58.6 |
+| pattern | 22 | 40 s | 84 s | every run | 19.8 | 73.9 |
+| stress | 10 | 64 s, 94 s | 69 s, 80 s | every run | 12.8 | 29.9 |
+| iso_ramp | 20 | 33 s to 35 s | 35 s, 40 s | five cases | 11.8 | 31.3 |
+| detector (gl_detector) | 40 | 7.3 s | 8.2 s | as above | 5.1 | 13.4 |
+| pattern_trip | 5 | 38 s | 38 s | every run | 3.1 | 11.2 |
+| iso_off | 5 | 27 s | 29 s | tt, ss_cold, sf_cold | 2.4 | 4.8 |
+| delay_reference | 5 | 24 s | | every run | 2.0 | |
+| collapse | 5 | 21 s | | every run | 1.8 | 1.9 |
+| leak_macro | 2 | 39 s | | every run | 1.3 | 1.8 |
+| duty | 5 | 15 s | | every run | 1.2 | 4.3 |
+| startup, and its rerun by the faults check | 20 | 6.5 s | | every run | 2.2 | 1.2 |
+| iso_current, leak_lane | 4 | 13 s, 5 s | | every run | 0.6 | 0.7 |
+| Total | 445 | | | | 148.9 | 411.5 |
+
+The same method gives 362 CPU-minutes for the decks of commit 4c93069, against the 380 that `.ci/run` printed for the run of 49630ee, so the cut decks should take about 150 to 160 CPU-minutes of a whole CI run, builds, DRC, LVS and tests included. That meets the 180 aimed at, but not 150 with margin. The delay bench is the largest share. Without its two neighbours it would take about 19 CPU-minutes less, but its falling delays would read 6 to 12% short, as the table above shows.
+
+## Decks of the final CI run
+
+The cuts above were measured on the decks of one working copy. The project took only part of them, together with changes of its own that cost time:
+
+| In the project | Not taken |
+|---|---|
+| KLU in every configuration; the step caps of delay (20 ns), detector (500 ns), duty (0.5 ns) and the pattern_trip search (50 ns) | the delay_reference split with two neighbour lanes: the delay bench keeps its BOOST-low and inv_1 lanes, so each run still holds three lanes |
+| the live phase from VDDH at 0 V with a 10 us start (wake, iso_off, iso_ramp), their 200 ns step caps, `reltol=1e-3` and the wake toggles dropped before the crossing | `reltol=1e-3` and the default truncation error in pattern and pattern_trip |
+| | the default truncation error in stress |
+
+Added since, each at a cost in time: every bench simulates the extracted lane as well as the extracted detector; the stress, pattern and pattern_trip decks raise VDDH from 0 V and wait 8 us for start-up, with a 20 ns step cap over the wait; the startup bench carries eight lanes on the bias lines; and the project's own delay_trip bench runs once a corner. The CPU time of the final CI run is in the README.
+
