@@ -158,9 +158,10 @@ The cuts above were measured on the decks of one working copy. The project took 
 
 | In the project | Not taken |
 |---|---|
-| KLU in every configuration; the step caps of delay (20 ns), detector (500 ns), duty (0.5 ns) and the pattern_trip search (50 ns) | the delay_reference split with two neighbour lanes: the delay bench keeps its BOOST-low and inv_1 lanes, so each run still holds three lanes |
+| KLU in every configuration, and the step cap of the pattern_trip search (50 ns) | the delay_reference split with two neighbour lanes: the delay bench keeps its BOOST-low and inv_1 lanes, so each run still holds three lanes |
 | the live phase from VDDH at 0 V with a 10 us start (wake, iso_off, iso_ramp), their 200 ns step caps, `reltol=1e-3` and the wake toggles dropped before the crossing | `reltol=1e-3` and the default truncation error in pattern and pattern_trip |
 | | the default truncation error in stress |
+| | the step caps of delay, detector and duty: with KLU, the detector bench at sf_cold, VDDH 1.08 V, sample 2 stopped with "timestep too small" under the 500 ns cap in a CI run of commit a116fb7, and passed with either change alone |
 
 Added since, each at a cost in time: every bench simulates the extracted lane as well as the extracted detector; the stress, pattern and pattern_trip decks raise VDDH from 0 V and wait 8 us for start-up, with a 20 ns step cap over the wait; the startup bench carries eight lanes on the bias lines; and the project's own delay_trip bench runs once a corner. The CPU time of the final CI run is in the README.
 
