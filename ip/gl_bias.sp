@@ -20,7 +20,7 @@ XMr2 VX VX VGP VDDH sg13_lv_pmos w=1u l=0.5u as=0.18p ad=0.18p ps=2.36u pd=2.36u
 * reference has started, so the window covers the reference's start and about 10 us after it at ss_cold,
 * long enough for a slow VDDH ramp to finish.
 XCs startup VDDH cap_cmim w=5u l=5u
-XMu1 startup NBIAS VSS VSS sg13_lv_nmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMu1 startup NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.7u pd=1.7u
 XMu2 startn startup VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 XMu3 startn startup VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 XMu4 start startn VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u

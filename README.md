@@ -13,33 +13,30 @@ Guelift is an eight-lane up-level-shifter hard macro on IHP SG13G2. Each lane ca
 ```
 ## Results
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 892376e, on 2026-12-20, with an empty HOME, which took 3292 s (55 minutes) on 8 cores. The lane and the bank are simulated as schematics with junction areas and wire estimates; the estimates on the lane's coupled nodes and input are the ones extracted from its first drawing. The detector is drawn, and every row that uses it simulates its extraction. The last lines of the run were SIGNOFF PASS for gl_detector and SIGNOFF OPEN for guelift and guelift_project: every row that failed is on the pending list. A second run of `.ci/run` on a clean clone of commit 49630ee, with the locked limits beside it, gave the same figures and verdicts in 3046 s, and printed 380 CPU-minutes (378 user, 1.6 system).
+Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 800f333, on 2026-12-20, with an empty HOME and the locked limits beside it. It took 2916 s on 8 cores and printed 357 CPU-minutes (355.5 user, 1.8 system). The lane and the detector are drawn, and every bench simulates their extractions. gl_detector and gl_lane ended SIGNOFF PASS. guelift ended SIGNOFF FAIL, so the run stopped before guelift_project: besides the rows on the pending list, duty_distortion (ss_cold stopped in its operating point), valid_rise and valid_fall (one of 160 runs stopped with "timestep too small" at fs_hot, VDDH 1.08 V, sample 10) gave no value. The duty failure came from the start-up timer's sink, which was 80 um long in that commit and is 20 um again (the duty bench alone then gives -0.78 points at ss_cold); detector_startup now stands on the pending list with that sink. No whole CI run has been made on the present commit.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typ | 10% of VDDH | 0.00096% | tt, VDDL 1.2 V | met |
-| function | 10% of VDDH | 100.1% | ss_cold, VDDH 1.08 V, VDDL 0.5 V | missed |
-| stress_peak | 1.45 V | 2.16 V | ss_cold, VDDH 1.32 V | missed |
-| stress_sustained | 1 ns | 953 ns | ss_cold, VDDH 1.32 V | missed |
-| delay_rise | 5 ns | no edge at ss_cold and sf_cold; 3.59 ns at tt, 3.03 ns at ff_hot, 4.08 ns at fs_hot | VDDL 0.5 V, 12 samples at each VDDH end | missed |
-| delay_fall | 5 ns | no edge at ss_cold, 26.1 ns at sf_cold, 5.95 ns at tt, 6.03 ns at ff_hot, 7.10 ns at fs_hot | VDDL 0.5 V, 12 samples at each VDDH end | missed |
-| duty_distortion | 5 points | -1.65 points | fs_hot, VDDL 0.6 V | met |
-| lane_static_high | 50 nA | 47.9 nA | ff_hot, VDDL 0.5 V | met |
-| lane_static_low | 50 nA | 39.5 nA | ff_hot, VDDL 0.5 V | met |
+| function_typ | 10% of VDDH | 0.0059% | tt, VDDL 1.2 V | met |
+| function | 10% of VDDH | 0.0097% | fs_hot, VDDH 1.08 V, VDDL 1.2 V | met |
+| stress_peak | 1.45 V | 1.74 V | sf_cold, VDDH 1.32 V | missed |
+| stress_sustained | 1 ns | 289 ns | fs_hot, VDDH 1.32 V | missed |
+| delay_rise | 5 ns | 4.12 ns | ss_cold, VDDH 1.08 V, 12 samples at each VDDH end | met |
+| delay_fall | 5 ns | 6.28 ns at ss_cold; 4.56 ns or less elsewhere | ss_cold, VDDH 1.08 V | missed (out of reach at ss_cold) |
+| duty_distortion | 5 points | -0.80 points at tt; no value at ss_cold | VDDL 0.6 V | no value in the run |
+| lane_static_high | 50 nA | 42.3 nA | ff_hot, VDDL 0.5 V | met |
+| lane_static_low | 50 nA | 41.8 nA | ff_hot, VDDL 0.5 V | met |
 | macro_static | 2 uA | 1.36 uA | tt, VDDL 0.5 V | met |
-| isolation_off | 10% of VDDH | 0.00043% | ff_hot | met |
-| isolation_ramp | 10% of VDDH | 0.0098% | ff_hot, 10 us ramp to 0.5 V | met |
-| wake_time | 500 ns | 339 ns at tt; no value at ss_cold (operating point) and sf_cold (live phase left two lanes unset) | 100 ns and 10 us ramps | missed |
-| valid_rise | 0.5 V | 0.466 V | ff_hot, VDDH 1.32 V, 16 samples, extracted | met |
-| valid_fall | 0.3 V | 0.321 V | sf_cold, VDDH 1.08 V, 16 samples, extracted | met |
-| detector_startup | 10 us | 4.85 us | sf_cold, VDDL 0 V, extracted | met |
+| isolation_off | 10% of VDDH | 0.00063% | ff_hot | met |
+| isolation_ramp | 10% of VDDH | 0.027%; one run stopped | ss_cold, 10 us ramp to 0.5 V | no value in one run |
+| wake_time | 500 ns | 539 ns | ss_cold and sf_cold, 100 ns ramp to 1.2 V | missed |
+| valid_rise, valid_fall | 0.5 V, 0.3 V | one run of 160 stopped | fs_hot, VDDH 1.08 V, sample 10 | no value in one run |
+| detector_startup | 10 us | 10.02 us | ss_cold, VDDL 1.2 V | missed |
 | sequencer_bench | 0 failures | 0 | Icarus | met |
 | sequencer_reset | 0 unknown outputs | 0 | Icarus | met |
 | model_delay, sequencer_setup, sequencer_hold, sequencer_route | | | | not built yet |
 
-The project's own rows (signoff/guelift_project.toml) gave 0.65 nA of VDDL current per isolated lane at ff_hot (limit 50 nA, met), 4.7 ns from VDDL at 0.3 V to every output low after a 10 ns collapse (limit 100 ns, met), and 100% output error at the BOOST trip plus 20 mV at ss_cold (missed). The detector's own configuration (signoff/gl_detector.toml) passed DRC, LVS and valid_rise on the extracted layout, with an area of 21,469 um2. Both planted faults were caught: the start-up device wired to NBIAS by detector_startup (20 us at tt), and the missing gate contacts by LVS.
-
-The lane misses its delay rows once its wiring is counted. With 1 fF estimates on each coupled node it met the delay rows at ss_cold over 12 samples (4.999 ns worst fall, delay bench alone, schematic). The first drawing of the lane, of an earlier schematic, carried 4 to 10 times that wiring, and the lane now carries those loads. doc/notes/lane-rebuild.md keeps the versions and where the time of each edge goes, and doc/notes/lane-layout.md the drawing. The run used about 410 CPU-minutes, far over the 180 aimed at; doc/notes/bench-run-time.md gives each bench's share.
+The lane's falling delay at ss_cold is out of reach on this lane: doc/notes/lane-rebuild.md gives three recorded attempts and where the time of the edge goes. The lane is 69.2 by 19.8 um (1372.5 um2) and the detector 23,859 um2 (signoff's area figures). The project's own rows (signoff/guelift_project.toml) did not run in this CI run; in runs of single benches before it, delay_trip gave 1.88 ns rising at ss_cold and pattern_trip met at ss_cold and sf_cold. Both planted faults were caught: the missing gate contacts by LVS, and the start-up device wired to NBIAS by detector_startup.
 
 ## Blocks
 
@@ -82,7 +79,7 @@ make ci
 
 It builds the sequencer for d_cosim, the bench patterns and the layouts of the detector and the lane (KLayout), runs the measurement tests and the sequencer's Icarus benches, then runs `signoff run` whole on each configuration in signoff/. `.ci/run` installs pytest and NumPy, runs `make ci` and prints signoff/pending. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-There are four configurations. signoff/guelift.toml includes the locked limits and holds their benches. signoff/gl_detector.toml judges the drawn detector alone: DRC, LVS and one extracted row. signoff/gl_lane.toml does the same for the drawn lane, whose one row is its falling delay at tt; its LVS compares against ip/gl_lane.sp. doc/notes/lane-layout.md gives the lane's drawing and its extracted figures; the macro's rows still simulate the lane's schematic. signoff/guelift_project.toml holds the project's own rows, which the locked limits do not cover: the VDDL current of isolated lanes (iso_current), the outputs' response to a VDDL collapse (collapse) and the pattern just above the BOOST trip (pattern_trip).
+There are four configurations. signoff/guelift.toml includes the locked limits and holds their benches. signoff/gl_detector.toml judges the drawn detector alone: DRC, LVS and one extracted row. signoff/gl_lane.toml does the same for the drawn lane, whose one row is its falling delay at tt; its LVS compares against ip/gl_lane.sp. doc/notes/lane-layout.md gives the lane's drawing and its extracted figures. Both macro configurations carry the layout keys of the lane and the detector, so every bench simulates their extractions. signoff/guelift_project.toml holds the project's own rows, which the locked limits do not cover: the VDDL current of isolated lanes (iso_current), the outputs' response to a VDDL collapse (collapse), and the pattern and the delay just above the BOOST trip (pattern_trip, delay_trip).
 
 While you design, run one bench at one corner, for example `signoff sim signoff/guelift.toml delay --corner tt`.
 
