@@ -14,3 +14,7 @@ The startup bench now carries eight isolated lanes on the lines. The figures bel
 | The window snapped shut and ended earlier (kept) | 4.81 us | 3.14 us | 6.15 us | Met at every corner: 2.29 us at ff_hot, 4.65 us at fs_hot |
 
 The window is timed by a capacitor that starts at VDDH and is discharged by a copy of the reference once the reference has started, so it covers the reference's own start and about 10 us after it at ss_cold. While it is open the lines carry up to eleven times their current, which costs nothing once it closes. The benches that power the bank up from VDDH at 0 V and then use the lanes (stress) wait 8 us before they raise VDDL.
+
+## The window at ff_hot
+
+With the extracted detector of the stress work and the drawn lane, the kept window closed at about 4 us at ff_hot, before the startup bench's 10 us VDDH ramp ended, and PBL then settled on nA: 12.5 us at ff_hot, VDDL 0 V (`signoff sim signoff/guelift.toml duty startup leak_lane leak_macro -j 4`, extracted lane and detector). A timer sink four times as long (80 um) gave 1.9 to 9.7 us at ff_hot, ss_cold and fs_hot in a run of the startup bench alone, but left the timer node so weakly driven that the duty bench at ss_cold stopped in its operating point, and the CI run of commit 800f333 gave 10.02 us at ss_cold with it. The sink is back at 20 um, and detector_startup stands on the pending list. A window that ends on VDDH itself rather than on a timer is the likely mend.
