@@ -4,6 +4,10 @@
 .include ../ip/gl_bias.sp
 .include ../ip/gl_lane.sp
 
+* solver choice
+* KLU is 1.8 times faster on the delay bench with the same figures.
+.option klu
+
 * Supplies
 * VDDH rises from 0 V in 10 us, and VDDL stays at its row value throughout.
 vvddh vddh 0 pwl(0 0 10u {vdd})

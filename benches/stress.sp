@@ -4,6 +4,10 @@ Guelift device stress
 .include ../ip/gl_bias.sp
 .include loads.inc
 
+* solver choice
+* KLU is 1.8 times faster on the delay bench with the same figures.
+.option klu
+
 * solver
 * Tighten the truncation error, because a latch flipping within one long step stopped runs at tt
 * with "timestep too small", whatever the step cap.

@@ -158,7 +158,7 @@ The cuts above were measured on the decks of one working copy. The project took 
 
 | In the project | Not taken |
 |---|---|
-| KLU in every configuration, and the step cap of the pattern_trip search (50 ns) | the delay_reference split with two neighbour lanes: the delay bench keeps its BOOST-low and inv_1 lanes, so each run still holds three lanes |
+| KLU, asked for by every deck of signoff/guelift.toml but the detector bench (under it one detector run of 160 stopped with "timestep too small" in the CI run of commit 800f333), and by the configurations guelift_project, gl_detector and gl_lane; the step cap of the pattern_trip search (50 ns) | the delay_reference split with two neighbour lanes: the delay bench keeps its BOOST-low and inv_1 lanes, so each run still holds three lanes |
 | the live phase from VDDH at 0 V with a 10 us start (wake, iso_off, iso_ramp), their 200 ns step caps, `reltol=1e-3` and the wake toggles dropped before the crossing | `reltol=1e-3` and the default truncation error in pattern and pattern_trip |
 | | the default truncation error in stress |
 | | the step caps of delay, detector and duty: with KLU, the detector bench at sf_cold, VDDH 1.08 V, sample 2 stopped with "timestep too small" under the 500 ns cap in a CI run of commit a116fb7, and passed with either change alone |
