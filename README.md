@@ -13,7 +13,7 @@ Guelift is an eight-lane up-level-shifter hard macro on IHP SG13G2. Each lane ca
 ```
 ## Results
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 800f333, on 2026-12-20, with an empty HOME and the locked limits beside it. It took 2916 s on 8 cores and printed 357 CPU-minutes (355.5 user, 1.8 system). The lane and the detector are drawn, and every bench simulates their extractions. gl_detector and gl_lane ended SIGNOFF PASS. guelift ended SIGNOFF FAIL, so the run stopped before guelift_project: besides the rows on the pending list, duty_distortion (ss_cold stopped in its operating point), valid_rise and valid_fall (one of 160 runs stopped with "timestep too small" at fs_hot, VDDH 1.08 V, sample 10) gave no value. The duty failure came from the start-up timer's sink, which was 80 um long in that commit and is 20 um again (the duty bench alone then gives -0.78 points at ss_cold); detector_startup now stands on the pending list with that sink. The detector bench no longer runs under KLU, which the other decks now ask for themselves; without it, fs_hot at VDDH 1.08 V gave values for samples 1 to 10 (valid_rise 0.380 V, valid_fall 0.335 V worst, detector bench alone). No whole CI run has been made on the present commit.
+Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 800f333, on 2026-12-20, with an empty HOME and the locked limits beside it. It took 2916 s on 8 cores and printed 357 CPU-minutes (355.5 user, 1.8 system). The lane and the detector are drawn, and every bench simulates their extractions. gl_detector and gl_lane ended SIGNOFF PASS. guelift ended SIGNOFF FAIL, so the run stopped before guelift_project: besides the rows on the pending list, duty_distortion (ss_cold stopped in its operating point), valid_rise and valid_fall (one of 160 runs stopped with "timestep too small" at fs_hot, VDDH 1.08 V, sample 10) gave no value. The duty failure came from the start-up timer's sink, which was 80 um long in that commit and is 20 um again (the duty bench alone then gives -0.78 points at ss_cold); detector_startup now stands on the pending list with that sink. The detector bench no longer runs under KLU, which the other decks now ask for themselves. On the present commit, `signoff sim signoff/guelift.toml detector startup duty -j 8` gave duty_distortion met at all five corners (-0.81 points worst), valid_rise 0.468 V and valid_fall 0.323 V worst over all 160 runs, and detector_startup 12.51 us at ff_hot (on the pending list). No whole CI run has been made on the present commit.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
