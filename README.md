@@ -19,7 +19,7 @@ Every figure in this section comes from one run of `.ci/run` on a clean clone of
 |---|---|---|---|---|
 | function_typ | 10% of VDDH | 0.0059% | tt, VDDL 1.2 V | met |
 | function | 10% of VDDH | 0.0097% | fs_hot, VDDH 1.08 V, VDDL 1.2 V | met |
-| stress_peak | 1.45 V | 1.74 V | sf_cold, VDDH 1.32 V | missed |
+| stress_peak | 1.45 V | 1.74 V, the bias start-up timer's sink while VDDH ramps | sf_cold, VDDH 1.32 V | missed |
 | stress_sustained | 1 ns | 289 ns | fs_hot, VDDH 1.32 V | missed |
 | delay_rise | 5 ns | 4.12 ns | ss_cold, VDDH 1.08 V, 12 samples at each VDDH end | met |
 | delay_fall | 5 ns | 6.28 ns at ss_cold; 4.56 ns or less elsewhere | ss_cold, VDDH 1.08 V | missed (out of reach at ss_cold) |
