@@ -83,3 +83,5 @@ The lane has since gained the GA preset and its offset switches (doc/notes/lane-
 | drain-source of the detector's x23, 31 to 65 ns | the end of the VDDH ramp | not traced |
 
 The GA pairs of the table above (XMsa and XMn1 gate-drain) no longer appear: the transmission gate now holds GA at IN while the offset is cut, and the preset lifts it when the offset comes on. The lanes follow the 10 ns pulses after the sweep down at tt, ff_hot and fs_hot, and miss them at ss_cold and at sf_cold with VDDH 1.08 V, where the GA preset has under 200 ns between the BOOST trip and 0.5 V.
+
+In the CI run of commit 800f333 every stress run's worst and longest pair was instead the drain-source of the bias block's start-up timer sink (xmu1, then 80 um long): the timer node, tied to VDDH by its capacitor, rode above VDDH for up to 289 ns after the 200 ns VDDH ramp (1.62 to 1.74 V at VDDH 1.32 V). It came with the start-up window, the sink is 20 um again, and the pair has not been run since.
