@@ -4,7 +4,18 @@
 + VALID VDDL VDDH VSS
 
 * VDDL detector
-XDET VDDL VALID BOOST VDDH VSS pbias nbias vcasp gl_detector
+XDET VDDL VALID boost_detector VDDH VSS pbias nbias vcasp gl_detector
+
+* Delay BOOST's rise to the offset switches
+* At the hot corners BOOST rises up to 20 ns before VALID falls when VDDL collapses, and the offset then came on
+* for those ns: the GA preset lifted each GA one offset above an input that floats at 0.14 V with VDDL gone, and
+* every output rose for 8 ns, 100 ns after the collapse. About 40 ns at ff_hot and 110 ns at ss_cold keeps the
+* offset off until VALID has fallen; BOOST's fall, which cuts the offset above the trip, passes at once.
+XMb1 boost_slow boost_detector VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMb2 boost_slow boost_detector VSS VSS sg13_lv_nmos w=0.15u l=14u as=0.05p ad=0.05p ps=1u pd=1u      $ slow fall, the delay
+XCb boost_slow VSS cap_cmim w=8u l=8u
+XMb3 BOOST boost_slow VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMb4 BOOST boost_slow VDDH VDDH sg13_lv_pmos w=1u l=0.13u as=0.18p ad=0.18p ps=2.36u pd=2.36u
 
 * lane bias
 XBIAS pbl vx vgp VDDH VSS nbias BOOST VALID pre gl_bias
@@ -34,6 +45,7 @@ XL7 IN7 EN VALID BOOST OUT7 VDDL VDDH VSS pbl vx vgp vcasp pre gl_lane
 * wire estimates along the lane row
 XWEN EN VSS cparasitic c=25f
 XWBOOST BOOST VSS cparasitic c=25f
+XWDET boost_detector VSS cparasitic c=2f
 XWVALID VALID VSS cparasitic c=5f
 XWGATE en_gate VSS cparasitic c=2f
 XWPRE pre VSS cparasitic c=25f

@@ -2,53 +2,27 @@
 
 .subckt gl_bias PBL VX VGP VDDH VSS NBIAS BOOST VALID PRE
 
-* Sink two equal currents from the reference
-XMs1 VX NBIAS s1 VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XMs2 s1 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XMt1 PBL NBIAS t1 VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XMt2 t1 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.7u pd=1.7u
+* Sink the lines' currents from the reference
+* Each line carries eleven (PBL) or five (VX and VGP) reference units, and its diodes are as many units wide, so
+* the levels are those of one unit while the lines settle under the lanes' gates in a few us rather than tens.
+XMs1 VX NBIAS s1 VSS sg13_lv_nmos w=0.5u l=10u m=5 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMs2 s1 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=10u m=5 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMt1 PBL NBIAS t1 VSS sg13_lv_nmos w=0.5u l=10u m=11 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMt2 t1 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=10u m=11 as=0.17p ad=0.17p ps=1.7u pd=1.7u
 
 * Mirror one into the lanes' sources
-XMl1 PBL PBL VDDH VDDH sg13_lv_pmos w=0.15u l=20u as=0.05p ad=0.05p ps=1u pd=1u
+XMl1 PBL PBL VDDH VDDH sg13_lv_pmos w=0.15u l=20u m=11 as=0.05p ad=0.05p ps=1u pd=1u
 
 * Replicate the lanes' pull-up at rest and the follower above it
-XMr1 VGP VGP VDDH VDDH sg13_lv_pmos w=3u l=0.13u as=0.54p ad=0.54p ps=3.36u pd=3.36u     $ two lane pull-ups wide, so a lane rests at half this unit
-XMr2 VX VX VGP VDDH sg13_lv_pmos w=1u l=0.5u as=0.18p ad=0.18p ps=2.36u pd=2.36u
-
-* Time the start-up window
-* The timer node starts at VDDH through its capacitor, and a copy of the reference discharges it once the
-* reference has started, so the window covers the reference's start and about 10 us after it at ss_cold,
-* long enough for a slow VDDH ramp to finish.
-XCs startup VDDH cap_cmim w=5u l=5u
-XMu1 startup NBIAS VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XMu2 startn startup VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-XMu3 startn startup VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-XMu4 start startn VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-XMu5 start startn VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-XMu7 startup startn VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u     $ snaps the window shut, so the slow ramp does not stir NBIAS for microseconds
-
-* Settle the lines ten times faster in the window
-* Each line gets ten (PBL) or four (VGP, VX) more units of its own sink and diode, so the levels stay where
-* they are and only the current that charges the lanes' gates grows. A few nA alone took 14 us
-* to settle the lines under eight lanes at ss_cold.
-XMv1 PBL start v1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.06p ps=1.3u pd=0.7u
-XMv2 v1 NBIAS v2 VSS sg13_lv_nmos w=0.5u l=10u m=10 as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XMv3 v2 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=10u m=10 as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XMv4 v4 startn VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.06p ps=1.3u pd=0.7u
-XMv5 PBL PBL v4 VDDH sg13_lv_pmos w=0.15u l=20u m=10 as=0.05p ad=0.05p ps=1u pd=1u
-XMx1 VX start x1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.06p ps=1.3u pd=0.7u
-XMx2 x1 NBIAS x2 VSS sg13_lv_nmos w=0.5u l=10u m=4 as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XMx3 x2 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=10u m=4 as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XMx4 x4 startn VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.06p ps=1.3u pd=0.7u
-XMx5 VGP VGP x4 VDDH sg13_lv_pmos w=3u l=0.13u m=4 as=0.54p ad=0.54p ps=3.36u pd=3.36u
-XMx6 x6 startn VGP VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.06p ps=1.3u pd=0.7u
-XMx7 VX VX x6 VDDH sg13_lv_pmos w=1u l=0.5u m=4 as=0.18p ad=0.18p ps=2.36u pd=2.36u
+XMr1 VGP VGP VDDH VDDH sg13_lv_pmos w=3u l=0.13u m=5 as=0.54p ad=0.54p ps=3.36u pd=3.36u     $ two lane pull-ups wide a unit, so a lane rests at half a unit
+XMr2 VX VX VGP VDDH sg13_lv_pmos w=1u l=0.5u m=5 as=0.18p ad=0.18p ps=2.36u pd=2.36u
 
 * Decouple the lines against the lanes' edges
-* Every line's capacitor goes to VSS, so the lines start low at power-up and their diodes pull them up fast.
-XCx VX VSS cap_cmim w=6u l=6u
-XCp PBL VSS cap_cmim w=6u l=6u
-XCg VGP VSS cap_cmim w=6u l=6u
+* Every line sits a gate-source voltage below VDDH, so its capacitor goes to VDDH: a VDDH ramp after the start-up
+* window then moves the lines with it, where a capacitor to VSS left them lagging by tens of mV on nA diodes.
+XCx VX VDDH cap_cmim w=6u l=6u
+XCp PBL VDDH cap_cmim w=6u l=6u
+XCg VGP VDDH cap_cmim w=6u l=6u
 
 * Detect the lanes' offset switching on
 XMa1 offn BOOST a1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.06p ps=1.3u pd=0.7u
