@@ -23,14 +23,15 @@ PORTS = ["IN", "EN", "VALID", "BOOST", "OUT", "VDDL", "VDDH", "VSS", "PBL", "VX"
 # has its drain on the left, and "A=B" stands A over B. ("tap", NET) is a tie, ("gap", UM) a space, and
 # ("at", DEVICE, EDGE, OWN, UM) puts the next device's OWN edge UM beyond EDGE of a device placed before.
 # The NMOS and PMOS rows are placed first, then the strip and the lines of long devices.
+# XMi1 stands mirrored and 0.4 um from XMnd, so that XMnd's N1 source rises beside VSS rather than beside N2.
 STRIP = [
     ("at", "XMn1", "left", "right", 1.21), "XMsa", "XMsk", "XMsw", "XMss<", "XMsh<", "XMe9",
 ]
 NMOS = [
     ("tap", "VSS"), "XMe4", ("gap", 0.4), "XMe3", ("gap", 0.4), "XMe1", ("gap", 0.4), ("tap", "VSS"), ("gap", 9.5),
     "XMo5", ("gap", 0.55), "XMo7", "XMo2<", "XMo1", "XMs6<", ("gap", 0.7), ("tap", "VSS"), ("gap", 0.75),
-    "XMi1", "XMnd", "XMnf<", "XMn1", "XMn2", "XMga<", "XMda", ("gap", 0.2), "XMgb<", ("gap", 1.0), "XMe8<", "XMib",
-    ("gap", 1.3), "XMip<", ("tap", "VDDL"), ("gap", 0.2), "XMs2<", "XMs1<", ("tap", "VSS"),
+    "XMi1<", ("gap", 0.4), "XMnd", "XMnf<", "XMn1", "XMn2", "XMga<", "XMda", ("gap", 0.2), "XMgb<", ("gap", 1.0),
+    "XMe8<", "XMib", ("gap", 1.3), "XMip<", ("tap", "VDDL"), ("gap", 0.2), "XMs2<", "XMs1<", ("tap", "VSS"),
 ]
 PMOS = [
     "XMe7<", "XMe6=XMe4", "XMe5=XMe3", "XMe2=XMe1", "XMo6=XMo5", "XMo4=XMo2", "XMo3=XMo1", "XMs3<=XMs6", "XMlk<",
