@@ -40,6 +40,10 @@ XMsa's 50 um sets the width. The short PMOS of the offset path stand in the stri
 
 XMgb, the PMOS of GA's transmission gate, stands in the NMOS row beside XMda, because it has an IN pin; its well reaches down through the channel into the strip's well, which ties it. XMsk's gate is XMsa's poly band run on (GATE_POLY), so PBL needs no track beside GA. The VDDL well holds XMip and its tie, 1.8 um from every VDDH well. XMhl stands on line 2 rather than line 1, which XMsp fills above the static devices.
 
+## Foot tie to N1
+
+XMnd's source is N1 rather than VSS, so that foot follows N1 while the lane is isolated and no VDDH current flows through XMcl and the output stage; since XMnd shares its foot diffusion with XMnf, its source reaches N1's track by its own Metal1 stub. XMi1 stands mirrored, with 0.4 um more between it and XMnd, so that the stub rises beside XMi1's VSS source rather than its N2 drain: `signoff run signoff/gl_lane.toml` on commit 1925e9b (SIGNOFF PASS) gave 3.65 fF of wiring on N1 and 3.48 fF on N2 (3.47 and 3.48 fF on commit aab862e), lane_delay_fall 2.49 ns at tt on the extracted lane, and the same area of 1372.5 um².
+
 ## Keeping the coupled nodes light
 
 - Each capacitor's top plate leaves on TopMetal1 to a TopVia1 and a stack straight down onto its gate's track, 1.45 um from the MIM edge. The bottom plates touch, so IN needs no trunk, and every IN pin (XMga's and XMda's sources, XMgb's source, XMn2's gate, XMfp's drain, the joined gates of XMib and XMip) has its own stack up into the plate.
