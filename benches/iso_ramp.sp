@@ -8,8 +8,8 @@ Guelift isolation through a VDDL ramp
 .include loads.inc
 
 * solver choice
-* KLU is 1.8 times faster on the delay bench with the same figures.
-.option klu
+* The default sparse solver, not KLU: under KLU the 10 us ramp to 1.2 V at ss_cold stopped with a timestep too
+* small as VALID rose, and it runs through without it in 53 s.
 
 * solver
 * Tighten the truncation error, because a latch flipping within one long step stopped runs at tt

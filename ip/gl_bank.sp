@@ -12,8 +12,8 @@ XDET VDDL VALID boost_detector VDDH VSS pbias nbias vcasp gl_detector
 * every output rose for 8 ns, 100 ns after the collapse. About 40 ns at ff_hot and 110 ns at ss_cold keeps the
 * offset off until VALID has fallen; BOOST's fall, which cuts the offset above the trip, passes at once.
 XMb1 boost_slow boost_detector VDDH VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-XMb2 boost_slow VDDH boost_sink VSS sg13_lv_nmos w=0.15u l=14u as=0.05p ad=0.05p ps=1u pd=1u      $ slow fall, the delay; its gate on VDDH, so the edge cannot kick boost_slow past the rail
-XMb5 boost_sink boost_detector VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMb5 boost_slow boost_detector boost_sink VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMb2 boost_sink VDDH VSS VSS sg13_lv_nmos w=0.15u l=14u as=0.05p ad=0.05p ps=1u pd=1u      $ slow fall, the delay; below the switch and on VDDH, so its channel never forms under boost_slow
 XCb boost_slow VSS cap_cmim w=8u l=8u
 XMb3 BOOST boost_slow VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u        $ as the detector's own BOOST driver
 XMb4 BOOST boost_slow VDDH VDDH sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
