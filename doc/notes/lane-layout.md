@@ -44,9 +44,22 @@ XMgb, the PMOS of GA's transmission gate, stands in the NMOS row beside XMda, be
 
 XMnd's source is N1 rather than VSS, so that foot follows N1 while the lane is isolated and no VDDH current flows through XMcl and the output stage; since XMnd shares its foot diffusion with XMnf, its source reaches N1's track by its own Metal1 stub. XMi1 stands mirrored, with 0.4 um more between it and XMnd, so that the stub rises beside XMi1's VSS source rather than its N2 drain: `signoff run signoff/gl_lane.toml` on commit 1925e9b (SIGNOFF PASS) gave 3.65 fF of wiring on N1 and 3.48 fF on N2 (3.47 and 3.48 fF on commit aab862e), lane_delay_fall 2.49 ns at tt on the extracted lane, and the same area of 1372.5 um².
 
+## GP follower drain on VSS
+
+XMfp's drain is VSS rather than IN, so that the input driver no longer sinks the follower's current. XMfp now stands mirrored, and its drain rises at its left end on a Metal3 stub to VSS's track between the lines (PREFER sends it up), which leaves XCp's landing and GP's track where they were.
+
+The figures below come from `signoff run signoff/gl_lane.toml` on each commit (SIGNOFF PASS on both), on the extracted lane; each wiring figure is summed over the net as in Wiring below.
+
+| Figure | Commit 67c0c1a, drain on IN | Commit 382647a, drain on VSS |
+|---|---|---|
+| IN wiring | 4.63 fF | 4.36 fF |
+| GP wiring | 2.72 fF | 2.83 fF: 0.22 fF more to VSS, 0.10 fF less to IN |
+| lane_delay_fall, tt | 2.49 ns | 2.41 ns |
+| gl_lane.area_um2 | 1372.5 um² | 1372.5 um² |
+
 ## Keeping the coupled nodes light
 
-- Each capacitor's top plate leaves on TopMetal1 to a TopVia1 and a stack straight down onto its gate's track, 1.45 um from the MIM edge. The bottom plates touch, so IN needs no trunk, and every IN pin (XMga's and XMda's sources, XMgb's source, XMn2's gate, XMfp's drain, the joined gates of XMib and XMip) has its own stack up into the plate.
+- Each capacitor's top plate leaves on TopMetal1 to a TopVia1 and a stack straight down onto its gate's track, 1.45 um from the MIM edge. The bottom plates touch, so IN needs no trunk, and every IN pin (XMga's and XMda's sources, XMgb's source, XMn2's gate, the joined gates of XMib and XMip) has its own stack up into the plate.
 - GA's pins are XMn1's gate, XMga's drain, XMda's drain and gate, with XMgb's drain joined to it on Metal1 across the well edge, and one riser from the strip, which carries the drains of XMsw and XMss, bridged under the strip. The riser stands under XMda's landing, so GA's track runs 4.7 um, from XMn1's gate to XMda.
 - sk is only a bridge between XMsk and XMsw. sa runs two levels below GA, and PRE and offp on the level between: PRE as one pad, offp right of GA's span. XMe8 and XMe9, the inverter that makes offp, stand at the right end of the cluster, so offp stays 2.3 um long.
 - XMsp's drain drops straight into the GP track, the next level above the PMOS row, and XMgd stands between XMp1 and XMfp. GP's track runs 3.5 um, from XMp1's gate to the landing, which stands where XCp's plate clears XCa's.
@@ -168,6 +181,7 @@ Smaller failures on the way:
 - XMsk's gate first took PBL on GA's level, where PBL's track ran into GA's. Its gate band now runs on from XMsa's.
 - XMe5 and XMe6, now 0.5 um long, left their gate contacts 0.44 um from the 0.29 um pad of a Metal3 stub (Metal1 clash). A contact now keeps 0.46 um from such a pad.
 - XMo7 took enb from the middle channel, which ran enb across OUT's pad. PREFER sends it below the row.
+- XMfp's VSS drain, with no VSS track beside the PMOS row, ran down to the bottom rail and met GA (both on Metal1 and Metal3). PREFER sends it up to VSS's track between the lines.
 - Once the NMOS row grew, XMi1 lay more than 20 um from a VSS tie (LU.b). A tie now stands beside XMs6.
 - The strip's ties stopped at XMsa's end, 20 um from its new devices (LU.a), and then one stood between their VDDH stubs and bridges (M1.b, same net). The ties now keep clear of all Metal1 there and reach the strip's right end.
 - A stack on a 0.15 um strip, XMgb's source, had less than 0.09 um² of Metal1 (M1.d). Stack landings are now 0.32 um tall.
