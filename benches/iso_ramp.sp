@@ -48,7 +48,8 @@ XD7 in7 drive_odd vddl 0 sg13g2_inv_4
 XDUT in0 in1 in2 in3 in4 in5 in6 in7 iso out0 out1 out2 out3 out4 out5 out6 out7 valid vddl vddh 0 gl_bank
 
 .control
-* Cap the step at 50 ns: the lane edges set their own steps and the clock's events set none, and under a 200 ns cap the 10 us ramp to 1.2 V at ss_cold stopped with a timestep too small at the BOOST trip
+* Cap the step at 50 ns, because the clock's events set no step of their own, and under a 200 ns cap the
+* 10 us ramp to 1.2 V at ss_cold stopped with a timestep too small at the BOOST trip
 tran 10n $&stop_time 0 50n
 write waves.raw v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(vddl) v(vddh) v(valid) v(iso)
 .endc

@@ -24,8 +24,8 @@ PORTS = ["IN", "EN", "VALID", "BOOST", "OUT", "VDDL", "VDDH", "VSS", "PBL", "VX"
 # ("at", DEVICE, EDGE, OWN, UM) puts the next device's OWN edge UM beyond EDGE of a device placed before.
 # The NMOS and PMOS rows are placed first, then the strip and the lines of long devices.
 # XMi1 stands mirrored and 0.4 um from XMnd, so that XMnd's N1 source rises beside VSS rather than beside N2.
-# XMfp stands mirrored, so that its VSS drain rises on Metal3 at its left end; at the right end it moved XCp's
-# landing 0.4 um along GP's track.
+# XMfp stands mirrored, so that its VDDL drain drops at its left end to VDDL's track below the PMOS row; at the
+# right end it moved XCp's landing 0.4 um along GP's track.
 STRIP = [
     ("at", "XMn1", "left", "right", 1.21), "XMsa", "XMsk", "XMsw", "XMss<", "XMsh<", "XMe9",
 ]
@@ -48,7 +48,7 @@ ROWS = [("strip", STRIP), ("nmos", NMOS), ("pmos", PMOS), ("line", LINE1), ("lin
 FINGERS = {"XMnf": 2, "XMpc": 2, "XMo6": 2, "XMo2": 2}
 # Devices whose pins take the channel on this side when their net runs on both, or a far channel on this side
 # when it runs on neither
-PREFER = {"XMnd": "down", "XMo7": "down", "XMfp": "up"}
+PREFER = {"XMnd": "down", "XMo7": "down", "XMfp": "down"}
 # Long devices whose gate contact lines up with that of another
 GATE_AT = {"XMsa": "XMsp"}
 # Devices in the strip whose gate is a poly extension of their left neighbour's, with no contact of their own
@@ -63,7 +63,7 @@ CAPS = {"XCa": "XMn1", "XCp": "XMp1"}
 CHANNELS = [
     ["VDDH"],
     ["offn", "EN", "enb sa", "PRE offp", "GA PBL inb"],
-    ["N2 OUT VX VGP BOOST VALID enb", "outb e3", "N1"],
+    ["N2 OUT VX VGP BOOST VALID enb", "outb e3 VDDL", "N1"],
     ["GP PBL kl pl VCASP lift"],
     ["VDDH", "VSS", "hold"],
 ]

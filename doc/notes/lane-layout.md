@@ -44,7 +44,7 @@ XMgb, the PMOS of GA's transmission gate, stands in the NMOS row beside XMda, be
 
 XMnd's source is N1 rather than VSS, so that foot follows N1 while the lane is isolated and no VDDH current flows through XMcl and the output stage; since XMnd shares its foot diffusion with XMnf, its source reaches N1's track by its own Metal1 stub. XMi1 stands mirrored, with 0.4 um more between it and XMnd, so that the stub rises beside XMi1's VSS source rather than its N2 drain: `signoff run signoff/gl_lane.toml` on commit 1925e9b (SIGNOFF PASS) gave 3.65 fF of wiring on N1 and 3.48 fF on N2 (3.47 and 3.48 fF on commit aab862e), lane_delay_fall 2.49 ns at tt on the extracted lane, and the same area of 1372.5 um².
 
-## GP follower drain on VSS
+## GP follower drain on VSS, then VDDL
 
 XMfp's drain is VSS rather than IN, so that the input driver no longer sinks the follower's current. XMfp now stands mirrored, and its drain rises at its left end on a Metal3 stub to VSS's track between the lines (PREFER sends it up), which leaves XCp's landing and GP's track where they were.
 
@@ -56,6 +56,8 @@ The figures below come from `signoff run signoff/gl_lane.toml` on each commit (S
 | GP wiring | 2.72 fF | 2.83 fF: 0.22 fF more to VSS, 0.10 fF less to IN |
 | lane_delay_fall, tt | 2.49 ns | 2.41 ns |
 | gl_lane.area_um2 | 1372.5 um² | 1372.5 um² |
+
+GP rises 1.66 V above VSS after an input edge at VDDL 1.2 V, so on VSS the follower saw that across it (stress bench at tt, schematic). Its drain is now VDDL, which GP exceeds by at most 0.46 V. VDDL runs on a track of its own in the channel below the PMOS row, and PREFER now sends XMfp's drain down to it; LVS finds VDDL one net. `signoff run signoff/gl_lane.toml` on that drawing gave SIGNOFF PASS, lane_delay_fall 2.43 ns at tt and 1372.5 um².
 
 ## Keeping the coupled nodes light
 
