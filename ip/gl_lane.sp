@@ -40,7 +40,7 @@ XMsw GA PRE sk VDDH sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
 * Rest GP just under the PMOS threshold
 * The follower has the density of the bias block's replica, so GP rests at VGP, where XMr1 sits.
 XMsp GP PBL VDDH VDDH sg13_lv_pmos w=0.15u l=20u as=0.05p ad=0.05p ps=1u pd=1u
-XMfp VDDL VX GP VDDH sg13_lv_pmos w=1u l=0.5u as=0.18p ad=0.18p ps=2.36u pd=2.36u         $ returns GP to rest after a rising edge; long for little DIBL; drains to VDDL, not IN, so the input driver never sinks its current, and not VSS, which GP exceeds by 1.66 V
+XMfp IN VX GP VDDH sg13_lv_pmos w=1u l=0.5u as=0.18p ad=0.18p ps=2.36u pd=2.36u          $ returns GP to rest after a rising edge, and pulls GP down with IN on a falling one; long for little DIBL
 
 * Catch GP one threshold under its rest level
 * A falling edge at VDDL 1.2 V throws GP about 1 V down. The diode from the rest line brings it back within

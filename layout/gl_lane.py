@@ -24,8 +24,6 @@ PORTS = ["IN", "EN", "VALID", "BOOST", "OUT", "VDDL", "VDDH", "VSS", "PBL", "VX"
 # ("at", DEVICE, EDGE, OWN, UM) puts the next device's OWN edge UM beyond EDGE of a device placed before.
 # The NMOS and PMOS rows are placed first, then the strip and the lines of long devices.
 # XMi1 stands mirrored and 0.4 um from XMnd, so that XMnd's N1 source rises beside VSS rather than beside N2.
-# XMfp stands mirrored, so that its VDDL drain drops at its left end to VDDL's track below the PMOS row; at the
-# right end it moved XCp's landing 0.4 um along GP's track.
 STRIP = [
     ("at", "XMn1", "left", "right", 1.21), "XMsa", "XMsk", "XMsw", "XMss<", "XMsh<", "XMe9",
 ]
@@ -37,7 +35,7 @@ NMOS = [
 ]
 PMOS = [
     "XMe7<", "XMe6=XMe4", "XMe5=XMe3", "XMe2=XMe1", "XMo6=XMo5", "XMo4=XMo2", "XMo3=XMo1", "XMs3<=XMs6", "XMlk<",
-    "XMcl", "XMi2=XMi1", "XMkh", "XMs5<", "XMpc", "XMp1<", "XMgd", "XMfp<",
+    "XMcl", "XMi2=XMi1", "XMkh", "XMs5<", "XMpc", "XMp1<", "XMgd", "XMfp",
 ]
 LINE1 = [("at", "XMgd", "right", "right", 0.0), "XMsp"]
 LINE2 = [
@@ -46,9 +44,8 @@ LINE2 = [
 ]
 ROWS = [("strip", STRIP), ("nmos", NMOS), ("pmos", PMOS), ("line", LINE1), ("line", LINE2)]
 FINGERS = {"XMnf": 2, "XMpc": 2, "XMo6": 2, "XMo2": 2}
-# Devices whose pins take the channel on this side when their net runs on both, or a far channel on this side
-# when it runs on neither
-PREFER = {"XMnd": "down", "XMo7": "down", "XMfp": "down"}
+# Devices whose pins take the channel on this side when their net runs on both
+PREFER = {"XMnd": "down", "XMo7": "down"}
 # Long devices whose gate contact lines up with that of another
 GATE_AT = {"XMsa": "XMsp"}
 # Devices in the strip whose gate is a poly extension of their left neighbour's, with no contact of their own
@@ -63,7 +60,7 @@ CAPS = {"XCa": "XMn1", "XCp": "XMp1"}
 CHANNELS = [
     ["VDDH"],
     ["offn", "EN", "enb sa", "PRE offp", "GA PBL inb"],
-    ["N2 OUT VX VGP BOOST VALID enb", "outb e3 VDDL", "N1"],
+    ["N2 OUT VX VGP BOOST VALID enb", "outb e3", "N1"],
     ["GP PBL kl pl VCASP lift"],
     ["VDDH", "VSS", "hold"],
 ]

@@ -24,9 +24,9 @@ Every figure is from `signoff sim signoff/guelift.toml iso_ramp --corner ss_cold
 | As built, with the stiffer bias lines | 100 / 100.9% | 278 / 280 ns | The preset and the follower lift IN |
 | The preset shares a reservoir, held one offset above VSS by copies of XMsa and XMda, with GA; the follower drains to VSS | 0.0039% / stopped at the BOOST trip (solver) | 701 / 280 ns | No current reaches IN, but a high lane's GA is pulled down to a low lane's level, and its next edge waits for the offset source |
 | The same with the reservoir's diode a quarter as wide, so that the shared level lands at the offset | not run | 701 / 280 ns | The same: the fault is the reservoir's reference to VSS, not its level |
-| The current preset kept; the follower drains to VSS, then to VDDL (kept) | 100.1% / 101.1% | 278 / 280 ns | The follower no longer lifts IN before VALID, but the preset still does after it |
+| The current preset kept; the follower drains to VSS, then to VDDL | 100.1% / 101.1% | 278 / 280 ns | The follower no longer lifts IN before VALID, but the preset still does after it |
 
-The follower on VSS also met the row's other half of the fault, and sped the falling edge at ss_cold (4.16 ns against 5.34 ns nominal at VDDH 1.08 V), but GP rises to 1.66 V above an input edge at VDDL 1.2 V, so on VSS the follower saw 1.66 V across it. It drains to VDDL, which GP exceeds by at most 0.46 V.
+On the schematic the follower on VSS also sped the falling edge at ss_cold (4.16 ns against 5.34 ns nominal at VDDH 1.08 V), but GP rises to 1.66 V above an input edge at VDDL 1.2 V, so on VSS the follower saw 1.66 V across it. On VDDL it saw at most 0.46 V, but the extracted lane then fell in 8.03 ns against 5.38 ns with the drain on IN (ss_cold, VDDH 1.08 V, nominal): on a falling edge the follower pulls GP down with IN, and on VDDL it stops once GP reaches VDDL. The follower drains to IN again, as built before these attempts.
 
 ## Where it can be mended
 

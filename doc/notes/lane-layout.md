@@ -59,6 +59,8 @@ The figures below come from `signoff run signoff/gl_lane.toml` on each commit (S
 
 GP rises 1.66 V above VSS after an input edge at VDDL 1.2 V, so on VSS the follower saw that across it (stress bench at tt, schematic). Its drain is now VDDL, which GP exceeds by at most 0.46 V. VDDL runs on a track of its own in the channel below the PMOS row, and PREFER now sends XMfp's drain down to it; LVS finds VDDL one net. `signoff run signoff/gl_lane.toml` on that drawing gave SIGNOFF PASS, lane_delay_fall 2.43 ns at tt and 1372.5 um².
 
+The follower's drain went back to IN, and the drawing with it (the tables of commit 67c0c1a). On the extracted lane at ss_cold, VDDH 1.08 V, VDDL 0.5 V, nominal, the falling delay was 5.38 ns with the drain on IN and 8.03 ns with it on VDDL (`signoff sim signoff/guelift.toml delay --corner ss_cold --samples 0 --at vddl=0.5`): on a falling edge the follower pulls GP down with IN, which makes XMp1 stronger, and on VDDL it stops once GP reaches VDDL. doc/notes/isolation-ramp.md keeps the attempt.
+
 ## Keeping the coupled nodes light
 
 - Each capacitor's top plate leaves on TopMetal1 to a TopVia1 and a stack straight down onto its gate's track, 1.45 um from the MIM edge. The bottom plates touch, so IN needs no trunk, and every IN pin (XMga's and XMda's sources, XMgb's source, XMn2's gate, the joined gates of XMib and XMip) has its own stack up into the plate.
