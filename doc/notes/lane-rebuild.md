@@ -83,3 +83,15 @@ The three attempts below were each run with the delay deck by hand at ss_cold, V
 Two further levers were weighed and not built. Resting GP closer to the threshold moves it by only 70 mV a decade of rest current at -20 C, and the rest current already sets 18 nA of the 48 nA lane static current at ff_hot. A reset switch from GP to VGP after each rising edge would have to open before the next falling edge begins, and the signals that come early enough (IN, GA) swing below GP's level, so they cannot drive it.
 
 The falling delay at ss_cold stays on the pending list at its best figure. Every other corner must meet both rows with mismatch on the extracted lane.
+
+### Later attempts
+
+The lane has since gained the stiffer bias lines of doc/notes/bias-startup.md and the foot tie of doc/notes/isolated-vddh-current.md. Three more changes were run at ss_cold, VDDH 1.08 V, VDDL 0.5 V, with `signoff sim signoff/guelift.toml delay --corner ss_cold --at vddl=0.5 --at vdd=1.08` (12 samples):
+
+| Attempt | What changed | Lane | Worst fall | Outcome |
+|---|---|---|---|---|
+| 4. Wider pull-up | XMp1 from 1.5 to 2 um | schematic | 5.27 ns, against 5.34 ns as built | Not kept: 70 ps for a third more rest current and a new drawing |
+| 5. Wider follower | XMfp and its replica from 1 to 2 um wide | schematic | 5.54 ns | Not kept |
+| 6. Follower drain off IN | XMfp's drain on VSS (stress: GP is 1.66 V above it at VDDL 1.2 V), then on VDDL | extracted, nominal | 8.03 ns, against 5.38 ns with the drain on IN | Not kept: on a falling edge the follower pulls GP down with IN, and on VDDL it stops once GP reaches VDDL |
+
+The schematic lane carries no wiring, and the extracted one falls 1 to 3 ns later at ss_cold, so every figure that decides the row is the extracted one of the CI run.
