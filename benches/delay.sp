@@ -54,7 +54,8 @@ XL1 load_weak out_weak vddh_bench 0 sg13g2_buf_1
 XW1 out_weak 0 cparasitic c=20f
 
 .control
-tran 1n 1100n
+* Cap the step at 20 ns, because the edges set their own steps and the holds need no finer one
+tran 1n 1100n 0 20n
 write waves.raw v(in_dut) v(out_dut) v(in_off) v(out_off) v(in_weak) v(out_weak) v(xdut.ga) v(xdut.gp) v(xdut.n1) v(xdut.n2) v(vddl) v(vx) v(vcasp) v(xdut.pc) v(xdut.hold) i(vsense)
 
 * Time every edge from the input at half VDDL to the output at half VDDH

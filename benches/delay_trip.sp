@@ -56,7 +56,8 @@ XWO out 0 cparasitic c=20f
 * find the BOOST trip on a slow VDDL ramp
 * A failed meas keeps the value that it had, so the trip starts out negative.
 save v(vddl) v(boost)
-tran 5n $&search_stop
+* Cap the step at 50 ns, 2.5 mV of the ramp, because BOOST's edge sets its own steps
+tran 5n $&search_stop 0 50n
 let trip_v = -1
 let before = $&run_start + 150n
 meas tran boost_before find v(boost) at=$&before
@@ -82,7 +83,8 @@ alterparam vddl = $&point_v
 alterparam search = 0
 reset
 save v(in) v(out) v(boost) v(xdut.ga) v(xdut.gp) v(xdut.n1)
-tran 1n $&run_stop
+* Cap the step at 20 ns, as in the delay bench
+tran 1n $&run_stop 0 20n
 let boost_during = 2*$&vddh_level
 meas tran boost_during max v(boost) from=$&run_start to=$&run_stop
 if boost_during gt $&half_vddh

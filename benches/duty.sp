@@ -33,7 +33,8 @@ XLD loaded out vddh 0 sg13g2_buf_1
 XWO out 0 cparasitic c=20f
 
 .control
-tran 50p 170n
+* Cap the step at 0.5 ns, because the edges set their own steps
+tran 50p 170n 0 0.5n
 write waves.raw v(in) v(out) v(vddl) v(vddh)
 .endc
 .end

@@ -12,7 +12,9 @@ Guelift bank pattern
 * solver
 * Tighten the truncation error, because a latch flipping within one long step stopped runs at tt
 * with "timestep too small", whatever the step cap.
-.option trtol=1
+* Loosen the relative tolerance to the ngspice default of 1e-3, because the project's 1e-4 doubles the
+* time points of every lane edge, and the figure is a level against a 10% limit.
+.option trtol=1 reltol=1e-3
 
 * supplies from 0 V, with the bench drivers on their own VDDH
 * Raise VDDH from 0 V and let the detector and the bias lines start for 8 us before anything else, because the
@@ -44,9 +46,9 @@ XD7 in7 pattern7 vddl 0 sg13g2_inv_4
 XDUT in0 in1 in2 in3 in4 in5 in6 in7 iso out0 out1 out2 out3 out4 out5 out6 out7 valid vddl vddh 0 gl_bank
 
 .control
-* Cap the step at 20 ns, because the wait needs no finer one and the edges set their own
+* Cap the step at 200 ns, because the wait and the hold need no finer one and the edges set their own
 let run_stop = run_start + pattern_stop
-tran 5n $&run_stop 0 20n
+tran 5n $&run_stop 0 200n
 write waves.raw v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(vddl) v(vddh) v(valid) v(iso)
 .endc
 .end

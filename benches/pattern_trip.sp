@@ -82,7 +82,10 @@ let run_stop = run_start + pattern_stop
 let run_release = run_start + 20n
 set stop_time = "$&run_stop"
 set release_time = "$&run_release"
-tran 5n $stop_time 0 20n
+* Loosen the relative tolerance to 1e-3 and cap the step at 200 ns, as in the pattern bench
+* The search keeps 1e-4, so the trip and the point 20 mV above it are found as before.
+option reltol=1e-3
+tran 5n $stop_time 0 200n
 let boost_during = 2*$&vddh_level
 meas tran boost_during max v(xdut.boost) from=$release_time to=$stop_time
 if boost_during gt $&half_vddh
