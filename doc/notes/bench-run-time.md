@@ -165,3 +165,28 @@ The cuts above were measured on the decks of one working copy. The project took 
 
 Added since, each at a cost in time: every bench simulates the extracted lane as well as the extracted detector; the stress, pattern and pattern_trip decks raise VDDH from 0 V and wait 8 us for start-up, with a 20 ns step cap over the wait; the startup bench carries eight lanes on the bias lines; and the project's own delay_trip bench runs once a corner. The CPU time of the final CI run is in the README.
 
+
+## Cuts after the CI run of 800f333
+
+The CI run of commit 800f333 took 357 CPU-minutes and stopped after signoff/guelift.toml, so signoff/guelift_project.toml would have come on top. Its guelift benches took 341.5 of those minutes: delay 92.7 (122 runs), pattern 90.5 (22), detector 47.0 (160), stress 37.0 (10), wake 35.0 (20), iso_ramp 21.6 (20), startup 6.7, iso_off 4.2, duty 3.9, leak_macro 2.6 and leak_lane 0.3. This section finds where that time goes on the present decks, gives the cuts taken, and estimates a whole CI run with them. Every run in it simulates the extracted lane and the extracted detector.
+
+You can repeat each measurement in the same way. A deck was run by hand from the run folder that `signoff sim` left (run.sp, cells.spice and the .spiceinit of its spice/ folder), with `rusage all` after the transient and `/usr/bin/time` around ngspice, and the time points of each stretch were counted from waves.raw. Where a whole bench was checked, the times are those of `signoff sim ... -j 1` or `-j 2`, from each run's deck to the last write of its log. The machine ran up to eleven simulations on eight cores while these were taken, so a time may read 10 to 30% high, and the counts of time points and Newton iterations are the figures that do not depend on the load.
+
+### Where the time goes
+
+| Bench, case (run by hand) | CPU | Time points, accepted and rejected | Where the points fall |
+|---|---|---|---|
+| delay, tt, VDDH 1.08 V, nominal | 44.5 s | 2,719 and 654, 10,560 iterations | 1,328 in the 70 ns of 10 ns pulses, 971 in the two 500 ns holds (one a nanosecond, set by `tran 1n`), 392 on the edges after the holds. Device evaluation is 35 s of the 42 s. |
+| delay, ss_cold, VDDH 1.08 V, nominal | 30.5 s | 2,184 | 843 in the pulses, 972 in the holds |
+| pattern, tt, VDDH 1.08 V, VDDL 0.5 V | 213 s | 5,211 and 1,901, 24,233 iterations | 3,739 in the 245 ns of random bits, about 1,000 in the 8 us wait (141 on the VDDH ramp, 274 in the next microsecond, about 300 set by the 20 ns cap from 1 to 6.9 us), 176 in the 500 ns hold |
+| pattern, ss_cold, VDDH 1.32 V, VDDL 0.5 V | 298 s (signoff) | 7,136 | 5,446 in the random bits, about 1,100 in the wait |
+| stress, tt, VDDH 1.32 V | 211 s (signoff) | 5,672 | 1,668 in the sweep with all lanes toggling round the BOOST trip, 920 in the pulses at 1.2 V, 1,090 in the pulses at 0.5 V, about 800 in the wait (350 of them set by the 20 ns cap) |
+| detector, tt, VDDH 1.08 V, sample 1 | 26.0 s | 1,925 and 278 | 1,590 on the four 20 mV/us stretches of the triangle, about one a 50 ns cap |
+| wake, tt, 10 us ramp to 0.6 V | 63 s (signoff) | 905 to 19.3 us, where it stopped | 615 in the 2.3 us live phase, 250 in the 10 us start, 35 over 7 us of ramp |
+| delay_trip, tt | 90 s (signoff) | | a 5 ns cap over the 12.4 us search and a 1 ns cap over the 9.1 us delay run, 8 us of it the start-up wait |
+
+Three findings set what can be cut:
+
+- The delay bench's two information lanes, the one with BOOST low and the one driven by an inv_1, take about three quarters of each run. With the lane under test alone, the same deck took 8.6 s in place of 34.3 s at tt (972 time points and 4,646 iterations, against 1,797 and 8,794), but its falling delay read 2.39 ns in place of 2.67 ns, because those two lanes are also the neighbours whose edges kick PBL, VX and VGP. They stay, and the delay bench still prints them.
+- In the bank benches the lane edges take the points. The 8 us start-up wait holds about a fifth of the pattern run's points, and most of those follow the start-up itself, not the step cap, so a larger cap over the wait gains little (208 s against 213 s for the pattern at tt). Sharing benches/live_phase.inc would not gain either: its 10 us start and 2.3 us live phase take about 850 points in the wake deck, against about 1,000 for the 8 us wait.
+- The stress bench's 264 saved vectors are not where its time goes: in a run by hand at tt the transient took 184 s of the 188 s, and the rest went to reading the deck twice and writing waves.raw. Of its quiet stretches only the wait is set by the cap; the fall to 0 V takes its points from the lanes' nodes following VDDL.
