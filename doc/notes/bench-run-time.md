@@ -190,3 +190,66 @@ Three findings set what can be cut:
 - The delay bench's two information lanes, the one with BOOST low and the one driven by an inv_1, take about three quarters of each run. With the lane under test alone, the same deck took 8.6 s in place of 34.3 s at tt (972 time points and 4,646 iterations, against 1,797 and 8,794), but its falling delay read 2.39 ns in place of 2.67 ns, because those two lanes are also the neighbours whose edges kick PBL, VX and VGP. They stay, and the delay bench still prints them.
 - In the bank benches the lane edges take the points. The 8 us start-up wait holds about a fifth of the pattern run's points, and most of those follow the start-up itself, not the step cap, so a larger cap over the wait gains little (208 s against 213 s for the pattern at tt). Sharing benches/live_phase.inc would not gain either: its 10 us start and 2.3 us live phase take about 850 points in the wake deck, against about 1,000 for the 8 us wait.
 - The stress bench's 264 saved vectors are not where its time goes: in a run by hand at tt the transient took 184 s of the 188 s, and the rest went to reading the deck twice and writing waves.raw. Of its quiet stretches only the wait is set by the cap; the fall to 0 V takes its points from the lanes' nodes following VDDL.
+
+### Cuts taken
+
+Before and after are the decks of commit e42a076 and of this change. Each was run on the same deck at the same corner; every run not marked otherwise was run by hand.
+
+| Bench | Change | Case | CPU per run, before | CPU per run, after | Figures, before | Figures, after |
+|---|---|---|---|---|---|---|
+| pattern | `reltol=1e-3` in the deck, with `trtol=1` kept; a 200 ns step cap in place of 20 ns | tt, VDDH 1.08 V, VDDL 0.5 V | 213 s, 24,233 iterations | 101 s, 11,826 iterations | worst_pct 3.72e-5 % | 3.64e-5 % |
+| | | ss_cold, VDDH 1.32 V, VDDL 0.5 V (signoff) | 288 s | 125 s | 4.04e-4 % | 1.26e-4 % |
+| | | all 22 runs of the locked rows (signoff, `-j 1`) | 90.5 CPU-minutes in the CI run of 800f333 | 30.0 CPU-minutes, every run complete | function_typ 0.0059 % (tt, VDDL 1.2 V), function 0.0097 % (fs_hot, VDDH 1.08 V, VDDL 1.2 V), CI run of 800f333 | 0.0051 % and 0.0090 %, at the same points |
+| pattern_trip | the same for the pattern run only, set by `option reltol=1e-3` before its transient; the search keeps 1e-4 and its 50 ns cap | tt | 191 s | 96 s (signoff) | trip_v 0.769164 V, worst_pct 0.00180 % | 0.76916 V, 0.00224 % |
+| | | ss_cold | 174 s | 123 s (signoff) | trip_v 0.697584 V, worst_pct 2.78e-4 % | 0.697584 V, 2.09e-4 % |
+| | | every corner (signoff, `-j 1`) | | 491 s for the five runs, every run complete | | 0.0036 % worst, at fs_hot |
+| delay | a 20 ns step cap in place of the 1 ns that `tran 1n` set | tt, VDDH 1.08 V, nominal | 44.5 s, 10,560 iterations | 34.3 s, 8,794 iterations | rise 1.8801 ns, fall 2.6663 ns | 1.8805 ns, 2.6664 ns |
+| | | ss_cold, VDDH 1.08 V, nominal | 30.5 s | 28.6 s | rise 3.6355 ns, fall 5.3670 ns | 3.6355 ns, 5.3604 ns |
+| | | every corner at both VDDH ends, nominal (after by signoff) | 30.5 to 44.5 s | 10 runs complete | | rise and fall within 0.12 % (fall at ss_cold, VDDH 1.08 V); the BOOST-low and inv_1 lanes within 0.1 %, boost_mv within 0.9 %, input_ff within 0.6 % |
+| delay_trip | a 50 ns cap on the search, as in pattern_trip, and a 20 ns cap on the delay run in place of 1 ns | tt | 72.4 s (19.7 s search with 3,243 points, 51.3 s delay run with 10,280) | 31.5 s (12.4 s with 1,095, 17.7 s with 1,822) | trip_v 0.769166 V, rise 0.575 ns, fall 0.427 ns | 0.769155 V, 0.575 ns, 0.427 ns |
+| | | every corner (signoff, `-j 1`) | | 107 s for the five runs, every run complete | | rise 1.882 ns worst, at ss_cold, as in the runs before this change (1.88 ns); fall 0.619 ns worst |
+| duty | a 0.5 ns step cap in place of 50 ps | all five corners (signoff, `-j 2`) | 41.4 s mean | 26.3 s mean | distortion_pts -0.807 (tt), -0.776 (ss_cold), 0.619 (ff_hot), -0.135 (sf_cold), -0.738 (fs_hot) | -0.799, -0.783, 0.615, -0.145, -0.739; rise_ns and fall_ns within 0.002 ns |
+
+The delay cap moves only points in the holds, where nothing switches: at ss_cold it took the run from 2,184 to 1,280 time points, but the holds' points had cost one iteration each, so the CPU time fell less than the points. The pattern's worst_pct stays near 1e-4 % at VDDL 0.5 V and below 0.01 % at VDDL 1.2 V, four decades under the 10 % limit.
+
+### Tried and not taken
+
+| Trial | Run | Result |
+|---|---|---|
+| detector with a 500 ns step cap | all 160 runs | 14.6 s in place of 26.0 s at tt, thresholds within 0.05 mV, but three runs at VDDH 1.32 V (ss_cold sample 4, sf_cold samples 2 and 9) stopped with "timestep too small" at node vddl on VALID's rising edge. With a 250 ns or 200 ns cap ss_cold sample 4 still stopped. |
+| detector with a 100 ns step cap | all 160 runs | 16.4 s in place of 26.0 s at tt, thresholds within 0.03 mV, but ss_cold, VDDH 1.08 V, sample 7 stopped at 64.6 us on the falling ramp, again at node vddl |
+| detector under KLU | tt, by hand, 500 ns cap | 9.9 s in place of 14.6 s; not run over the set, because one detector run of 160 stopped under KLU with the 50 ns cap in the CI run of 800f333 |
+| pattern with the default truncation error and `reltol=1e-3` | ss_cold, VDDH 1.32 V, VDDL 0.5 V | stopped with "timestep too small" at 8117 ns (node xld0.net1), on the first pattern edges |
+| pattern with `trtol=2`, `reltol=1e-3` and the 200 ns cap | ss_cold, VDDH 1.32 V, VDDL 0.5 V | complete, 17,542 iterations against 19,902 with `trtol=1` and the 20 ns cap, a gain of about a tenth for a tolerance that guards against stops; not run at every corner |
+| pattern with the 200 ns cap alone | tt, VDDH 1.08 V, VDDL 0.5 V | 23,586 iterations against 24,233 |
+| delay with `trtol=2` | every corner at both VDDH ends, nominal | 217 s for the ten runs in place of 299 s, but the falling delay at ss_cold, VDDH 1.32 V read 1.4 % short (4.768 against 4.836 ns) and boost_mv moved by up to 2.8 % |
+| delay with the lane under test alone | tt, VDDH 1.08 V | 8.6 s in place of 34.3 s, with the falling delay 10 % short (2.39 against 2.67 ns); the two lanes stay, as said above |
+| stress with the default truncation error | tt, VDDH 1.32 V | 146 s in place of 170 s, peak_v 1.48905 against 1.48942 V, but over_1v32_ns 56.82 against 58.13 ns, a change larger than the row's 1 ns limit |
+| stress with a 200 ns step cap | tt, VDDH 1.32 V | the same figures to the last digit, and 26,172 iterations against 26,954, 3 % fewer; not worth a check of every corner |
+
+### Estimated whole CI run
+
+The estimate scales each bench's minutes in the CI run of 800f333 by the ratio of its CPU per run after and before: for delay the tt ratio (0.77) for its 74 tt and hot runs and the ss_cold ratio (0.94) for its 48 cold runs, for pattern 0.47 and 0.43 in the same way, and for duty 0.64. The benches of signoff/guelift_project.toml did not run in that CI run, so their rows take the runs of this section: pattern_trip by hand before (191 s at tt, 174 s at ss_cold) and by signoff after, delay_trip by hand at tt, and collapse and iso_current from the section above. The rest of the run (builds, tests, extraction, DRC, LVS, the fault check's startup runs, gl_detector and gl_lane) is the 15.5 CPU-minutes that the run of 800f333 spent outside the guelift benches.
+
+| Configuration | Bench | Runs | CPU-minutes before | CPU-minutes after |
+|---|---|---|---|---|
+| guelift | delay | 122 | 92.7 | 77.5 |
+| guelift | pattern | 22 | 90.5 | 41.6 |
+| guelift | detector | 160 | 47.0 | 47.0 |
+| guelift | stress | 10 | 37.0 | 37.0 |
+| guelift | wake | 20 | 35.0 | 35.0 |
+| guelift | iso_ramp | 20 | 21.6 | 21.6 |
+| guelift | startup | 10 | 6.7 | 6.7 |
+| guelift | iso_off | 5 | 4.2 | 4.2 |
+| guelift | duty | 5 | 3.9 | 2.5 |
+| guelift | leak_macro | 2 | 2.6 | 2.6 |
+| guelift | leak_lane | 2 | 0.3 | 0.3 |
+| guelift_project | pattern_trip | 5 | 15.2 | 8.2 |
+| guelift_project | delay_trip | 5 | 6.0 | 2.6 |
+| guelift_project | collapse, iso_current | 7 | 2.2 | 2.2 |
+| | rest of the run | | 15.5 | 15.5 |
+| | Total | | 380.4 | 304.5 |
+
+A whole CI run with these cuts should therefore take about 305 CPU-minutes, and at the rate of the run of 800f333 (2916 s of wall time for 357 CPU-minutes on 8 cores) about 41 minutes. That is 76 CPU-minutes less than the same decks without the cuts, but it does not meet the aims of DR19 (180 CPU-minutes, 30 minutes). The settings that are left either stop runs or move figures by more than the rows allow, as the table above shows, so the remaining 125 CPU-minutes cannot come from step caps and tolerances. They sit in what the benches hold: the delay bench's three lanes in each of its 122 runs (77.5), the 160 extracted detector runs at a 50 ns cap (47.0), and the bank benches' lane edges at `trtol=1` (stress, wake, pattern and iso_ramp, 135 together).
+
+The wake run at tt with a 10 us ramp to 0.6 V stopped with "timestep too small" at 19.3 us (node xseq.xbuffer_valid.net1) on the decks of e42a076, before any cut of this section, as three 10 us runs did in the CI run of 800f333. A run that stops costs less than one that ends, so the wake minutes may read low once those runs complete.
