@@ -187,7 +187,7 @@ You can repeat each measurement in the same way. A deck was run by hand from the
 
 Three findings set what can be cut:
 
-- The delay bench's two information lanes, the one with BOOST low and the one driven by an inv_1, take about three quarters of each run. With the lane under test alone, the same deck took 8.6 s in place of 34.3 s at tt (972 time points and 4,646 iterations, against 1,797 and 8,794), but its falling delay read 2.39 ns in place of 2.67 ns, because those two lanes are also the neighbours whose edges kick PBL, VX and VGP. They stay, and the delay bench still prints them.
+- The delay bench's two information lanes, the one with BOOST low and the one driven by an inv_1, take two thirds to three quarters of each run. With the lane under test alone, the same deck (with the 20 ns cap below) took 8.6 s in place of 34.3 s at tt, and 8.9 s against 28.0 s when the two ran side by side (972 time points and 4,646 iterations, against 1,797 and 8,794), but its falling delay read 2.39 ns in place of 2.67 ns, because those two lanes are also the neighbours whose edges kick PBL, VX and VGP. They stay, and the delay bench still prints them.
 - In the bank benches the lane edges take the points. The 8 us start-up wait holds about a fifth of the pattern run's points, and most of those follow the start-up itself, not the step cap, so a larger cap over the wait gains little (208 s against 213 s for the pattern at tt). Sharing benches/live_phase.inc would not gain either: its 10 us start and 2.3 us live phase take about 850 points in the wake deck, against about 1,000 for the 8 us wait.
 - The stress bench's 264 saved vectors are not where its time goes: in a run by hand at tt the transient took 184 s of the 188 s, and the rest went to reading the deck twice and writing waves.raw. Of its quiet stretches only the wait is set by the cap; the fall to 0 V takes its points from the lanes' nodes following VDDL.
 
