@@ -218,6 +218,7 @@ The delay cap moves only points in the holds, where nothing switches: at ss_cold
 |---|---|---|
 | detector with a 500 ns step cap | all 160 runs | 14.6 s in place of 26.0 s at tt, thresholds within 0.05 mV, but three runs at VDDH 1.32 V (ss_cold sample 4, sf_cold samples 2 and 9) stopped with "timestep too small" at node vddl on VALID's rising edge. With a 250 ns or 200 ns cap ss_cold sample 4 still stopped. |
 | detector with a 100 ns step cap | all 160 runs | 16.4 s in place of 26.0 s at tt, thresholds within 0.03 mV, but ss_cold, VDDH 1.08 V, sample 7 stopped at 64.6 us on the falling ramp, again at node vddl |
+| detector with its BOOST window narrowed from 0.62 to 0.92 V to 0.55 to 0.70 of VDDH, which still holds every BOOST threshold seen (0.59 to 0.66 of VDDH) and which no row reads | tt, VDDH 1.08 V, sample 1, and tt, 2 samples at each VDDH end | 1,673 time points and 7,127 iterations against 1,925 and 7,826, rise_v and fall_v the same to 0.2 uV; 9% of the iterations, not worth a change of the ramp and a check of all 200 detector runs |
 | detector under KLU | tt, by hand, 500 ns cap | 9.9 s in place of 14.6 s; not run over the set, because one detector run of 160 stopped under KLU with the 50 ns cap in the CI run of 800f333 |
 | pattern with the default truncation error and `reltol=1e-3` | ss_cold, VDDH 1.32 V, VDDL 0.5 V | stopped with "timestep too small" at 8117 ns (node xld0.net1), on the first pattern edges |
 | pattern with `trtol=2`, `reltol=1e-3` and the 200 ns cap | ss_cold, VDDH 1.32 V, VDDL 0.5 V | complete, 17,542 iterations against 19,902 with `trtol=1` and the 20 ns cap, a gain of about a tenth for a tolerance that guards against stops; not run at every corner |
