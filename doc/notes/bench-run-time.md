@@ -176,7 +176,7 @@ You can repeat each measurement in the same way. A deck was run by hand from the
 
 | Bench, case (run by hand) | CPU | Time points, accepted and rejected | Where the points fall |
 |---|---|---|---|
-| delay, tt, VDDH 1.08 V, nominal | 44.5 s | 2,719 and 654, 10,560 iterations | 1,328 in the 70 ns of 10 ns pulses, 971 in the two 500 ns holds (one a nanosecond, set by `tran 1n`), 392 on the edges after the holds. Device evaluation is 35 s of the 42 s. |
+| delay, tt, VDDH 1.08 V, nominal | 35.4 s | 2,719 and 654, 10,560 iterations | 1,328 in the 70 ns of 10 ns pulses, 971 in the two 500 ns holds (one a nanosecond, set by `tran 1n`), 392 on the edges after the holds. Device evaluation is 84% of the time. |
 | delay, ss_cold, VDDH 1.08 V, nominal | 30.5 s | 2,184 | 843 in the pulses, 972 in the holds |
 | pattern, tt, VDDH 1.08 V, VDDL 0.5 V | 213 s | 5,211 and 1,901, 24,233 iterations | 3,739 in the 245 ns of random bits, about 1,000 in the 8 us wait (141 on the VDDH ramp, 274 in the next microsecond, about 300 set by the 20 ns cap from 1 to 6.9 us), 176 in the 500 ns hold |
 | pattern, ss_cold, VDDH 1.32 V, VDDL 0.5 V | 298 s (signoff) | 7,136 | 5,446 in the random bits, about 1,100 in the wait |
@@ -203,14 +203,14 @@ Before and after are the decks of commit e42a076 and of this change. Each was ru
 | pattern_trip | the same for the pattern run only, set by `option reltol=1e-3` before its transient; the search keeps 1e-4 and its 50 ns cap | tt | 191 s | 96 s (signoff) | trip_v 0.769164 V, worst_pct 0.00180 % | 0.76916 V, 0.00224 % |
 | | | ss_cold | 174 s | 123 s (signoff) | trip_v 0.697584 V, worst_pct 2.78e-4 % | 0.697584 V, 2.09e-4 % |
 | | | every corner (signoff, `-j 1`) | | 491 s for the five runs, every run complete | | 0.0036 % worst, at fs_hot |
-| delay | a 20 ns step cap in place of the 1 ns that `tran 1n` set | tt, VDDH 1.08 V, nominal | 44.5 s, 10,560 iterations | 34.3 s, 8,794 iterations | rise 1.8801 ns, fall 2.6663 ns | 1.8805 ns, 2.6664 ns |
-| | | ss_cold, VDDH 1.08 V, nominal | 30.5 s | 28.6 s | rise 3.6355 ns, fall 5.3670 ns | 3.6355 ns, 5.3604 ns |
-| | | every corner at both VDDH ends, nominal (after by signoff) | 30.5 to 44.5 s | 10 runs complete | | rise and fall within 0.12 % (fall at ss_cold, VDDH 1.08 V); the BOOST-low and inv_1 lanes within 0.1 %, boost_mv within 0.9 %, input_ff within 0.6 % |
+| delay | a 20 ns step cap in place of the 1 ns that `tran 1n` set | tt, VDDH 1.08 V, nominal, both runs side by side | 35.4 s, 10,560 iterations | 28.6 s, 8,794 iterations | rise 1.8801 ns, fall 2.6663 ns | 1.8805 ns, 2.6664 ns |
+| | | ss_cold, VDDH 1.08 V, nominal, side by side | 30.5 s, 8,121 iterations | 26.9 s, 6,276 iterations | rise 3.6355 ns, fall 5.3670 ns | 3.6355 ns, 5.3604 ns |
+| | | every corner at both VDDH ends, nominal (before by hand, after by signoff) | 30.5 to 44.5 s | 10 runs complete | | rise and fall within 0.12 % (fall at ss_cold, VDDH 1.08 V); the BOOST-low and inv_1 lanes within 0.1 %, boost_mv within 0.9 %, input_ff within 0.6 % |
 | delay_trip | a 50 ns cap on the search, as in pattern_trip, and a 20 ns cap on the delay run in place of 1 ns | tt | 72.4 s (19.7 s search with 3,243 points, 51.3 s delay run with 10,280) | 31.5 s (12.4 s with 1,095, 17.7 s with 1,822) | trip_v 0.769166 V, rise 0.575 ns, fall 0.427 ns | 0.769155 V, 0.575 ns, 0.427 ns |
 | | | every corner (signoff, `-j 1`) | | 107 s for the five runs, every run complete | | rise 1.882 ns worst, at ss_cold, as in the runs before this change (1.88 ns); fall 0.619 ns worst |
 | duty | a 0.5 ns step cap in place of 50 ps | all five corners (signoff, `-j 2`) | 41.4 s mean | 26.3 s mean | distortion_pts -0.807 (tt), -0.776 (ss_cold), 0.619 (ff_hot), -0.135 (sf_cold), -0.738 (fs_hot) | -0.799, -0.783, 0.615, -0.145, -0.739; rise_ns and fall_ns within 0.002 ns |
 
-The delay cap moves only points in the holds, where nothing switches: at ss_cold it took the run from 2,184 to 1,280 time points, but the holds' points had cost one iteration each, so the CPU time fell less than the points. The pattern's worst_pct stays near 1e-4 % at VDDL 0.5 V and below 0.01 % at VDDL 1.2 V, four decades under the 10 % limit.
+The delay cap moves only points in the holds, where nothing switches: at ss_cold it took the run from 2,184 to 1,280 time points, but the holds' points had cost about two iterations each against four on an edge, so the CPU time fell less than the points. The pattern's worst_pct stays near 1e-4 % at VDDL 0.5 V and below 0.01 % at VDDL 1.2 V, at least three decades under the 10 % limit.
 
 ### Tried and not taken
 
@@ -230,11 +230,11 @@ The delay cap moves only points in the holds, where nothing switches: at ss_cold
 
 ### Estimated whole CI run
 
-The estimate scales each bench's minutes in the CI run of 800f333 by the ratio of its CPU per run after and before: for delay the tt ratio (0.77) for its 74 tt and hot runs and the ss_cold ratio (0.94) for its 48 cold runs, for pattern 0.47 and 0.43 in the same way, and for duty 0.64. The benches of signoff/guelift_project.toml did not run in that CI run, so their rows take the runs of this section: pattern_trip by hand before (191 s at tt, 174 s at ss_cold) and by signoff after, delay_trip by hand at tt, and collapse and iso_current from the section above. The rest of the run (builds, tests, extraction, DRC, LVS, the fault check's startup runs, gl_detector and gl_lane) is the 15.5 CPU-minutes that the run of 800f333 spent outside the guelift benches.
+The estimate scales each bench's minutes in the CI run of 800f333 by the ratio of its CPU per run after and before: for delay the tt ratio (0.81) for its 74 tt and hot runs and the ss_cold ratio (0.88) for its 48 cold runs, for pattern 0.47 and 0.43 in the same way, and for duty 0.64. The benches of signoff/guelift_project.toml did not run in that CI run, so their rows take the runs of this section: pattern_trip by hand before (191 s at tt, 174 s at ss_cold) and by signoff after, delay_trip by hand at tt, and collapse and iso_current from the section above. The rest of the run (builds, tests, extraction, DRC, LVS, the fault check's startup runs, gl_detector and gl_lane) is the 15.5 CPU-minutes that the run of 800f333 spent outside the guelift benches.
 
 | Configuration | Bench | Runs | CPU-minutes before | CPU-minutes after |
 |---|---|---|---|---|
-| guelift | delay | 122 | 92.7 | 77.5 |
+| guelift | delay | 122 | 92.7 | 77.6 |
 | guelift | pattern | 22 | 90.5 | 41.6 |
 | guelift | detector | 160 | 47.0 | 47.0 |
 | guelift | stress | 10 | 37.0 | 37.0 |
@@ -249,8 +249,8 @@ The estimate scales each bench's minutes in the CI run of 800f333 by the ratio o
 | guelift_project | delay_trip | 5 | 6.0 | 2.6 |
 | guelift_project | collapse, iso_current | 7 | 2.2 | 2.2 |
 | | rest of the run | | 15.5 | 15.5 |
-| | Total | | 380.4 | 304.5 |
+| | Total | | 380.4 | 304.6 |
 
-A whole CI run with these cuts should therefore take about 305 CPU-minutes, and at the rate of the run of 800f333 (2916 s of wall time for 357 CPU-minutes on 8 cores) about 41 minutes. That is 76 CPU-minutes less than the same decks without the cuts, but it does not meet the aims of DR19 (180 CPU-minutes, 30 minutes). The settings that are left either stop runs or move figures by more than the rows allow, as the table above shows, so the remaining 125 CPU-minutes cannot come from step caps and tolerances. They sit in what the benches hold: the delay bench's three lanes in each of its 122 runs (77.5), the 160 extracted detector runs at a 50 ns cap (47.0), and the bank benches' lane edges at `trtol=1` (stress, wake, pattern and iso_ramp, 135 together).
+A whole CI run with these cuts should therefore take about 305 CPU-minutes, and at the rate of the run of 800f333 (2916 s of wall time for 357 CPU-minutes on 8 cores) about 41 minutes. That is 76 CPU-minutes less than the same decks without the cuts, but it does not meet the aims of DR19 (180 CPU-minutes, 30 minutes). The settings that are left either stop runs or move figures by more than the rows allow, as the table above shows, so the remaining 125 CPU-minutes cannot come from step caps and tolerances. They sit in what the benches hold: the delay bench's three lanes in each of its 122 runs (77.6), the 160 extracted detector runs at a 50 ns cap (47.0), and the bank benches' lane edges at `trtol=1` (stress, wake, pattern and iso_ramp, 135 together).
 
 The wake run at tt with a 10 us ramp to 0.6 V stopped with "timestep too small" at 19.3 us (node xseq.xbuffer_valid.net1) on the decks of e42a076, before any cut of this section, as three 10 us runs did in the CI run of 800f333. A run that stops costs less than one that ends, so the wake minutes may read low once those runs complete.
