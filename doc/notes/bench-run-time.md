@@ -206,11 +206,12 @@ Before and after are the decks of commit e42a076 and of this change. Each was ru
 | delay | a 20 ns step cap in place of the 1 ns that `tran 1n` set | tt, VDDH 1.08 V, nominal, both runs side by side | 35.4 s, 10,560 iterations | 28.6 s, 8,794 iterations | rise 1.8801 ns, fall 2.6663 ns | 1.8805 ns, 2.6664 ns |
 | | | ss_cold, VDDH 1.08 V, nominal, side by side | 30.5 s, 8,121 iterations | 26.9 s, 6,276 iterations | rise 3.6355 ns, fall 5.3670 ns | 3.6355 ns, 5.3604 ns |
 | | | every corner at both VDDH ends, nominal (before by hand, after by signoff) | 30.5 to 44.5 s | 10 runs complete | | rise and fall within 0.12 % (fall at ss_cold, VDDH 1.08 V); the BOOST-low and inv_1 lanes within 0.1 %, boost_mv within 0.9 %, input_ff within 0.6 % |
+| | | two mismatch samples at each VDDH end at ss_cold, sf_cold and fs_hot (signoff, `-j 3`) | | 12 runs complete, 25 s a run with the nominal runs beside them | | delay_fall 5.88 ns worst (ss_cold, VDDH 1.08 V, sample 1), inside the 6.28 ns of the CI run's 12 samples |
 | delay_trip | a 50 ns cap on the search, as in pattern_trip, and a 20 ns cap on the delay run in place of 1 ns | tt | 72.4 s (19.7 s search with 3,243 points, 51.3 s delay run with 10,280) | 31.5 s (12.4 s with 1,095, 17.7 s with 1,822) | trip_v 0.769166 V, rise 0.575 ns, fall 0.427 ns | 0.769155 V, 0.575 ns, 0.427 ns |
 | | | every corner (signoff, `-j 1`) | | 107 s for the five runs, every run complete | | rise 1.882 ns worst, at ss_cold, as in the runs before this change (1.88 ns); fall 0.619 ns worst |
 | duty | a 0.5 ns step cap in place of 50 ps | all five corners (signoff, `-j 2`) | 41.4 s mean | 26.3 s mean | distortion_pts -0.807 (tt), -0.776 (ss_cold), 0.619 (ff_hot), -0.135 (sf_cold), -0.738 (fs_hot) | -0.799, -0.783, 0.615, -0.145, -0.739; rise_ns and fall_ns within 0.002 ns |
 
-The delay cap moves only points in the holds, where nothing switches: at ss_cold it took the run from 2,184 to 1,280 time points, but the holds' points had cost about two iterations each against four on an edge, so the CPU time fell less than the points. The pattern's worst_pct stays near 1e-4 % at VDDL 0.5 V and below 0.01 % at VDDL 1.2 V, at least three decades under the 10 % limit.
+The delay cap moves only points in the holds, where nothing switches: at ss_cold it took the run from 2,184 to 1,280 time points, but the holds' points had cost about two iterations each against three to four on an edge, so the CPU time fell less than the points. The pattern's worst_pct stays near 1e-4 % at VDDL 0.5 V and below 0.01 % at VDDL 1.2 V, at least three decades under the 10 % limit.
 
 ### Tried and not taken
 
