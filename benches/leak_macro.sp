@@ -42,7 +42,8 @@ XLD6 load6 out6 vddh_bench 0 sg13g2_buf_1
 XLD7 load7 out7 vddh_bench 0 sg13g2_buf_1
 
 .control
-tran 1n 3u
+* Cap the step at 20 ns, because nothing switches after the release and the average needs no finer one
+tran 1n 3u 0 20n
 
 * average the bank's VDDH current once the detector and lanes have settled
 meas tran i_bank avg i(VH) from=2u to=3u
