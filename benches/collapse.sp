@@ -34,7 +34,8 @@ XD7 in7 0 vddl 0 sg13g2_inv_4
 XDUT in0 in1 in2 in3 in4 in5 in6 in7 iso out0 out1 out2 out3 out4 out5 out6 out7 valid vddl vddh 0 gl_bank
 
 .control
-tran 2n 800n
+* Cap the step at 20 ns, because the collapse and the outputs' falls set their own steps
+tran 2n 800n 0 20n
 write waves.raw v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(vddl) v(vddh) v(valid) v(iso)
 .endc
 .end
