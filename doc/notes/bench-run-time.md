@@ -210,6 +210,8 @@ Before and after are the decks of commit e42a076 and of this change. Each was ru
 | delay_trip | a 50 ns cap on the search, as in pattern_trip, and a 20 ns cap on the delay run in place of 1 ns | tt | 72.4 s (19.7 s search with 3,243 points, 51.3 s delay run with 10,280) | 31.5 s (12.4 s with 1,095, 17.7 s with 1,822) | trip_v 0.769166 V, rise 0.575 ns, fall 0.427 ns | 0.769155 V, 0.575 ns, 0.427 ns |
 | | | every corner (signoff, `-j 1`) | | 107 s for the five runs, every run complete | | rise 1.882 ns worst, at ss_cold, as in the runs before this change (1.88 ns); fall 0.619 ns worst |
 | duty | a 0.5 ns step cap in place of 50 ps | all five corners (signoff, `-j 2`) | 41.4 s mean | 26.3 s mean | distortion_pts -0.807 (tt), -0.776 (ss_cold), 0.619 (ff_hot), -0.135 (sf_cold), -0.738 (fs_hot) | -0.799, -0.783, 0.615, -0.145, -0.739; rise_ns and fall_ns within 0.002 ns |
+| leak_macro | a 20 ns step cap in place of the 1 ns that `tran 1n` set | both runs of the row, tt, VDDL 0.5 V and 1.2 V (signoff, `-j 2`) | 55.4 s mean | 9.7 s mean | idd_ua 1.35738, 1.19066 uA | 1.35737, 1.19066 uA |
+| collapse | a 20 ns step cap in place of the 2 ns that `tran 2n` set | all five corners (signoff, `-j 3`) | 24.2 s mean | 17.9 s mean | collapse_ns 2.2782 ns at ss_cold, 0 elsewhere | 2.2774 ns, 0 elsewhere |
 
 The delay cap moves only points in the holds, where nothing switches: at ss_cold it took the run from 2,184 to 1,280 time points, but the holds' points had cost about two iterations each against three to four on an edge, so the CPU time fell less than the points. The pattern's worst_pct stays near 1e-4 % at VDDL 0.5 V and below 0.01 % at VDDL 1.2 V, at least three decades under the 10 % limit.
 
@@ -231,12 +233,12 @@ The delay cap moves only points in the holds, where nothing switches: at ss_cold
 
 ### Estimated whole CI run
 
-The estimate scales each bench's minutes in the CI run of 800f333 by the ratio of its CPU per run after and before: for delay the tt ratio (0.81) for its 74 tt and hot runs and the ss_cold ratio (0.88) for its 48 cold runs, for pattern 0.47 and 0.43 in the same way, and for duty 0.64. The benches of signoff/guelift_project.toml did not run in that CI run, so their rows take the runs of this section: pattern_trip by hand before (191 s at tt, 174 s at ss_cold) and by signoff after, delay_trip by hand at tt, and collapse and iso_current from the section above. The rest of the run (builds, tests, extraction, DRC, LVS, the fault check's startup runs, gl_detector and gl_lane) is the 15.5 CPU-minutes that the run of 800f333 spent outside the guelift benches.
+The estimate scales each bench's minutes in the CI run of 800f333 by the ratio of its CPU per run after and before: for delay the tt ratio (0.81) for its 74 tt and hot runs and the ss_cold ratio (0.88) for its 48 cold runs, for pattern 0.47 and 0.43 in the same way, for duty 0.64 and for leak_macro 0.18. The benches of signoff/guelift_project.toml did not run in that CI run, so their rows take the runs of this section: pattern_trip by hand before (191 s at tt, 174 s at ss_cold) and by signoff after, delay_trip by hand at tt, collapse by signoff at every corner, and iso_current from the section above. The rest of the run (builds, tests, extraction, DRC, LVS, the fault check's startup runs, gl_detector and gl_lane) is the 15.5 CPU-minutes that the run of 800f333 spent outside the guelift benches.
 
 | Configuration | Bench | Runs | CPU-minutes before | CPU-minutes after |
 |---|---|---|---|---|
-| guelift | delay | 122 | 92.7 | 77.6 |
-| guelift | pattern | 22 | 90.5 | 41.6 |
+| guelift | delay | 122 | 92.7 | 77.5 |
+| guelift | pattern | 22 | 90.5 | 41.7 |
 | guelift | detector | 160 | 47.0 | 47.0 |
 | guelift | stress | 10 | 37.0 | 37.0 |
 | guelift | wake | 20 | 35.0 | 35.0 |
@@ -244,14 +246,14 @@ The estimate scales each bench's minutes in the CI run of 800f333 by the ratio o
 | guelift | startup | 10 | 6.7 | 6.7 |
 | guelift | iso_off | 5 | 4.2 | 4.2 |
 | guelift | duty | 5 | 3.9 | 2.5 |
-| guelift | leak_macro | 2 | 2.6 | 2.6 |
+| guelift | leak_macro | 2 | 2.6 | 0.5 |
 | guelift | leak_lane | 2 | 0.3 | 0.3 |
 | guelift_project | pattern_trip | 5 | 15.2 | 8.2 |
 | guelift_project | delay_trip | 5 | 6.0 | 2.6 |
-| guelift_project | collapse, iso_current | 7 | 2.2 | 2.2 |
+| guelift_project | collapse, iso_current | 7 | 2.4 | 1.9 |
 | | rest of the run | | 15.5 | 15.5 |
-| | Total | | 380.4 | 304.6 |
+| | Total | | 380.6 | 302.2 |
 
-A whole CI run with these cuts should therefore take about 305 CPU-minutes, and at the rate of the run of 800f333 (2916 s of wall time for 357 CPU-minutes on 8 cores) about 41 minutes. That is 76 CPU-minutes less than the same decks without the cuts, but it does not meet the aims of DR19 (180 CPU-minutes, 30 minutes). The settings that are left either stop runs or move figures by more than the rows allow, as the table above shows, so the remaining 125 CPU-minutes cannot come from step caps and tolerances. They sit in what the benches hold: the delay bench's three lanes in each of its 122 runs (77.6), the 160 extracted detector runs at a 50 ns cap (47.0), and the bank benches' lane edges at `trtol=1` (stress, wake, pattern and iso_ramp, 135 together).
+A whole CI run with these cuts should therefore take about 302 CPU-minutes, and at the rate of the run of 800f333 (2916 s of wall time for 357 CPU-minutes on 8 cores) about 41 minutes. That is 78 CPU-minutes less than the same decks without the cuts, but it does not meet the aims of DR19 (180 CPU-minutes, 30 minutes). The settings that are left either stop runs or move figures by more than the rows allow, as the table above shows, so the remaining 122 CPU-minutes cannot come from step caps and tolerances. They sit in what the benches hold: the delay bench's three lanes in each of its 122 runs (77.5), the 160 extracted detector runs at a 50 ns cap (47.0), and the bank benches' lane edges at `trtol=1` (stress, wake, pattern and iso_ramp, 135 together).
 
 The wake run at tt with a 10 us ramp to 0.6 V stopped with "timestep too small" at 19.3 us (node xseq.xbuffer_valid.net1) on the decks of e42a076, before any cut of this section, as three 10 us runs did in the CI run of 800f333. A run that stops costs less than one that ends, so the wake minutes may read low once those runs complete.
