@@ -170,7 +170,7 @@ Added since, each at a cost in time: every bench simulates the extracted lane as
 
 The CI run of commit 800f333 took 357 CPU-minutes and stopped after signoff/guelift.toml, so signoff/guelift_project.toml would have come on top. Its guelift benches took 341.5 of those minutes: delay 92.7 (122 runs), pattern 90.5 (22), detector 47.0 (160), stress 37.0 (10), wake 35.0 (20), iso_ramp 21.6 (20), startup 6.7, iso_off 4.2, duty 3.9, leak_macro 2.6 and leak_lane 0.3. This section finds where that time goes on the present decks, gives the cuts taken, and estimates a whole CI run with them. Every run in it simulates the extracted lane and the extracted detector.
 
-You can repeat each measurement in the same way. A deck was run by hand from the run folder that `signoff sim` left (run.sp, cells.spice and the .spiceinit of its spice/ folder), with `rusage all` after the transient and `/usr/bin/time` around ngspice, and the time points of each stretch were counted from waves.raw. Where a whole bench was checked, the times are those of `signoff sim ... -j 1` or `-j 2`, from each run's deck to the last write of its log. The machine ran up to eleven simulations on eight cores while these were taken, so a time may read 10 to 30% high, and the counts of time points and Newton iterations are the figures that do not depend on the load.
+You can repeat each measurement in the same way. A deck was run by hand from the run folder that `signoff sim` left (run.sp, cells.spice and the .spiceinit of its spice/ folder), with `rusage all` after the transient and `/usr/bin/time` around ngspice, and the time points of each stretch were counted from waves.raw. Where a whole bench was checked, the times are those of `signoff sim ... -j 1` to `-j 3`, from each run's deck to the last write of its log. The machine ran up to eleven simulations on eight cores while these were taken, so a time may read 10 to 30% high, and the counts of time points and Newton iterations are the figures that do not depend on the load.
 
 ### Where the time goes
 
@@ -189,7 +189,7 @@ Three findings set what can be cut:
 
 - The delay bench's two information lanes, the one with BOOST low and the one driven by an inv_1, take two thirds to three quarters of each run. With the lane under test alone, the same deck (with the 20 ns cap below) took 8.6 s in place of 34.3 s at tt, and 8.9 s against 28.0 s when the two ran side by side (972 time points and 4,646 iterations, against 1,797 and 8,794), but its falling delay read 2.39 ns in place of 2.67 ns, because those two lanes are also the neighbours whose edges kick PBL, VX and VGP. They stay, and the delay bench still prints them.
 - In the bank benches the lane edges take the points. The 8 us start-up wait holds about a fifth of the pattern run's points, and most of those follow the start-up itself, not the step cap, so a larger cap over the wait gains little (208 s against 213 s for the pattern at tt). Sharing benches/live_phase.inc would not gain either: its 10 us start and 2.3 us live phase take about 850 points in the wake deck, against about 1,000 for the 8 us wait.
-- The stress bench's 264 saved vectors are not where its time goes: in a run by hand at tt the transient took 184 s of the 188 s, and the rest went to reading the deck twice and writing waves.raw. Of its quiet stretches only the wait is set by the cap; the fall to 0 V takes its points from the lanes' nodes following VDDL.
+- The stress bench's 264 saved vectors are not where its time goes: in a run by hand at tt the transient took 165 s of the 170 s, and the rest went to reading the deck twice and writing waves.raw. Of its quiet stretches only the wait is set by the cap; the fall to 0 V takes its points from the lanes' nodes following VDDL.
 
 ### Cuts taken
 
