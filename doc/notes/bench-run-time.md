@@ -224,7 +224,7 @@ The delay cap moves only points in the holds, where nothing switches: at ss_cold
 | detector with its BOOST window narrowed from 0.62 to 0.92 V to 0.55 to 0.70 of VDDH, which still holds every BOOST threshold seen (0.59 to 0.66 of VDDH) and which no row reads | tt, VDDH 1.08 V, sample 1, and tt, 2 samples at each VDDH end | 1,673 time points and 7,127 iterations against 1,925 and 7,826, rise_v and fall_v the same to 0.2 uV; 9% of the iterations, not worth a change of the ramp and a check of all 200 detector runs |
 | detector under KLU | tt, by hand, 500 ns cap | 9.9 s in place of 14.6 s; not run over the set, because one detector run of 160 stopped under KLU with the 50 ns cap in the CI run of 800f333 |
 | pattern with the default truncation error and `reltol=1e-3` | ss_cold, VDDH 1.32 V, VDDL 0.5 V | stopped with "timestep too small" at 8117 ns (node xld0.net1), on the first pattern edges |
-| pattern with `trtol=2`, `reltol=1e-3` and the 200 ns cap | ss_cold, VDDH 1.32 V, VDDL 0.5 V | complete, 17,542 iterations against 19,902 with `trtol=1` and the 20 ns cap, a gain of about a tenth for a tolerance that guards against stops; not run at every corner |
+| pattern with `trtol=2`, `reltol=1e-3` and the 200 ns cap | ss_cold, VDDH 1.32 V, VDDL 0.5 V, then the 20 runs at VDDH 1.08 V and 1.32 V of every corner | the first complete, 17,542 iterations against 19,902 with `trtol=1` and the 20 ns cap; of the 20, sf_cold, VDDH 1.08 V, VDDL 1.2 V stopped with "timestep too small" at 7.29 us (node out0), as VDDL rose under isolation |
 | pattern with the 200 ns cap alone | tt, VDDH 1.08 V, VDDL 0.5 V | 23,586 iterations against 24,233 |
 | delay with `trtol=2` | every corner at both VDDH ends, nominal | 217 s for the ten runs in place of 299 s, but the falling delay at ss_cold, VDDH 1.32 V read 1.4 % short (4.768 against 4.836 ns) and boost_mv moved by up to 2.8 % |
 | delay with the lane under test alone | tt, VDDH 1.08 V | 8.6 s in place of 34.3 s, with the falling delay 10 % short (2.39 against 2.67 ns); the two lanes stay, as said above |
