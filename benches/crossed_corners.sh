@@ -29,10 +29,15 @@ signoff sim -j 2 --out "$out/base_detector" signoff/guelift.toml detector --corn
 # Make the lane's base decks at the four skewed and extreme corners
 # The delay rows already run both VDDH ends at every corner, so only the passive crossings are new for the lane.
 echo "crossed: lane base decks"
+# signoff exits non-zero when a row misses at a signed-off corner; the decks are still made, and the row's own
+# figure is on the pending list, so report the miss and go on.
 signoff sim -j 2 --out "$out/base_delay" signoff/guelift.toml delay --corner ff_hot,ss_cold,sf_cold,fs_hot \
-    --samples 0 --at vddl=0.5 > "$out/base_delay.log"
+    --samples 0 --at vddl=0.5 > "$out/base_delay.log" || echo "crossed: a delay row misses at a signed-off corner"
 signoff sim -j 2 --out "$out/base_duty" signoff/guelift.toml duty --corner ff_hot,ss_cold,sf_cold,fs_hot \
-    > "$out/base_duty.log"
+    > "$out/base_duty.log" || echo "crossed: a duty row misses at a signed-off corner"
+for base in base_delay base_duty; do
+    ls "$out"/$base/spec/*/*/run.sp > /dev/null || { echo "crossed: $base made no decks" >&2; exit 1; }
+done
 
 # Swap the passive corners and run each deck again
 for pair in "ff_hot:wcs:bcs" "ss_cold:bcs:wcs" "sf_cold:bcs:wcs" "fs_hot:wcs:bcs"; do

@@ -98,12 +98,16 @@ that held, with the change made and the test or run that now covers it. No limit
      - Reliability
      - No lane node is driven from two sides while isolated: a footer cuts the pull-down, the offset
        source is cut and GA is held at IN, and the static path is gated by EN.
-     - iso_current (project row, 50 nA of VDDL current a lane at ff_hot)
+     - iso_current (project rows: 50 nA of VDDL current a lane at ff_hot, and 250 nA of the bank's VDDH
+       current a lane at tt, since a foot held at VSS let the pull-down fight the isolation clear and draw
+       over 100 uA a lane; doc/notes/isolated-vddh-current.md)
    * - DR10
      - tt, VDDH 1.32 V. VDDL collapses below 0.05 V but VALID, EN and the outputs fall about 37 ns later.
      - Reliability
      - The response is bounded and stated.
-     - collapse (project row, 100 ns from VDDL at 0.3 V to every output low, every corner)
+     - collapse (project row, 100 ns from VDDL at 0.3 V to every output low, every corner; BOOST's rise
+       reaches the lanes about 40 ns late at ff_hot, so the offset stays off until VALID has fallen;
+       doc/notes/collapse-offset-glitch.md)
    * - DR11
      - VDDH ramp with the reference not yet running. BOOST has no bleed and is undefined.
      - Start-up
@@ -135,7 +139,8 @@ that held, with the change made and the test or run that now covers it. No limit
        the lanes with no offset after VDDL scales down.
      - Start-up, wake, live scaling
      - The bias lines (PBL, VX) are never discharged; each lane cuts its own offset with a switch, and the
-       lines are mirrors of the detector's reference, so they settle with it. GA itself is preset: for a
+       lines are mirrors of the detector's reference, eleven and five units strong, so they settle with it
+       (doc/notes/bias-startup.md). GA itself is preset: for a
        timed window after the offset is switched on, a stronger copy of the offset source lifts it
        (doc/notes/lane-offset-preset.md).
      - startup (settle_us covers the bias lines); wake; stress follows the sweep down to 0.5 V with 10 ns

@@ -85,3 +85,14 @@ The lane has since gained the GA preset and its offset switches (doc/notes/lane-
 The GA pairs of the table above (XMsa and XMn1 gate-drain) no longer appear: the transmission gate now holds GA at IN while the offset is cut, and the preset lifts it when the offset comes on. The lanes follow the 10 ns pulses after the sweep down at tt, ff_hot and fs_hot, and miss them at ss_cold and at sf_cold with VDDH 1.08 V, where the GA preset has under 200 ns between the BOOST trip and 0.5 V.
 
 In the CI run of commit 800f333 every stress run's worst and longest pair was instead the drain-source of the bias block's start-up timer sink (xmu1, then 80 um long): the timer node, tied to VDDH by its capacitor, rode above VDDH for up to 289 ns after the 200 ns VDDH ramp (1.62 to 1.74 V at VDDH 1.32 V). It came with the start-up window, the sink is 20 um again, and the pair has not been run since.
+
+## After the start-up window went
+
+The bias block no longer has a start-up timer (doc/notes/bias-startup.md), so the xmu1 pair is gone. `signoff sim signoff/guelift.toml stress --corner tt,ss_cold --at vdd=1.32 --schematic` (schematic lanes and bank, extracted detector) then gave:
+
+| Corner, VDDH 1.32 V | stress_peak | Worst pair | stress_sustained | Longest pairs |
+|---|---|---|---|---|
+| tt | 1.444 V, met | a lane's XMgb source-bulk, as the eight inputs switch at VDDL 1.2 V | 4.3 ns | the BOOST delay stage's boost_slow, a few mV above VDDH after BOOST rises; each lane's offn, up to 0.1 V above VDDH as the eight inputs switch |
+| ss_cold | 1.475 V | a lane's XMn1 drain-source in the pulses after the sweep down | 105 ns | the detector's bin below VSS at the end of the run, as listed above |
+
+The BOOST delay stage's first form put its long device's channel under boost_slow, and its charge lifted boost_slow to 1.397 V; the switch now sits above the long device, which leaves a 19 mV dip of boost_sink below VSS for 8 ns. Each lane's offn is held high by two PMOS devices 0.5 um long, and XMga's gate takes the inputs' edges into it; neither has been mended.
