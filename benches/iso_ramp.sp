@@ -7,16 +7,12 @@ Guelift isolation through a VDDL ramp
 .include sequencer.inc
 .include loads.inc
 
-* solver choice
-* The default sparse solver, not KLU: under KLU the 10 us ramp to 1.2 V at ss_cold stopped with a timestep too
-* small as VALID rose, and it runs through without it in 53 s.
-
 * solver
 * Tighten the truncation error, because a latch flipping within one long step stopped runs at tt
-* with "timestep too small", whatever the step cap.
-* Loosen the relative tolerance to the ngspice default of 1e-3, because the project's 1e-4 doubles the
-* time points of every lane edge, and the figure is a level against a 10% limit.
-.option trtol=1 reltol=1e-3
+* with "timestep too small", whatever the step cap. Keep the project's relative tolerance of 1e-4 and the
+* default sparse solver: with 1e-3 the 10 us ramp to 1.2 V stopped with a timestep too small as VALID rose,
+* at ss_cold under KLU and at sf_cold without it (CI run of commit 510b6ad), as the wake runs did.
+.option trtol=1
 
 .param ramp_time={ramp_ns}
 .param ramp_start={live_start + 2300n}

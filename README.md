@@ -13,30 +13,55 @@ Guelift is an eight-lane up-level-shifter hard macro on IHP SG13G2. Each lane ca
 ```
 ## Results
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 800f333, on 2026-12-20, with an empty HOME and the locked limits beside it. It took 2916 s on 8 cores and printed 357 CPU-minutes (355.5 user, 1.8 system). The lane and the detector are drawn, and every bench simulates their extractions. gl_detector and gl_lane ended SIGNOFF PASS. guelift ended SIGNOFF FAIL, so the run stopped before guelift_project: besides the rows on the pending list, duty_distortion (ss_cold stopped in its operating point), valid_rise and valid_fall (one of 160 runs stopped with "timestep too small" at fs_hot, VDDH 1.08 V, sample 10) gave no value. The duty failure came from the start-up timer's sink, which was 80 um long in that commit and is 20 um again (the duty bench alone then gives -0.78 points at ss_cold); detector_startup now stands on the pending list with that sink. The detector bench no longer runs under KLU, which the other decks now ask for themselves. On the present commit, `signoff sim signoff/guelift.toml detector startup duty -j 8` gave duty_distortion met at all five corners (-0.81 points worst), valid_rise 0.468 V and valid_fall 0.323 V worst over all 160 runs, and detector_startup 12.51 us at ff_hot (on the pending list). No whole CI run has been made on the present commit.
+Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 510b6ad, on 2026-12-20, with an empty HOME and the locked limits beside it. It exited 0 in 3091 s on 8 cores and printed 387 CPU-minutes (385.5 user, 1.7 system). The lane and the detector are drawn, and every bench simulates their extractions; the kit's standard cells in the benches are simulated from their SPICE netlists, and signoff's own table calls every figure "on the schematic". gl_detector, gl_lane and guelift_project ended SIGNOFF PASS, and guelift ended SIGNOFF OPEN: every row that failed is on the pending list.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typ | 10% of VDDH | 0.0059% | tt, VDDL 1.2 V | met |
-| function | 10% of VDDH | 0.0097% | fs_hot, VDDH 1.08 V, VDDL 1.2 V | met |
-| stress_peak | 1.45 V | 1.74 V, the bias start-up timer's sink while VDDH ramps | sf_cold, VDDH 1.32 V | missed |
-| stress_sustained | 1 ns | 289 ns | fs_hot, VDDH 1.32 V | missed |
-| delay_rise | 5 ns | 4.12 ns | ss_cold, VDDH 1.08 V, 12 samples at each VDDH end | met |
-| delay_fall | 5 ns | 6.28 ns at ss_cold; 4.56 ns or less elsewhere | ss_cold, VDDH 1.08 V | missed (out of reach at ss_cold) |
-| duty_distortion | 5 points | -0.80 points at tt; no value at ss_cold | VDDL 0.6 V | no value in the run |
-| lane_static_high | 50 nA | 42.3 nA | ff_hot, VDDL 0.5 V | met |
-| lane_static_low | 50 nA | 41.8 nA | ff_hot, VDDL 0.5 V | met |
-| macro_static | 2 uA | 1.36 uA | tt, VDDL 0.5 V | met |
-| isolation_off | 10% of VDDH | 0.00063% | ff_hot | met |
-| isolation_ramp | 10% of VDDH | 0.027%; one run stopped | ss_cold, 10 us ramp to 0.5 V | no value in one run |
-| wake_time | 500 ns | 539 ns | ss_cold and sf_cold, 100 ns ramp to 1.2 V | missed |
-| valid_rise, valid_fall | 0.5 V, 0.3 V | one run of 160 stopped | fs_hot, VDDH 1.08 V, sample 10 | no value in one run |
-| detector_startup | 10 us | 10.02 us | ss_cold, VDDL 1.2 V | missed |
+| function_typ | 10% of VDDH | 0.0055% | tt, VDDL 1.2 V | met |
+| function | 10% of VDDH | 0.0091% | ss_cold, VDDH 1.08 V, VDDL 1.2 V | met |
+| stress_peak | 1.45 V | 1.492 V across a lane's XMe1: EN's rising edge at the isolation release couples into enb and lifts it 0.17 V above VDDH; 1.274 V or less at VDDH 1.08 V | tt, VDDH 1.32 V | missed |
+| stress_sustained | 1 ns | 68 ns, the detector's bin below VSS at the end of the VDDH ramp; 0 ns at VDDH 1.08 V | ss_cold, VDDH 1.32 V | missed |
+| delay_rise | 5 ns | 4.17 ns | ss_cold, VDDH 1.32 V, 12 samples at each VDDH end | met |
+| delay_fall | 5 ns | 5.80 ns at ss_cold; 4.42 ns or less elsewhere | ss_cold, VDDH 1.08 V, sample 8 | missed (out of reach at ss_cold) |
+| duty_distortion | 5 points | -0.88 points | tt, VDDL 0.6 V | met |
+| lane_static_high | 50 nA | 41.95 nA | ff_hot, VDDL 0.5 V | met |
+| lane_static_low | 50 nA | 42.15 nA | ff_hot, VDDL 0.5 V | met |
+| macro_static | 2 uA | 1.42 uA | tt, VDDL 0.5 V | met |
+| isolation_off | 10% of VDDH | 0.00055% | ff_hot | met |
+| isolation_ramp | 10% of VDDH | 100.5%; one run stopped with "timestep too small" | ss_cold, 10 us ramp to 0.5 V; sf_cold, 10 us ramp to 1.2 V | missed |
+| wake_time | 500 ns | 540 ns at ss_cold and sf_cold; 399 ns at tt, 279 ns at ff_hot and fs_hot | 100 ns ramp to 1.2 V | missed |
+| valid_rise | 0.5 V | 0.468 V | ff_hot, VDDH 1.32 V, sample 2 | met |
+| valid_fall | 0.3 V | 0.323 V | ss_cold, VDDH 1.08 V, sample 1 | met |
+| detector_startup | 10 us | 3.99 us | ss_cold, VDDL 1.2 V | met |
 | sequencer_bench | 0 failures | 0 | Icarus | met |
 | sequencer_reset | 0 unknown outputs | 0 | Icarus | met |
 | model_delay, sequencer_setup, sequencer_hold, sequencer_route | | | | not built yet |
 
-The lane's falling delay at ss_cold is out of reach on this lane: doc/notes/lane-rebuild.md gives three recorded attempts and where the time of the edge goes. The lane is 69.2 by 19.8 um (1372.5 um2) and the detector 23,859 um2 (signoff's area figures). The project's own rows (signoff/guelift_project.toml) did not run in this CI run; in runs of single benches before it, delay_trip gave 1.88 ns rising at ss_cold and pattern_trip met at ss_cold and sf_cold. Both planted faults were caught: the missing gate contacts by LVS, and the start-up device wired to NBIAS by detector_startup.
+The worst delays at VDDL 0.5 V, over 12 samples at each VDDH end, extracted lane:
+
+| Corner | delay_rise | delay_fall | wake_time (100 ns ramps) |
+|---|---|---|---|
+| tt | 2.40 ns | 3.29 ns | 399 ns |
+| ss_cold | 4.17 ns | 5.80 ns | 540 ns |
+| ff_hot | 1.62 ns | 3.74 ns | 279 ns |
+| sf_cold | 1.98 ns | 3.50 ns | 540 ns |
+| fs_hot | 2.32 ns | 4.42 ns | 279 ns |
+
+The project's own rows, from the same run (signoff/guelift_project.toml):
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| isolated_vddl_high, isolated_vddl_low | 50 nA a lane | 0.65 nA, 0.66 nA | ff_hot, VDDL 1.2 V | met |
+| isolated_vddh_high, isolated_vddh_low | 250 nA a lane | 173.1 nA, 172.8 nA | tt, VDDL 0.5 V | met |
+| collapse_response | 100 ns | 2.1 ns | ss_cold | met |
+| function_boost_trip | 10% of VDDH | 0.0033% | fs_hot | met |
+| delay_boost_trip_rise, delay_boost_trip_fall | 5 ns | 1.89 ns, 0.63 ns | ss_cold | met |
+
+VALID rises at 0.369 to 0.468 V and falls at 0.323 to 0.432 V over every corner and sample, and BOOST switches between 0.64 and 0.86 V (0.633 of VDDH, less its hysteresis). The BOOST trip found by delay_trip is 0.698 V at ss_cold and 0.849 V at ff_hot.
+
+The lane's falling delay at ss_cold is out of reach on this lane: doc/notes/lane-rebuild.md gives six recorded attempts and where the time of the edge goes. The isolation ramp and the wake at the cold corners are open: doc/notes/isolation-ramp.md gives the attempts at the first, and the second waits on the detector, which raises VALID 260 to 300 ns after VDDL at the cold corners. The stress pairs are in doc/notes/stress-sources.md. The lane is 69.2 by 19.8 um (1372.5 um2) and the detector 23,859 um2 (signoff's area figures). Both planted faults were caught: the missing gate contacts by LVS, and the start-up device wired to NBIAS by detector_startup.
+
+After that run, the iso_ramp bench took the project's relative tolerance of 1e-4, as the wake bench had before it, because its sf_cold run with a 10 us ramp to 1.2 V stopped with "timestep too small". doc/notes/bench-run-time.md gives what each bench costs.
 
 ## Blocks
 

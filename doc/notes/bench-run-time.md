@@ -257,3 +257,30 @@ The estimate scales each bench's minutes in the CI run of 800f333 by the ratio o
 A whole CI run with these cuts should therefore take about 302 CPU-minutes, and at the rate of the run of 800f333 (2916 s of wall time for 357 CPU-minutes on 8 cores) about 41 minutes. That is 78 CPU-minutes less than the same decks without the cuts, but it does not meet the aims of DR19 (180 CPU-minutes, 30 minutes). The settings that are left either stop runs or move figures by more than the rows allow, as the table above shows, so the remaining 122 CPU-minutes cannot come from step caps and tolerances. They sit in what the benches hold: the delay bench's three lanes in each of its 122 runs (77.5), the 160 extracted detector runs at a 50 ns cap (47.0), and the bank benches' lane edges at `trtol=1` (stress, wake, pattern and iso_ramp, 135 together).
 
 The wake run at tt with a 10 us ramp to 0.6 V stopped with "timestep too small" at 19.3 us (node xseq.xbuffer_valid.net1) on the decks of e42a076, before any cut of this section, as three 10 us runs did in the CI run of 800f333. A run that stops costs less than one that ends, so the wake minutes may read low once those runs complete.
+
+## CI run of commit 510b6ad
+
+This run of `.ci/run` on a clean clone took 3091 s of wall time on 8 cores and printed 387 CPU-minutes (385.5 user, 1.7 system). The minutes below are measured as for the run of 892376e: the time from writing each run's deck to its log's last write, summed over the runs of each bench.
+
+| Configuration | Bench | Runs | CPU-minutes |
+|---|---|---|---|
+| guelift | delay | 122 | 92.3 |
+| guelift | wake | 20 | 87.1 |
+| guelift | detector | 160 | 70.5 |
+| guelift | stress | 10 | 30.4 |
+| guelift | pattern | 22 | 30.3 |
+| guelift | iso_ramp | 20 | 22.1 |
+| guelift | duty | 5 | 12.6 |
+| guelift | startup | 10 | 5.6 |
+| guelift | iso_off | 5 | 2.9 |
+| guelift | leak_macro | 2 | 0.3 |
+| guelift | leak_lane | 2 | 0.1 |
+| guelift_project | pattern_trip | 5 | 10.3 |
+| guelift_project | delay_trip | 5 | 2.4 |
+| guelift_project | collapse | 5 | 2.2 |
+| guelift_project | iso_current | 4 | 1.5 |
+| gl_detector | detector | 40 | 9.6 |
+| gl_lane | delay | 1 | 0.6 |
+| | Total | 438 | 380.8 |
+
+The pattern cuts above took effect (90.5 to 30.3 CPU-minutes against the run of 800f333). The wake bench went from 35.0 to 87.1: its 10 us runs stopped with "timestep too small" as VALID rose under `reltol=1e-3`, with or without KLU, and it now runs at the project's 1e-4 with a 50 ns cap and the default solver. The detector bench went from 47.0 to 70.5 with its step cap back at 50 ns. The duty bench now starts from 0 V and waits 8 us, because its operating point at ss_cold failed with NaN (3.9 to 12.6). After this run the iso_ramp bench took the project's relative tolerance too, for the same reason as the wake bench, which will add to its 22.1.
