@@ -61,7 +61,7 @@ VALID rises at 0.369 to 0.468 V and falls at 0.323 to 0.432 V over every corner 
 
 The lane's falling delay at ss_cold is out of reach on this lane: doc/notes/lane-rebuild.md gives six recorded attempts and where the time of the edge goes. The isolation ramp and the wake at the cold corners are open: doc/notes/isolation-ramp.md gives the attempts at the first, and the second waits on the detector, which raises VALID 260 to 300 ns after VDDL at the cold corners. The stress pairs are in doc/notes/stress-sources.md. The lane is 69.2 by 19.8 um (1372.5 um2) and the detector 23,859 um2 (signoff's area figures). Both planted faults were caught: the missing gate contacts by LVS, and the start-up device wired to NBIAS by detector_startup.
 
-After that run, the iso_ramp bench took the project's relative tolerance of 1e-4, as the wake bench had before it, because its sf_cold run with a 10 us ramp to 1.2 V stopped with "timestep too small". doc/notes/bench-run-time.md gives what each bench costs.
+After that run, the iso_ramp bench took the project's relative tolerance of 1e-4, as the wake bench had before it, because its sf_cold run with a 10 us ramp to 1.2 V stopped with "timestep too small". With it, `signoff sim signoff/guelift.toml iso_ramp` completed all 20 runs: 100.8% at ss_cold with the 10 us ramp to 0.5 V, and 0.28% or less in every other run. doc/notes/bench-run-time.md gives what each bench costs.
 
 ## Blocks
 
