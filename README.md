@@ -13,7 +13,7 @@ Guelift is an eight-lane up-level-shifter hard macro on IHP SG13G2. Each lane ca
 ```
 ## Results
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 510b6ad, on 2026-12-20, with an empty HOME and the locked limits beside it. It exited 0 in 3091 s on 8 cores and printed 387 CPU-minutes (385.5 user, 1.7 system). The lane and the detector are drawn, and every bench simulates their extractions; the kit's standard cells in the benches are simulated from their SPICE netlists, and signoff's own table calls every figure "on the schematic". gl_detector, gl_lane and guelift_project ended SIGNOFF PASS, and guelift ended SIGNOFF OPEN: every row that failed is on the pending list.
+Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 00f8b4e, on 2026-12-20, with an empty HOME and the locked limits beside it. It exited 0 in 3574 s on 8 cores and printed 449 CPU-minutes (446.8 user, 1.9 system). A run of commit 510b6ad before it gave the same figures but for isolation_ramp, whose sf_cold run with a 10 us ramp to 1.2 V stopped with "timestep too small" there; the iso_ramp bench has since the project's relative tolerance of 1e-4, as the wake bench has. The lane and the detector are drawn, and every bench simulates their extractions; the kit's standard cells in the benches are simulated from their SPICE netlists, and signoff's own table calls every figure "on the schematic". gl_detector, gl_lane and guelift_project ended SIGNOFF PASS, and guelift ended SIGNOFF OPEN: every row that failed is on the pending list.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -28,7 +28,7 @@ Every figure in this section comes from one run of `.ci/run` on a clean clone of
 | lane_static_low | 50 nA | 42.15 nA | ff_hot, VDDL 0.5 V | met |
 | macro_static | 2 uA | 1.42 uA | tt, VDDL 0.5 V | met |
 | isolation_off | 10% of VDDH | 0.00055% | ff_hot | met |
-| isolation_ramp | 10% of VDDH | 100.5%; one run stopped with "timestep too small" | ss_cold, 10 us ramp to 0.5 V; sf_cold, 10 us ramp to 1.2 V | missed |
+| isolation_ramp | 10% of VDDH | 100.8%; 0.28% or less in every other run | ss_cold, 10 us ramp to 0.5 V | missed |
 | wake_time | 500 ns | 540 ns at ss_cold and sf_cold; 399 ns at tt, 279 ns at ff_hot and fs_hot | 100 ns ramp to 1.2 V | missed |
 | valid_rise | 0.5 V | 0.468 V | ff_hot, VDDH 1.32 V, sample 2 | met |
 | valid_fall | 0.3 V | 0.323 V | ss_cold, VDDH 1.08 V, sample 1 | met |
@@ -61,7 +61,7 @@ VALID rises at 0.369 to 0.468 V and falls at 0.323 to 0.432 V over every corner 
 
 The lane's falling delay at ss_cold is out of reach on this lane: doc/notes/lane-rebuild.md gives six recorded attempts and where the time of the edge goes. The isolation ramp and the wake at the cold corners are open: doc/notes/isolation-ramp.md gives the attempts at the first, and the second waits on the detector, which raises VALID 260 to 300 ns after VDDL at the cold corners. The stress pairs are in doc/notes/stress-sources.md. The lane is 69.2 by 19.8 um (1372.5 um2) and the detector 23,859 um2 (signoff's area figures). Both planted faults were caught: the missing gate contacts by LVS, and the start-up device wired to NBIAS by detector_startup.
 
-After that run, the iso_ramp bench took the project's relative tolerance of 1e-4, as the wake bench had before it, because its sf_cold run with a 10 us ramp to 1.2 V stopped with "timestep too small". With it, `signoff sim signoff/guelift.toml iso_ramp` completed all 20 runs: 100.8% at ss_cold with the 10 us ramp to 0.5 V, and 0.28% or less in every other run. doc/notes/bench-run-time.md gives what each bench costs.
+doc/notes/bench-run-time.md gives what each bench costs.
 
 ## Blocks
 

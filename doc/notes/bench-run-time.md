@@ -284,3 +284,5 @@ This run of `.ci/run` on a clean clone took 3091 s of wall time on 8 cores and p
 | | Total | 438 | 380.8 |
 
 The pattern cuts above took effect (90.5 to 30.3 CPU-minutes against the run of 800f333). The wake bench went from 35.0 to 87.1: its 10 us runs stopped with "timestep too small" as VALID rose under `reltol=1e-3`, with or without KLU, and it now runs at the project's 1e-4 with a 50 ns cap and the default solver. The detector bench went from 47.0 to 70.5 with its step cap back at 50 ns. The duty bench now starts from 0 V and waits 8 us, because its operating point at ss_cold failed with NaN (3.9 to 12.6). After this run the iso_ramp bench took the project's relative tolerance too, for the same reason as the wake bench, which will add to its 22.1.
+
+The run of commit 00f8b4e, with iso_ramp at the project's relative tolerance and the duty bench's time-out at 10 minutes, took 3574 s and 449 CPU-minutes (446.8 user, 1.9 system). Measured the same way, iso_ramp took 43.9 CPU-minutes, wake 102.3, delay 105.6, detector 72.9 and duty 12.8; the machine also carried a crossed-corner run at the lowest priority for part of it.
