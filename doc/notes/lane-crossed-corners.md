@@ -13,7 +13,7 @@ These figures come from plain decks made by the script from signoff's own delay 
 | sf_cold, bcs | 1.65 / 1.64 ns | 2.72 / 2.44 ns | 14.8 fF | -0.55 points |
 | fs_hot, wcs | 1.94 / 1.98 ns | 4.73 / 4.30 ns | 15.9 fF | -0.24 points |
 
-Nothing failed, and no run stopped. Every nominal delay is within the 5 ns of the delay rows, and every distortion within the 5 points of duty_distortion. The ss_cold crossing's nominal fall of 4.74 ns sits below the signed-off ss_cold figure, which misses with mismatch (signoff/pending).
+Nothing failed, and no plain deck stopped. The signoff run that made the ss_cold duty deck hit its time-out on the loaded machine; the plain deck ran to its end, and its figure was measured by hand with the bench's own post command. Every nominal delay is within the 5 ns of the delay rows, and every distortion within the 5 points of duty_distortion. The ss_cold crossing's nominal fall of 4.74 ns sits below the signed-off ss_cold figure, which misses with mismatch (signoff/pending).
 
 At ff_hot and fs_hot with wcs passives, boost_mv is -28 to -15 mV: at the edge, GA sits below VDDL rather than above it. The lane still meets its delay there.
 
