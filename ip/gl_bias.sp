@@ -18,8 +18,8 @@ XMr1 VGP VGP VDDH VDDH sg13_lv_pmos w=3u l=0.13u m=5 as=0.54p ad=0.54p ps=3.36u 
 XMr2 VX VX VGP VDDH sg13_lv_pmos w=1u l=0.5u m=5 as=0.18p ad=0.18p ps=2.36u pd=2.36u
 
 * Decouple the lines against the lanes' edges
-* Every line sits a gate-source voltage below VDDH, so its capacitor goes to VDDH: a VDDH ramp after the start-up
-* window then moves the lines with it, where a capacitor to VSS left them lagging by tens of mV on nA diodes.
+* Every line sits a gate-source voltage below VDDH, so its capacitor goes to VDDH: a VDDH ramp then moves the
+* lines with it, where a capacitor to VSS left them lagging by tens of mV on nA diodes.
 XCx VX VDDH cap_cmim w=6u l=6u
 XCp PBL VDDH cap_cmim w=6u l=6u
 XCg VGP VDDH cap_cmim w=6u l=6u
