@@ -14,6 +14,10 @@ Guelift isolation through a VDDL ramp
 * at ss_cold under KLU and at sf_cold without it (CI run of commit 510b6ad), as the wake runs did.
 .option trtol=1
 
+* solver choice
+* Ask for the default sparse solver by name, because signoff/guelift_project.toml sets KLU for its own decks.
+.option sparse
+
 .param ramp_time={ramp_ns}
 .param ramp_start={live_start + 2300n}
 .param ramp_end={ramp_start + ramp_time*1n}

@@ -163,3 +163,9 @@ that held, with the change made and the test or run that now covers it. No limit
      - The pattern bench holds the whole bank at once, the stress sweep toggles only where it matters,
        and each bench states its minutes.
      - doc/notes/bench-run-time.md keeps a table of CPU-minutes per bench; the README records the wall time
+   * - DR20
+     - Release with every input low, VDDL 0.5 V, mismatch. A foot tied to N1 joins N1 to the footer while EN
+       rises and enb is still high.
+     - False output high
+     - XMnd ties foot to VDDH.
+     - release (release_low, 12 samples); isolation_ramp_mismatch

@@ -51,7 +51,7 @@ XMgd GP GP VGP VDDH sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 XMn1 N1 GA foot VSS sg13_lv_nmos w=1u l=0.13u ng=2 as=0.15p ad=0.1p ps=1.6u pd=1.1u
 XMn2 N1 IN foot VSS sg13_lv_nmos w=0.2u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u     $ direct pull-down for VDDL just above the BOOST trip, where GA has no offset
 XMnf foot EN VSS VSS sg13_lv_nmos w=3u l=0.13u as=0.54p ad=0.54p ps=3.36u pd=3.36u     $ footer, off while isolated; below XMn1, so foot stays at ground in use
-XMnd foot enb N1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u         $ ties foot to N1 while the footer is off, so XMn1 cannot pull N1 down against XMcl
+XMnd foot enb VDDH VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u       $ ties foot to VDDH while the footer is off, so XMn1 cannot pull N1 down against XMcl; not to N1, which XMnf would pull to ground through it while EN rises and enb is still high
 XMp1 pc GP VDDH VDDH sg13_lv_pmos w=1.5u l=0.13u as=0.27p ad=0.27p ps=1.86u pd=1.86u    $ small, so that GP's coupling ratio is high
 XMpc N1 VCASP pc VDDH sg13_lv_pmos w=3u l=0.13u as=0.54p ad=0.54p ps=3.36u pd=3.36u   $ cascode, holds pc above VCASP while GP rises past VDDH
 

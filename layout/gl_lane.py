@@ -23,7 +23,7 @@ PORTS = ["IN", "EN", "VALID", "BOOST", "OUT", "VDDL", "VDDH", "VSS", "PBL", "VX"
 # has its drain on the left, and "A=B" stands A over B. ("tap", NET) is a tie, ("gap", UM) a space, and
 # ("at", DEVICE, EDGE, OWN, UM) puts the next device's OWN edge UM beyond EDGE of a device placed before.
 # The NMOS and PMOS rows are placed first, then the strip and the lines of long devices.
-# XMi1 stands mirrored and 0.4 um from XMnd, so that XMnd's N1 source rises beside VSS rather than beside N2.
+# XMi1 stands mirrored and 0.4 um from XMnd, so that XMnd's VDDH source stub runs beside VSS rather than beside N2.
 STRIP = [
     ("at", "XMn1", "left", "right", 1.21), "XMsa", "XMsk", "XMsw", "XMss<", "XMsh<", "XMe9",
 ]

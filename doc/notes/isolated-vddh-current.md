@@ -14,6 +14,8 @@ XMnd held the pull-down's foot at VSS while the footer XMnf was off. With IN hig
 
 XMnd now ties foot to N1 rather than to VSS while the lane is isolated. XMn1 and XMn2 then have no voltage across them, XMcl holds N1 at VDDH, N2 is low and XMo1 is off. Foot still never floats, which is why XMnd was there.
 
+XMnd has since moved from N1 to VDDH, because on N1 it pulled N1 to ground with the footer at the release (doc/notes/release-pulse.md); the isolated VDDH current is the same.
+
 | Case, ff_hot | VDDH current of the bank, before | After |
 |---|---|---|
 | isolated, inputs high, VDDL 0.5 V | 270 uA | 3.18 uA |

@@ -40,9 +40,20 @@ XMsa's 50 um sets the width. The short PMOS of the offset path stand in the stri
 
 XMgb, the PMOS of GA's transmission gate, stands in the NMOS row beside XMda, because it has an IN pin; its well reaches down through the channel into the strip's well, which ties it. XMsk's gate is XMsa's poly band run on (GATE_POLY), so PBL needs no track beside GA. The VDDL well holds XMip and its tie, 1.8 um from every VDDH well. XMhl stands on line 2 rather than line 1, which XMsp fills above the static devices.
 
-## Foot tie to N1
+## Foot tie to VDDH
 
-XMnd's source is N1 rather than VSS, so that foot follows N1 while the lane is isolated and no VDDH current flows through XMcl and the output stage; since XMnd shares its foot diffusion with XMnf, its source reaches N1's track by its own Metal1 stub. XMi1 stands mirrored, with 0.4 um more between it and XMnd, so that the stub rises beside XMi1's VSS source rather than its N2 drain: `signoff run signoff/gl_lane.toml` on commit 1925e9b (SIGNOFF PASS) gave 3.65 fF of wiring on N1 and 3.48 fF on N2 (3.47 and 3.48 fF on commit aab862e), lane_delay_fall 2.49 ns at tt on the extracted lane, and the same area of 1372.5 um².
+XMnd's source is VDDH, so that foot sits near VDDH while the lane is isolated, XMn1 has no voltage across it, and N1 has no path to the footer at the release (doc/notes/release-pulse.md). XMnd shares its foot diffusion with XMnf, and its source reaches the VDDH line below the strip on a Metal3 stub (PREFER sends it down). XMi1 stands mirrored, 0.4 um from XMnd, so that the stub starts beside XMi1's VSS source rather than its N2 drain.
+
+The figures below come from `signoff run signoff/gl_lane.toml` (SIGNOFF PASS on both), on the extracted lane, each wiring figure summed over the net as in Wiring below.
+
+| Figure | Source on N1 (commit 0dd0da9) | Source on VDDH |
+|---|---|---|
+| N1 wiring | 3.65 fF | 3.45 fF |
+| N2 wiring | 3.48 fF | 3.58 fF |
+| enb wiring | 6.05 fF | 6.18 fF |
+| foot wiring | 1.32 fF | 1.36 fF |
+| lane_delay_fall, tt | 2.49 ns | 2.44 ns |
+| gl_lane.area_um2 | 1372.5 um² | 1372.5 um² |
 
 ## GP follower drain on VSS, then VDDL
 
