@@ -10,6 +10,7 @@ The measurements need Python 3.11 and NumPy, and nothing else.
 |---|---|---|---|---|
 | pattern, pattern_trip | `python3 -m measure.levels pattern --start T` | `worst_pct` | % of VDDH | Largest distance of a settled output from the rail that its input asks for |
 | iso_off, iso_ramp | `python3 -m measure.levels isolation --start T --live-before T --opposite 0-7` | `worst_pct` | % of VDDH | Largest excursion of any output from 0 V while it must stay low |
+| release | `python3 -m measure.levels isolation --start T` | `worst_pct` | % of VDDH | Largest excursion of any output from 0 V as the isolation is released with every input low |
 | stress | `python3 -m measure.stress --follow T1 T2` | `peak_v` | V | Highest voltage across any two terminals of any MOS device |
 | stress | `python3 -m measure.stress --follow T1 T2` | `over_1v32_ns` | ns | Longest continuous time that one terminal pair of one device stays above 1.321 V |
 | stress | `python3 -m measure.stress --follow T1 T2` | `follow_pct` | % of VDDH | The pattern figure of the outputs from T1 to T2, the pulses at VDDL 0.5 V after the sweep down |
@@ -18,7 +19,7 @@ The measurements need Python 3.11 and NumPy, and nothing else.
 | duty | `python3 -m measure.duty --start T` | `distortion_pts` | points | Output duty cycle less input duty cycle |
 | duty | `python3 -m measure.duty --start T` | `rise_ns`, `fall_ns` | ns | Mean delay from an input edge to the output edge of the same direction |
 
-Two benches measure in the deck itself and print their figures with `echo`:
+Three benches measure in the deck itself and print their figures with `echo`:
 
 | Bench | Figure | Unit | Meaning |
 |---|---|---|---|
@@ -26,14 +27,16 @@ Two benches measure in the deck itself and print their figures with `echo`:
 | iso_current | `iddh_high_na`, `iddh_low_na` | nA | VDDH current of the isolated bank over eight, inputs high or low, an eighth of the detector included |
 | pattern_trip | `trip_v` | V | VDDL at which BOOST falls on a 0.05 V/us ramp with the lanes isolated |
 | pattern_trip | `point_v` | V | VDDL of the pattern run, `trip_v` plus 20 mV |
+| release | `enable_ns` | ns | Time from the release of ISO's source to EN at VDDH/2; a run in which EN never rises has no figure and fails |
+| release | `n1_low_v` | V | Lowest N1 of the eight lanes after the release |
 
-Both average or find their values with `meas` after the circuit has settled, check the state that the figure belongs to (lanes isolated and inputs driven, BOOST high below the ramp and low through the pattern), and print `error:` and no figure when it is wrong, so signoff fails the run.
+iso_current and pattern_trip average or find their values with `meas` after the circuit has settled, check the state that the figure belongs to (lanes isolated and inputs driven, BOOST high below the ramp and low through the pattern), and print `error:` and no figure when it is wrong, so signoff fails the run.
 
 Times and levels on the command line are in seconds and volts, and SPICE suffixes are accepted (`--start 100n`). When `--start` is left out, the measurement covers the whole run.
 
 ## Vectors
 
-The bank benches (pattern, pattern_trip, iso_off, iso_ramp, wake and collapse) must write these vectors, either as `v(name)` or as `name`:
+The bank benches (pattern, pattern_trip, iso_off, iso_ramp, release, wake and collapse) must write these vectors, either as `v(name)` or as `name`:
 
 | Vector | Meaning |
 |---|---|
