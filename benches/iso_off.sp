@@ -7,16 +7,12 @@ Guelift isolation with VDDL off
 .include sequencer.inc
 .include loads.inc
 
-* solver choice
-* KLU is 1.8 times faster on the delay bench with the same figures.
-.option klu
-
 * solver
 * Tighten the truncation error, because a latch flipping within one long step stopped runs at tt
-* with "timestep too small", whatever the step cap.
-* Loosen the relative tolerance to the ngspice default of 1e-3, because the project's 1e-4 doubles the
-* time points of every lane edge, and the figure is a level against a 10% limit.
-.option trtol=1 reltol=1e-3
+* with "timestep too small", whatever the step cap. Keep the project's relative tolerance of 1e-4 and the
+* default sparse solver, as iso_ramp and wake do: under KLU, and without it at 1e-3, the sf_cold run stopped with
+* a timestep too small as VALID rose (CI run of commit fb19b85).
+.option trtol=1
 
 .csparam stop_time={live_start + 2800n}
 
@@ -42,8 +38,8 @@ XD7 in7 drive vddl 0 sg13g2_inv_4
 XDUT in0 in1 in2 in3 in4 in5 in6 in7 iso out0 out1 out2 out3 out4 out5 out6 out7 valid vddl vddh 0 gl_bank
 
 .control
-* Cap the step at 200 ns, because the lane edges set their own steps and the clock's events set none
-tran 10n $&stop_time 0 200n
+* Cap the step at 50 ns, because the clock's events set no step of their own, as in iso_ramp
+tran 10n $&stop_time 0 50n
 write waves.raw v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(vddl) v(vddh) v(valid) v(iso)
 .endc
 .end
