@@ -286,3 +286,34 @@ This run of `.ci/run` on a clean clone took 3091 s of wall time on 8 cores and p
 The pattern cuts above took effect (90.5 to 30.3 CPU-minutes against the run of 800f333). The wake bench went from 35.0 to 87.1: its 10 us runs stopped with "timestep too small" as VALID rose under `reltol=1e-3`, with or without KLU, and it now runs at the project's 1e-4 with a 50 ns cap and the default solver. The detector bench went from 47.0 to 70.5 with its step cap back at 50 ns. The duty bench now starts from 0 V and waits 8 us, because its operating point at ss_cold failed with NaN (3.9 to 12.6). After this run the iso_ramp bench took the project's relative tolerance too, for the same reason as the wake bench, which will add to its 22.1.
 
 The run of commit 00f8b4e, with iso_ramp at the project's relative tolerance and the duty bench's time-out at 10 minutes, took 3574 s and 449 CPU-minutes (446.8 user, 1.9 system). Measured the same way, iso_ramp took 43.9 CPU-minutes, wake 102.3, delay 105.6, detector 72.9 and duty 12.8; the machine also carried a crossed-corner run at the lowest priority for part of it.
+
+## CI run of commit b90873c
+
+This run of `.ci/run` on a clean clone took 4888 s of wall time on 8 cores and printed 615 CPU-minutes (611.9 user, 3.1 system). The minutes below are measured as for the run of 892376e, from the run folders of that clone.
+
+| Configuration | Bench | Runs | CPU-minutes |
+|---|---|---|---|
+| guelift | wake | 20 | 117.0 |
+| guelift | delay | 122 | 108.3 |
+| guelift | detector | 160 | 85.0 |
+| guelift | iso_ramp | 20 | 55.1 |
+| guelift | pattern | 22 | 41.7 |
+| guelift | stress | 10 | 37.6 |
+| guelift | duty | 5 | 16.7 |
+| guelift | iso_off | 5 | 9.7 |
+| guelift | startup | 10 | 6.9 |
+| guelift | leak_macro | 2 | 0.4 |
+| guelift | leak_lane | 2 | 0.3 |
+| guelift_project | iso_ramp (isolation_ramp_mismatch) | 20 | 54.8 |
+| guelift_project | release | 120 | 49.6 |
+| guelift_project | pattern_trip | 5 | 11.7 |
+| guelift_project | delay_trip | 5 | 3.1 |
+| guelift_project | collapse | 5 | 2.3 |
+| guelift_project | iso_current | 4 | 1.9 |
+| gl_detector | detector | 40 | 11.3 |
+| gl_lane | delay | 1 | 0.5 |
+| | Total | 578 | 613.9 |
+
+Two benches are new: release, 120 runs of about 25 s, each a power-up, 10 us of settling and the release, and the 10 us iso_ramp runs with two mismatch samples, about 160 s each. The release bench keeps the default truncation error, because `trtol=1` took 841 time points in place of 465 at tt, most of them in the first 0.5 us of the power-up, and the fault it guards showed either way (doc/notes/release-pulse.md). Starting it from an operating point with both supplies up took about 17 s a run, but the operating point failed in 1 of 24 mismatch runs at tt and needed source stepping in about half of the others.
+
+iso_off now runs at the project's relative tolerance with the default solver and a 50 ns step cap, as iso_ramp and wake do: under KLU at `reltol=1e-3`, and without KLU at that tolerance, its sf_cold run stopped with "timestep too small" as VALID rose, in a CI run of commit fb19b85 and by hand. That took it from 3.0 to 9.7 CPU-minutes. The wake and iso_ramp benches took 117.0 and 55.1 CPU-minutes against 102.3 and 43.9 in the run of 00f8b4e, on the same decks with the new lane.

@@ -18,7 +18,7 @@ The drawing keeps every device in place: XMnd's drain, which rose to N1's track,
 
 ## Figures
 
-The figures come from `signoff sim signoff/guelift_project.toml release --corner CORNER`, with the lane and the detector extracted from their drawings: 12 mismatch samples at each VDDH end at tt and ss_cold, and 2 at the other corners for the new lane. Each output figure is the worst of the eight outputs, and N1 is the lowest of the eight lanes after the release.
+The lane with the foot on N1 was run with `signoff sim signoff/guelift_project.toml release --corner CORNER` at tt and ss_cold on commit 0dd0da9, and the lane with the foot on VDDH with `signoff run signoff/guelift_project.toml` on commit b90873c, at every corner. Each run has 12 mismatch samples at each VDDH end, with the lane and the detector extracted from their drawings. Each output figure is the worst of the eight outputs, and N1 is the lowest of the eight lanes after the release.
 
 | Corner, VDDH | Foot on N1: worst output | Foot on N1: lowest N1 | Foot on VDDH: worst output | Foot on VDDH: lowest N1 |
 |---|---|---|---|---|
@@ -26,7 +26,10 @@ The figures come from `signoff sim signoff/guelift_project.toml release --corner
 | tt, 1.32 V | 0.04 to 100.5%, 9 of 12 over 10% | 0.31 V | 0.0044% | 1.316 V |
 | ss_cold, 1.08 V | 100.4 to 100.9%, 12 of 12 over 10% | 0.11 V | 0.0032% | 1.078 V |
 | ss_cold, 1.32 V | 0.02 to 100.6%, 8 of 12 over 10% | 0.27 V | 0.0037% | 1.318 V |
-| ff_hot, sf_cold, fs_hot | not run | | 0.0058% or less | 6 mV or less under VDDH |
+| ff_hot, 1.08 V | not run | | 0.0056% | 1.070 V |
+| ff_hot, 1.32 V | not run | | 0.0060% | 1.309 V |
+| sf_cold, 1.08 / 1.32 V | not run | | 0.0039% / 0.0043% | 2.3 mV or less under VDDH |
+| fs_hot, 1.08 / 1.32 V | not run | | 0.0043% / 0.0048% | 7.5 mV or less under VDDH |
 
 The isolated VDDH current at tt is unchanged (`signoff sim signoff/guelift_project.toml iso_current --corner tt`): 173.2 nA a lane with the inputs high and 172.9 nA with them low, against 173.1 and 172.8 nA before.
 
