@@ -46,7 +46,7 @@ XMnd's source is VDDH, so that foot sits near VDDH while the lane is isolated, X
 
 The figures below come from `signoff run signoff/gl_lane.toml` (SIGNOFF PASS on both), on the extracted lane, each wiring figure summed over the net as in Wiring below.
 
-| Figure | Source on N1 (commit 0dd0da9) | Source on VDDH |
+| Figure | Source on N1 (commit 0dd0da9) | Source on VDDH (commit fb19b85) |
 |---|---|---|
 | N1 wiring | 3.65 fF | 3.45 fF |
 | N2 wiring | 3.48 fF | 3.58 fF |

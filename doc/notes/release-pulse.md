@@ -2,13 +2,13 @@
 
 ## What failed
 
-When the isolation was released with VDDL steady at 0.5 V and every input low, an output of the bank pulsed to 62 to 101% of VDDH in 41 of 48 mismatch runs at tt and ss_cold, the corners run with that lane (Figures below). The nominal run at tt, VDDH 1.08 V, stayed low, with N1 dipping to 0.39 V. On a 10 us ramp the sequencer releases the lanes while VDDL is still rising, so the same release happens there; after a 100 ns ramp, or at the end of a sleep with VDDL on, the pulse reaches the always-on domain as a false high.
+When the isolation was released with VDDL steady at 0.5 V and every input low, an output of the bank pulsed to 62 to 101% of VDDH in 41 of 48 mismatch runs at tt and ss_cold, the corners run with that lane (Figures below). The nominal run at tt, VDDH 1.08 V, stayed low, with N1 dipping to 0.39 V (`signoff sim signoff/guelift_project.toml release --corner tt --samples 0` on commit a8c92e9, whose deck started from the operating point; lane and detector extracted). On a 10 us ramp the sequencer releases the lanes while VDDL is still rising, so the same release happens there; after a 100 ns ramp, or at the end of a sleep with VDDL on, the pulse reaches the always-on domain as a false high.
 
 No bench saw it. iso_off, iso_ramp and wake run without mismatch, and the benches with mismatch (delay, detector) never release the isolation.
 
 ## Cause
 
-While a lane was isolated, XMnd (gate enb) tied the pull-down's foot to N1, and XMcl held N1 high. At the release the footer XMnf (gate EN) turns on as EN rises, but enb falls an inverter delay later, after EN's edge has first lifted it above VDDH through XMe1's gate-drain capacitance. For about 0.5 ns XMnd and XMnf were both on while XMcl turned off, and they pulled N1 to ground against the limited keeper alone. Where N1 fell below N2's trip, OUT (N2 AND EN) went high until the keeper and the static path brought N1 back. Mismatch decided whether the dip crossed the trip.
+While a lane was isolated, XMnd (gate enb) tied the pull-down's foot to N1, and XMcl held N1 high. At the release the footer XMnf (gate EN) turns on as EN rises, but enb falls an inverter delay later, after EN's edge has first lifted it above VDDH through XMe1's gate-drain capacitance. While EN rose and enb had not yet fallen, XMnd and XMnf were both on while XMcl turned off, and they pulled N1 to ground against the limited keeper alone. Where N1 fell below N2's trip, OUT (N2 AND EN) went high until the keeper and the static path brought N1 back. Mismatch decided whether the dip crossed the trip.
 
 ## Fix
 
@@ -31,11 +31,11 @@ The lane with the foot on N1 was run with `signoff sim signoff/guelift_project.t
 | sf_cold, 1.08 / 1.32 V | not run | | 0.0039% / 0.0043% | 2.3 mV or less under VDDH |
 | fs_hot, 1.08 / 1.32 V | not run | | 0.0043% / 0.0048% | 7.5 mV or less under VDDH |
 
-The isolated VDDH current at tt is unchanged (`signoff sim signoff/guelift_project.toml iso_current --corner tt`): 173.2 nA a lane with the inputs high and 172.9 nA with them low, against 173.1 and 172.8 nA before.
+The isolated VDDH current at tt is unchanged: the CI run of commit b90873c gave 173.2 nA a lane with the inputs high and 172.9 nA with them low (extracted), against 173.1 and 172.8 nA in the CI run of commit 00f8b4e.
 
 ## Stress
 
-The change leaves stress_peak where it was. `signoff sim signoff/guelift.toml stress --corner tt` gave 1.491 V at VDDH 1.32 V, against 1.492 V in the CI run of commit 00f8b4e, on the same pair: XMe1's drain-source, as EN's rise lifts enb above VDDH. XMnd's gate is still on enb, so enb carries about the same load (6.18 fF of wiring against 6.05 fF, doc/notes/lane-layout.md). XMnd's own terminals stay inside the rails: its drain is VDDH, and while enb is lifted its gate stands about 0.17 V above its drain. The same run gave 1.253 V at VDDH 1.08 V, and stress_sustained 60.2 ns at VDDH 1.32 V on the detector's bin follower (drain-source), which the lane does not touch.
+The change leaves stress_peak where it was. The CI run of commit b90873c (extracted lanes and detector) gave 1.473 to 1.491 V at VDDH 1.32 V over the five corners, 1.491 V at tt against 1.492 V in the CI run of commit 00f8b4e, on the same pair at every corner: XMe1's drain-source, as EN's rise lifts enb above VDDH. XMnd's gate is still on enb, so enb carries about the same load (6.18 fF of wiring against 6.05 fF, doc/notes/lane-layout.md). XMnd's own terminals stay inside the rails: its drain is VDDH, and while enb is lifted its gate stands about 0.17 V above its drain (1.491 V less VDDH's 1.32 V). The same run gave 1.274 V or less at VDDH 1.08 V, and stress_sustained of 30.6 to 68.0 ns at VDDH 1.32 V on the detector's bin follower (drain-source), which the lane does not touch.
 
 ## Guard
 
