@@ -314,6 +314,6 @@ This run of `.ci/run` on a clean clone took 4888 s of wall time on 8 cores and p
 | gl_lane | delay | 1 | 0.5 |
 | | Total | 578 | 613.9 |
 
-Two benches are new: release, 120 runs of about 25 s, each a power-up, 10 us of settling and the release, and the 10 us iso_ramp runs with two mismatch samples, about 160 s each. The release bench keeps the default truncation error, because `trtol=1` took 841 time points and 38 s in place of 465 points and 23 s (ngspice by hand on the deck of the nominal tt run at VDDH 1.32 V, extracted lane and detector), most of them in the first 0.5 us of the power-up; with the default the old lane still pulsed in 21 of 24 mismatch runs at tt (doc/notes/release-pulse.md). Starting it from an operating point with both supplies up took about 17 s a run (`signoff sim` at tt on commit a8c92e9), but the operating point failed in 1 of 24 mismatch runs at tt and needed source stepping in about half of the others.
+Two benches are new: release, 120 runs of about 25 s, each a power-up, 10 us of settling and the release, and the 10 us iso_ramp runs with two mismatch samples, about 160 s each. The release bench keeps the default truncation error, because `trtol=1` took 841 time points in place of 465 on the nominal tt run at VDDH 1.32 V, extracted lane and detector (42 s under `signoff sim` against 23 s for the same deck without it, by hand), most of them in the first 0.5 us of the power-up; with the default the old lane still pulsed in 21 of 24 mismatch runs at tt (doc/notes/release-pulse.md). Starting it from an operating point with both supplies up took about 17 s a run (`signoff sim` at tt on commit a8c92e9), but the operating point failed in 1 of 24 mismatch runs at tt and needed source stepping in about half of the others.
 
 iso_off now runs at the project's relative tolerance with the default solver and a 50 ns step cap, as iso_ramp and wake do: under KLU at `reltol=1e-3`, and without KLU at that tolerance, its sf_cold run stopped with "timestep too small" as VALID rose, in a CI run of commit fb19b85 and by hand. That took it from 3.0 to 9.7 CPU-minutes. The wake and iso_ramp benches took 117.0 and 55.1 CPU-minutes against 102.3 and 43.9 in the run of 00f8b4e, on the same decks with the new lane.
