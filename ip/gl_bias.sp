@@ -18,9 +18,12 @@ XMr1 VGP VGP VDDH VDDH sg13_lv_pmos w=3u l=0.13u m=5 as=0.54p ad=0.54p ps=3.36u 
 XMr2 VX VX VGP VDDH sg13_lv_pmos w=1u l=0.5u m=5 as=0.18p ad=0.18p ps=2.36u pd=2.36u
 
 * Decouple the lines against the lanes' edges
-* Every line sits a gate-source voltage below VDDH, so its capacitor goes to VDDH: a VDDH ramp then moves the
+* PBL and VGP sit a gate-source voltage below VDDH, so their capacitors go to VDDH: a VDDH ramp then moves the
 * lines with it, where a capacitor to VSS left them lagging by tens of mV on nA diodes.
-XCx VX VDDH cap_cmim w=6u l=6u
+* VX takes the followers' gate charge as eight lanes rise together, and GP's return after the edge follows VX, so
+* VX carries ten times more. Its capacitor goes to VSS, so that at power-up its diode charges it from below at
+* once; from VDDH, five units would take tens of us to pull it down.
+XCx VX VSS cap_cmim w=18u l=18u     $ 0.5 pF holds VX within 12 mV of eight rising edges at fs_hot; 1 pF took start-up to 11.9 us at ss_cold
 XCp PBL VDDH cap_cmim w=6u l=6u
 XCg VGP VDDH cap_cmim w=6u l=6u
 

@@ -18,8 +18,11 @@ The measurements need Python 3.11 and NumPy, and nothing else.
 | collapse | `python3 -m measure.collapse --live-at T --start-level 0.3` | `collapse_ns` | ns | Time from VDDL falling through 0.3 V until the last output is within 10% of VDDH of low |
 | duty | `python3 -m measure.duty --start T` | `distortion_pts` | points | Output duty cycle less input duty cycle |
 | duty | `python3 -m measure.duty --start T` | `rise_ns`, `fall_ns` | ns | Mean delay from an input edge to the output edge of the same direction |
+| bank_delay | `python3 -m measure.delays --start T` | `rise_ns`, `fall_ns` | ns | Worst delay over every lane and every rising or falling input edge after T, from IN at VDDL/2 to the output's next crossing of VDDH/2 in the same direction; a lost pulse reads as the time to the output's next such crossing |
+| bank_delay | `python3 -m measure.delays --start T` | `first_fall_ns` | ns | The worst of each lane's first falling edge after T |
+| bank_delay | `python3 -m measure.delays --start T` | `worst_pct` | % of VDDH | The pattern figure of measure.levels over the same edges |
 
-Three benches measure in the deck itself and print their figures with `echo`:
+Four benches measure in the deck itself and print their figures with `echo`:
 
 | Bench | Figure | Unit | Meaning |
 |---|---|---|---|
@@ -29,6 +32,7 @@ Three benches measure in the deck itself and print their figures with `echo`:
 | pattern_trip | `point_v` | V | VDDL of the pattern run, `trip_v` plus 20 mV |
 | release | `enable_ns` | ns | Time from the release of ISO's source to EN at VDDH/2; a run in which EN never rises has no figure and fails |
 | release | `n1_low_v` | V | Lowest N1 of the eight lanes after the release |
+| bank_delay | `vx_move_mv`, `vgp_move_mv`, `pbl_move_mv` | mV | Largest rise of each bias line over the pulses, from its level 1 ns before them |
 
 iso_current and pattern_trip average or find their values with `meas` after the circuit has settled, check the state that the figure belongs to (lanes isolated and inputs driven, BOOST high below the ramp and low through the pattern), and print `error:` and no figure when it is wrong, so signoff fails the run.
 
@@ -36,7 +40,7 @@ Times and levels on the command line are in seconds and volts, and SPICE suffixe
 
 ## Vectors
 
-The bank benches (pattern, pattern_trip, iso_off, iso_ramp, release, wake and collapse) must write these vectors, either as `v(name)` or as `name`:
+The bank benches (pattern, pattern_trip, bank_delay, iso_off, iso_ramp, release, wake and collapse) must write these vectors, either as `v(name)` or as `name`:
 
 | Vector | Meaning |
 |---|---|
@@ -98,6 +102,7 @@ A measurement that cannot produce its figure prints no figure, writes the reason
 | Collapse | An output not high at `--live-at`, no fall of VDDL through the start level, an output still above 10% of VDDH at the end of the run |
 | Save list | A deck without `.end`, no MOS device, any fault that the stress measurement's netlist reader reports |
 | Duty-cycle distortion | Fewer than three whole periods, an output that misses an input edge |
+| Bank delays | A lane without both rising and falling input edges after `--start`, an input edge after which the output never crosses VDDH/2 in the same direction, any failure of the output levels |
 
 ## Bank bench timing
 
@@ -113,6 +118,8 @@ Some measurement options depend on when a bench does what, so if you move a step
 | stress | sweep up at 1 V/us, all lanes switching around the BOOST trip, pulses at 1.2 V | 1000 to 2300 ns | |
 | stress | sweep down to 0.5 V, then 10 ns pulses | 2300 to 3000 ns, 3000 to 3100 ns | `--follow 2995n 3115n` |
 | collapse | VDDL from 1.2 V to 0 | 300 to 310 ns | `--live-at 295n` |
+| release, bank_delay | isolation released, every input low | 10 us | `--start 9900n` (release) |
+| bank_delay | four 10 ns pulses on every input, after a 1 us low hold | 11 us to 11.08 us | `--start 10990n` |
 
 pattern_trip runs two transients in one deck. The first ramps VDDL from 0.55 VDDH to 0.72 VDDH at 0.05 V/us with the lanes isolated and finds `trip_v` where BOOST falls through VDDH/2. The second runs the pattern at `trip_v` plus 20 mV, and only that run is written to `waves.raw`.
 
