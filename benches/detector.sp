@@ -48,7 +48,9 @@ ccasp_wire vcasp 0 20f
 
 .control
 save v(vddl) v(valid) v(boost) i(vvddh) i(vlanes)
-tran 50n 69u
+* Cap the step at 200 ns: uncapped, a run at tt, VDDH 1.08 V, stopped with a timestep too small as VDDL rose
+* through the VALID window, in the CI run of commit 6051b50
+tran 50n 69u 0 200n
 
 * Measure the thresholds after the start-up settling
 meas tran rise_v find v(vddl) when v(valid)=$&half rise=1 td=5u

@@ -46,9 +46,10 @@ XD7 in7 pattern7 vddl 0 sg13g2_inv_4
 XDUT in0 in1 in2 in3 in4 in5 in6 in7 iso out0 out1 out2 out3 out4 out5 out6 out7 valid vddl vddh 0 gl_bank
 
 .control
-* Cap the step at 200 ns, because the wait and the hold need no finer one and the edges set their own
+* Cap the step at 50 ns: at 200 ns, the run at ss_cold, VDDH 1.32 V, VDDL 1.2 V, stopped with a timestep too small
+* 0.5 us after VDDL rose, in the CI run of commit 6051b50; capped, it ran in 101 s
 let run_stop = run_start + pattern_stop
-tran 5n $&run_stop 0 200n
+tran 5n $&run_stop 0 50n
 write waves.raw v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(vddl) v(vddh) v(valid) v(iso)
 .endc
 .end
