@@ -13,8 +13,11 @@ vlanes vlanes 0 {vdd}
 * VDDL moves at 20 mV/us through the windows that hold the thresholds, so the comparator lag adds about 3 mV, and at 200 mV/us elsewhere.
 vramp ramp 0 pwl(0 0 5u 0 6.4u 0.28 18.4u 0.52 18.9u 0.62 33.9u 0.92 35.3u 1.2
 + 38.3u 1.2 39.7u 0.92 54.7u 0.62 55.2u 0.52 67.2u 0.28 68.6u 0 69u 0)
-* The VDDL pin loads only gates, so the 1 kohm source adds about 30 ps.
+* VDDL is a supply, so it carries 1 pF of the domain's capacitance behind the 1 kohm source, a 1 ns lag. With the
+* detector's gates alone on it, the pin was a 30 ps node, and runs at tt and sf_cold stopped there with a timestep
+* too small as VALID switched, in the CI runs of commits 6051b50 and 2c1c3d1.
 rsource ramp vddl 1k
+cvddl_supply vddl 0 1p
 
 xdut vddl valid boost vddh 0 pbias nbias vcasp gl_detector
 
@@ -48,8 +51,7 @@ ccasp_wire vcasp 0 20f
 
 .control
 save v(vddl) v(valid) v(boost) i(vvddh) i(vlanes)
-* Cap the step at 200 ns: uncapped, a run at tt, VDDH 1.08 V, stopped with a timestep too small as VDDL rose
-* through the VALID window, in the CI run of commit 6051b50
+* Cap the step at 200 ns, because the ramps need no finer one and the comparators' edges set their own
 tran 50n 69u 0 200n
 
 * Measure the thresholds after the start-up settling
