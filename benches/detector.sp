@@ -51,8 +51,7 @@ ccasp_wire vcasp 0 20f
 
 .control
 save v(vddl) v(valid) v(boost) i(vvddh) i(vlanes)
-* Cap the step at 200 ns, because the ramps need no finer one and the comparators' edges set their own
-tran 50n 69u 0 200n
+tran 50n 69u
 
 * Measure the thresholds after the start-up settling
 meas tran rise_v find v(vddl) when v(valid)=$&half rise=1 td=5u
