@@ -13,30 +13,30 @@ Guelift is an eight-lane up-level-shifter hard macro on IHP SG13G2. Each lane ca
 ```
 ## Input drive
 
-Every figure below holds for the input drive of the benches: each IN is driven by an sg13g2_inv_4 powered from VDDL, whose own input switches in 100 ps, with no wire added on IN. Each lane loads that inverter with 12.3 to 17.9 fF over every corner and sample (15.1 to 15.7 fF at tt), the delay bench's input_ff on the extracted lane in the CI run that Results names, most of it the two coupling capacitors. A weaker drive makes the falling delay miss 5 ns at sf_cold: with an sg13g2_inv_1 in place of the inv_4, the delay bench's inv_1 lane falls in over 5 ns in 10 of 12 samples at sf_cold, VDDH 1.08 V (4.39 ns in the best, same run), and an inv_1 ahead of the inv_4 slows the inv_4's edge in the same way, so drive the inv_4 from a sharp edge; wire on IN slows the edge further.
+Every figure below holds for the input drive of the benches: each IN is driven by an sg13g2_inv_4 powered from VDDL, whose own input switches in 100 ps, with no wire added on IN. Each lane loads that inverter with 12.3 to 17.6 fF over every corner and sample (15.1 to 15.7 fF at tt), the delay bench's input_ff on the extracted lane in the CI run that Results names, most of it the two coupling capacitors. A weaker drive makes the falling delay miss 5 ns at sf_cold: with an sg13g2_inv_1 in place of the inv_4, the delay bench's inv_1 lane falls in over 5 ns in 10 of 12 samples at sf_cold, VDDH 1.08 V, and loses a pulse in three of them (4.15 ns in the best, same run), and an inv_1 ahead of the inv_4 slows the inv_4's edge in the same way, so drive the inv_4 from a sharp edge; wire on IN slows the edge further.
 
 ## Results
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone of commit b90873c, on 2026-12-21, with an empty HOME and the locked limits beside it. It exited 0 in 4888 s on 8 cores and printed 615 CPU-minutes (611.9 user, 3.1 system). The lane and the detector are drawn, and every bench simulates their extractions; the kit's standard cells in the benches are simulated from their SPICE netlists, and signoff's own table calls every figure "on the schematic". gl_detector and gl_lane ended SIGNOFF PASS, and guelift and guelift_project ended SIGNOFF OPEN: every row that failed is on the pending list.
+Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 8e487a7, on 2026-12-21, with an empty HOME and the locked limits beside it. It ran for 4992 s on 8 cores, printed 641 CPU-minutes (638.0 user, 3.1 system) and exited 2. The lane and the detector are drawn, and every bench simulates their extractions; the kit's standard cells in the benches are simulated from their SPICE netlists, and signoff's own table calls every figure "on the schematic". gl_detector and gl_lane ended SIGNOFF PASS and guelift SIGNOFF OPEN. guelift_project ended SIGNOFF FAIL, because two release runs stopped in the power-up and release_low had no figure from them; that row is now on the pending list with its cause, and every other failed row was on it.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | function_typ | 10% of VDDH | 0.0051% | tt, VDDL 1.2 V | met |
-| function | 10% of VDDH | 0.0086% | ss_cold, VDDH 1.08 V, VDDL 1.2 V | met |
-| stress_peak | 1.45 V | 1.491 V across a lane's XMe1: EN's rising edge at the isolation release couples into enb and lifts it 0.17 V above VDDH; 1.274 V or less at VDDH 1.08 V | tt, VDDH 1.32 V | missed |
-| stress_sustained | 1 ns | 68.0 ns, the detector's bin below VSS at the end of the VDDH ramp; 0 ns at VDDH 1.08 V | ss_cold, VDDH 1.32 V | missed |
+| function | 10% of VDDH | 0.0085% | ss_cold, VDDH 1.08 V, VDDL 1.2 V | met |
+| stress_peak | 1.45 V | 1.491 V across a lane's XMe1: EN's rising edge at the isolation release couples into enb and lifts it 0.17 V above VDDH; 1.273 V or less at VDDH 1.08 V | tt, VDDH 1.32 V | missed |
+| stress_sustained | 1 ns | 67.2 ns, the detector's bin below VSS at the end of the VDDH ramp; 0 ns at VDDH 1.08 V | ss_cold, VDDH 1.32 V | missed |
 | delay_rise | 5 ns | 4.15 ns | ss_cold, VDDH 1.32 V, 12 samples at each VDDH end, inv_4 drive | met |
-| delay_fall | 5 ns | 5.74 ns at ss_cold; 4.31 ns or less elsewhere | ss_cold, VDDH 1.08 V, sample 8, inv_4 drive | missed (out of reach at ss_cold) |
-| duty_distortion | 5 points | -0.89 points | tt, VDDL 0.6 V | met |
-| lane_static_high | 50 nA | 42.47 nA | ff_hot, VDDL 0.5 V | met |
+| delay_fall | 5 ns | 5.45 ns at ss_cold, VDDH 1.08 V (4.89 ns at 1.32 V); 3.71 ns or less elsewhere | ss_cold, VDDH 1.08 V, sample 8, inv_4 drive | missed (out of reach at ss_cold) |
+| duty_distortion | 5 points | 0.97 points | ff_hot, VDDL 0.6 V | met |
+| lane_static_high | 50 nA | 42.44 nA | ff_hot, VDDL 0.5 V | met |
 | lane_static_low | 50 nA | 42.11 nA | ff_hot, VDDL 0.5 V | met |
 | macro_static | 2 uA | 1.42 uA | tt, VDDL 0.5 V | met |
-| isolation_off | 10% of VDDH | 0.00062% | ff_hot | met |
-| isolation_ramp | 10% of VDDH | 100.67%; 0.006% or less in every other run | ss_cold, 10 us ramp to 0.5 V | missed |
+| isolation_off | 10% of VDDH | 0.00068% | ff_hot | met |
+| isolation_ramp | 10% of VDDH | 100.69%; 0.006% or less in every other run | ss_cold, 10 us ramp to 0.5 V | missed |
 | wake_time | 500 ns | 540 ns at ss_cold and sf_cold; 399 ns at tt, 279 ns at ff_hot and fs_hot | 100 ns ramp to 1.2 V | missed |
 | valid_rise | 0.5 V | 0.468 V | ff_hot, VDDH 1.32 V, sample 2 | met |
 | valid_fall | 0.3 V | 0.323 V | ss_cold, VDDH 1.08 V, sample 1 | met |
-| detector_startup | 10 us | 3.99 us | ss_cold, VDDL 1.2 V | met |
+| detector_startup | 10 us | 6.67 us, with VX's 0.5 pF | ss_cold, VDDL 1.2 V | met |
 | sequencer_bench | 0 failures | 0 | Icarus | met |
 | sequencer_reset | 0 unknown outputs | 0 | Icarus | met |
 | model_delay, sequencer_setup, sequencer_hold, sequencer_route | | | | not built yet |
@@ -45,27 +45,30 @@ The worst delays at VDDL 0.5 V, over 12 samples at each VDDH end, extracted lane
 
 | Corner | delay_rise | delay_fall | wake_time (100 ns ramps) |
 |---|---|---|---|
-| tt | 2.37 ns | 3.22 ns | 399 ns |
-| ss_cold | 4.15 ns | 5.74 ns | 540 ns |
-| ff_hot | 1.60 ns | 3.62 ns | 279 ns |
-| sf_cold | 1.95 ns | 3.46 ns | 540 ns |
-| fs_hot | 2.29 ns | 4.31 ns | 279 ns |
+| tt | 2.37 ns | 2.77 ns | 399 ns |
+| ss_cold | 4.15 ns | 5.45 ns | 540 ns |
+| ff_hot | 1.61 ns | 3.20 ns | 279 ns |
+| sf_cold | 1.96 ns | 3.23 ns | 540 ns |
+| fs_hot | 2.30 ns | 3.71 ns | 279 ns |
 
 The project's own rows, from the same run (signoff/guelift_project.toml):
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | isolated_vddl_high, isolated_vddl_low | 50 nA a lane | 0.65 nA, 0.66 nA | ff_hot, VDDL 1.2 V | met |
-| isolated_vddh_high, isolated_vddh_low | 250 nA a lane | 173.2 nA, 172.9 nA | tt, VDDL 0.5 V | met |
-| collapse_response | 100 ns | 2.07 ns | ss_cold | met |
-| function_boost_trip | 10% of VDDH | 0.0031% | fs_hot | met |
-| delay_boost_trip_rise, delay_boost_trip_fall | 5 ns | 1.87 ns, 0.62 ns | ss_cold | met |
-| release_low | 10% of VDDH | 0.0060% | ff_hot, VDDH 1.32 V, 12 samples at each VDDH end | met |
+| isolated_vddh_high, isolated_vddh_low | 250 nA a lane | 173.2 nA, 173.2 nA | tt, VDDL 0.5 V | met |
+| collapse_response | 100 ns | 2.61 ns | ss_cold | met |
+| function_boost_trip | 10% of VDDH | 0.0034% | fs_hot | met |
+| delay_boost_trip_rise, delay_boost_trip_fall | 5 ns | 1.87 ns, 0.61 ns | ss_cold | met |
+| release_low | 10% of VDDH | 0.0060% in 118 runs; two runs at ss_cold, VDDH 1.08 V, stopped in the power-up | ff_hot, VDDH 1.32 V, 12 samples at each VDDH end | no figure from two runs |
 | isolation_ramp_mismatch | 10% of VDDH | 100.9%; 0.006% or less in the runs at the other corners and with the ramp to 1.2 V | ss_cold, 10 us ramp to 0.5 V, 2 samples | missed |
+| bank_delay_rise | 5 ns | 4.71 ns at ss_cold; 2.72 ns or less elsewhere; 23.3 ns in the two samples that lose a pulse | ss_cold, VDDH 1.32 V, 12 samples at each VDDH end, inv_4 drive | missed at ss_cold, VDDH 1.08 V |
+| bank_delay_fall | 5 ns | 6.04 ns at ss_cold, VDDH 1.08 V, 5.58 ns at 1.32 V; 4.31 ns or less elsewhere; 25.5 ns where a pulse is lost | ss_cold | missed at ss_cold (out of reach) |
+| bank_delay_levels | 10% of VDDH | 100% in samples 7 and 11; 0.027% or less in every other run | ss_cold, VDDH 1.08 V | missed at ss_cold, VDDH 1.08 V |
 
 VALID rises at 0.369 to 0.468 V and falls at 0.323 to 0.432 V over every corner and sample, and BOOST switches between 0.64 and 0.86 V (0.633 of VDDH, less its hysteresis). The BOOST trip found by delay_trip is 0.698 V at ss_cold and 0.849 V at ff_hot.
 
-The lane's falling delay at ss_cold is out of reach on this lane: doc/notes/lane-rebuild.md gives six recorded attempts and where the time of the edge goes. The isolation ramp and the wake at the cold corners are open: doc/notes/isolation-ramp.md gives the attempts at the first, and the second waits on the detector, which raises VALID 260 to 300 ns after VDDL at the cold corners. The stress pairs are in doc/notes/stress-sources.md. No output leaves low when the isolation is released with every input low (release_low); doc/notes/release-pulse.md gives the pulse that the pull-down's foot tie on N1 caused and its fix, and isolation_ramp_mismatch misses at ss_cold for the cause of isolation_ramp. The lane is 69.2 by 19.8 um (1372.5 um2) and the detector 23,859 um2 (signoff's area figures). Both planted faults were caught: the missing gate contacts by LVS, and the start-up device wired to NBIAS by detector_startup.
+The lane's falling delay at ss_cold is out of reach on this lane: doc/notes/lane-rebuild.md gives six recorded attempts and where the time of the edge goes. Eight lanes pulsed together after a 1 us low hold (bank_delay) no longer slow each other through VX; at ss_cold their rows miss for the same cause, and at VDDH 1.08 V one lane in each of two samples loses the first pulse after the hold; at a tight tolerance, the lane of sample 7 loses it when pulsed alone too (doc/notes/bank-switching.md). The isolation ramp and the wake at the cold corners are open: doc/notes/isolation-ramp.md gives the attempts at the first, and the second waits on the detector, which raises VALID 260 to 300 ns after VDDL at the cold corners. The stress pairs are in doc/notes/stress-sources.md. No output leaves low when the isolation is released with every input low (release_low); doc/notes/release-pulse.md gives the pulse that the pull-down's foot tie on N1 caused and its fix, and isolation_ramp_mismatch misses at ss_cold for the cause of isolation_ramp. The lane is 69.2 by 19.8 um (1372.5 um2) and the detector 23,859 um2 (signoff's area figures). Both planted faults were caught: the missing gate contacts by LVS, and the start-up device wired to NBIAS by detector_startup.
 
 doc/notes/bench-run-time.md gives what each bench costs.
 

@@ -65,7 +65,7 @@ Start-up with attempt 2, `signoff sim signoff/guelift.toml startup` (extracted d
 |---|---|---|---|---|
 | 4.63 / 4.75 us | 6.55 / 6.67 us | 2.07 / 2.75 us | 6.53 / 6.55 us | 2.61 / 3.17 us |
 
-Attempt 2 over every corner, `signoff sim signoff/guelift_project.toml bank_delay` with 12 samples at each VDDH end, before CI and with the bench's first form (the ss_cold row at VDDH 1.08 V is from the committed form above):
+Attempt 2 over every corner, `signoff sim signoff/guelift_project.toml bank_delay` with 12 samples at each VDDH end, before CI and with the bench's first form (the ss_cold row at VDDH 1.08 V is from the committed form above). The CI run of commit 8e487a7 gave the same worst figures to 0.01 ns at every corner and end, but for ss_cold at VDDH 1.32 V, where it gave 4.71 ns rising, 5.58 ns falling and 0.015%:
 
 | Corner, VDDH | Worst rising delay | Worst falling delay | Worst output level | VX move |
 |---|---|---|---|---|
@@ -101,6 +101,10 @@ Runs of that sample with copies of its deck, lanes and detector extracted, lane 
 | Eight lanes, VX, VGP, PBL and VCASP held | 6.95 ns | lost | |
 | Eight lanes, those four and EN, PRE and BOOST held | | lost | lost |
 
-At the tightest tolerance the lane loses the pulse alone as well as with its neighbours, so the loss is the lane's own first falling edge at ss_cold, not the bias lines: the input's slew and GP's late return, the cause of delay_fall's listed miss at ss_cold (doc/notes/lane-rebuild.md, six recorded attempts). At the project's tolerance the case sits within a nanosecond of losing the pulse, which is why a run of the lane alone passed it. The delay bench's 12 samples at ss_cold did not draw such a lane; the bank draws 96 lanes at each corner and end.
+At the tightest tolerance the lane loses the pulse alone as well as with its neighbours, so the loss is the lane's own first falling edge at ss_cold, not the bias lines: the input's slew and GP's late return, the cause of delay_fall's listed miss at ss_cold (doc/notes/lane-rebuild.md, six recorded attempts). At the project's tolerance the case sits within a nanosecond of losing the pulse, which is why a run of the lane alone passed it. The delay bench's 12 samples at ss_cold did not draw such a lane; the bank draws 96 lanes at each corner and end. Sample 11, the other with a lost pulse, was not rerun.
 
 The bench keeps the project's tolerance: trtol=1 read the falling delays 0.05 to 0.07 ns longer at fs_hot, VDDH 1.08 V (6 samples), for twice the run time.
+
+## Power-up with VX on VSS
+
+In the CI run of commit 8e487a7, two release runs at ss_cold, VDDH 1.08 V (samples 2 and 10) stopped with a timestep too small 138 ns into the power-up, at a load buffer's internal node, and gave no figure; the other 118 gave 0.0060% or less. Those benches raise VDDL from 50 to 150 ns, 10 ns after VDDH is up and microseconds before the reference has started. In sample 2, IN0 sat at 0.40 V from 124 ns, about VDDL, while its inv_4 held its input at VDDL and should have held IN low. The likely cause, not yet shown because VX is not saved in those runs: with its capacitor to VSS, VX starts at 0 V and rises only as its diode charges 0.5 pF, so the followers are on and pass current from GP into IN, as the GA preset does in isolation_ramp (doc/notes/isolation-ramp.md); with the capacitor to VDDH, VX started high and the followers were off. The stop itself was not traced further. The bank_delay bench's sample 11 at the same corner stopped the same way before its inputs followed VDDL, so that change did not remove the cause. release_low stays on the pending list until the power-up is mended and rerun.

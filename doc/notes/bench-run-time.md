@@ -317,3 +317,31 @@ This run of `.ci/run` on a clean clone took 4888 s of wall time on 8 cores and p
 Two benches are new: release, 120 runs of about 25 s, each a power-up, 10 us of settling and the release, and the 10 us iso_ramp runs with two mismatch samples, about 160 s each. The release bench keeps the default truncation error, because `trtol=1` took 841 time points in place of 465 on the nominal tt run at VDDH 1.32 V, extracted lane and detector (42 s under `signoff sim` against 23 s for the same deck without it, by hand), most of them in the first 0.5 us of the power-up; with the default the old lane still pulsed in 21 of 24 mismatch runs at tt (doc/notes/release-pulse.md). Starting it from an operating point with both supplies up took about 17 s a run (`signoff sim` at tt on commit a8c92e9), but the operating point failed in 1 of 24 mismatch runs at tt and needed source stepping in about half of the others.
 
 iso_off now runs at the project's relative tolerance with the default solver and a 50 ns step cap, as iso_ramp and wake do: under KLU at `reltol=1e-3`, and without KLU at that tolerance, its sf_cold run stopped with "timestep too small" as VALID rose, in a CI run of commit fb19b85 and by hand. That took it from 3.0 to 9.7 CPU-minutes. The wake and iso_ramp benches took 117.0 and 55.1 CPU-minutes against 102.3 and 43.9 in the run of 00f8b4e, on the same decks with the new lane.
+
+## CI run of commit 8e487a7
+
+The run took 4992 s and 641 CPU-minutes (638.0 user, 3.1 system) on 8 cores and exited 2 (release_low had no figure from two runs). The table gives each bench's runs and CPU-minutes, from the run folders' times (deck written to last log written), as before. The new bank_delay bench costs most: 116.5 CPU-minutes, about a minute a run, of which the 100 ns of pulses take about two thirds of the time points.
+
+| Configuration | Bench | Runs | CPU-minutes |
+|---|---|---|---|
+| guelift_project | bank_delay | 120 | 116.5 |
+| guelift | delay | 122 | 100.3 |
+| guelift | wake | 20 | 96.7 |
+| guelift | detector | 160 | 77.3 |
+| guelift | iso_ramp | 20 | 48.6 |
+| guelift_project | iso_ramp | 20 | 45.3 |
+| guelift_project | release | 120 | 36.8 |
+| guelift | pattern | 22 | 34.9 |
+| guelift | stress | 10 | 28.1 |
+| guelift | duty | 5 | 14.2 |
+| gl_detector | detector | 40 | 8.6 |
+| guelift | iso_off | 5 | 8.5 |
+| guelift_project | pattern_trip | 5 | 8.4 |
+| guelift | startup | 10 | 5.5 |
+| guelift_project | delay_trip | 5 | 2.0 |
+| guelift_project | collapse | 5 | 1.7 |
+| guelift_project | iso_current | 4 | 1.4 |
+| gl_lane | delay | 1 | 0.4 |
+| guelift | leak_macro | 2 | 0.4 |
+| guelift | leak_lane | 2 | 0.2 |
+| | Total | 698 | 635.6 |
