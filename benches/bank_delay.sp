@@ -6,7 +6,7 @@ Guelift bank delay with eight lanes switching together
 
 * solver
 * Keep the project's solver and truncation error, as the release bench does. trtol=1 read the falling delays 0.05
-* to 0.07 ns longer at fs_hot and doubled the run's time.
+* to 0.07 ns longer and doubled the run's time (six samples at fs_hot, VDDH 1.08 V, before the CI run of commit 8e487a7).
 
 * Power up, settle for 10 us and release, as the release bench does; the inputs then stay low for 1 us
 .param release_start=10u
@@ -21,9 +21,8 @@ VHB vddh_bench 0 pwl(0 0 40n {vdd})
 VL vddl 0 pwl(0 0 50n 0 150n {vddl})
 
 * Four 10 ns pulses on every input at once
-* The source drives each inv_4's input, so it is high while the inputs are low, and it rises with VDDL, as the
-* release bench's inputs do: held at 0.5 V while VDDL was still 0 V, it stopped a run at ss_cold with a timestep
-* too small in the power-up.
+* The source drives each inv_4's input, so it is high while the inputs are low, and it rises with VDDL, so that the
+* power-up is the release bench's.
 VSRC src 0 pwl(0 0 50n 0 150n {vddl} {pulses_start} {vddl} {pulses_start + 0.1n} 0
 + {pulses_start + 10n} 0 {pulses_start + 10.1n} {vddl} {pulses_start + 20n} {vddl} {pulses_start + 20.1n} 0
 + {pulses_start + 30n} 0 {pulses_start + 30.1n} {vddl} {pulses_start + 40n} {vddl} {pulses_start + 40.1n} 0

@@ -14,8 +14,8 @@ vlanes vlanes 0 {vdd}
 vramp ramp 0 pwl(0 0 5u 0 6.4u 0.28 18.4u 0.52 18.9u 0.62 33.9u 0.92 35.3u 1.2
 + 38.3u 1.2 39.7u 0.92 54.7u 0.62 55.2u 0.52 67.2u 0.28 68.6u 0 69u 0)
 * VDDL is a supply, so it carries 1 pF of the domain's capacitance behind the 1 kohm source, a 1 ns lag. With the
-* detector's gates alone on it, the pin was a 30 ps node, and runs at tt and sf_cold stopped there with a timestep
-* too small as VALID switched, in the CI runs of commits 6051b50 and 2c1c3d1.
+* detector's gates alone on it, the pin was a 30 ps node, and runs at tt and at sf_cold (the latter under a 200 ns
+* step cap since taken out) stopped there with a timestep too small, in the CI runs of commits 6051b50 and 2c1c3d1.
 rsource ramp vddl 1k
 cvddl_supply vddl 0 1p
 

@@ -170,8 +170,8 @@ that held, with the change made and the test or run that now covers it. No limit
      - XMnd ties foot to VDDH.
      - release (release_low, 12 samples); isolation_ramp_mismatch
    * - DR21
-     - VDDL 0.5 V, eight lanes rising together. Their followers' gate charge lifts VX 50 to 62 mV, so GP
-       returns late.
+     - VDDL 0.5 V, eight lanes rising together. Their followers' gate charge lifts VX 50 to 62 mV (commit
+       96d2445), so GP returns late.
      - Falling delay, lost pulse
      - 0.5 pF from VX to VSS.
      - bank_delay

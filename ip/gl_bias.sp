@@ -23,7 +23,7 @@ XMr2 VX VX VGP VDDH sg13_lv_pmos w=1u l=0.5u m=5 as=0.18p ad=0.18p ps=2.36u pd=2
 * VX takes the followers' gate charge as eight lanes rise together, and GP's return after the edge follows VX, so
 * VX carries ten times more. Its capacitor goes to VSS, so that at power-up its diode charges it from below at
 * once; from VDDH, five units would take tens of us to pull it down.
-XCx VX VSS cap_cmim w=18u l=18u     $ 0.5 pF holds VX within 12 mV of eight rising edges at fs_hot; 1 pF took start-up to 11.9 us at ss_cold
+XCx VX VSS cap_cmim w=18u l=18u     $ 0.5 pF holds VX within 12 mV of eight rising edges at fs_hot; 1 pF took start-up to 11.9 us at ss_cold (doc/notes/bank-switching.md)
 XCp PBL VDDH cap_cmim w=6u l=6u
 XCg VGP VDDH cap_cmim w=6u l=6u
 

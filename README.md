@@ -85,7 +85,7 @@ doc/notes/bench-run-time.md gives what each bench costs.
 
 Each lane couples IN through a cap_cmim into GA, the gate of the pull-down on the latch node N1, and through another into GP, the gate of the pull-up on N1. GA rests one diode drop above IN, set by a few nA from the bias through a diode-connected NMOS to IN, so it sits just under the NMOS threshold with the input low and above VDDL with the input high. GP rests just under the PMOS threshold, at the level of a replica in gl_bias, through a source of a few nA and a follower to IN, and a diode from the rest line catches GP when a 1.2 V edge throws it far down. The pull-up has a cascode whose gate is the detector's VCASP tap (10/49 of VDDH), because GP rises about 0.7 V above its rest after a rising edge at VDDL 1.2 V. N2 is a VDDH inverter of N1, and OUT is IN AND EN, taken from N1 through N2, a NAND2 with EN and an inverter. A limited keeper holds N1 high, and a slow static path enabled by one small VDDL inverter pulls N1 high for a steady low input. While EN is low, a footer cuts the pull-down, a small device ties the pull-down's foot to VDDH, and a VDDH device sets N1 high, so no lane node is driven from two sides, an isolated lane draws no current from VDDH (doc/notes/isolated-vddh-current.md), and N1 has no path to ground at the release but the pull-downs that the input drives (doc/notes/release-pulse.md). GA's offset is on while BOOST and VALID are high; above the BOOST trip, or while VDDL is not valid, its source is switched off and a transmission gate holds GA at IN, and a small pull-down driven by IN itself keeps the lane fast just above the trip. When the offset is switched on, the bias block pulls PRE low for a timed window, about 300 ns at ss_cold, in which a stronger copy of the offset source lifts GA. doc/notes/lane-rebuild.md gives the versions tried and where the time of an edge goes, and doc/notes/lane-offset-preset.md the offset's cut and preset.
 
-The detector compares VDDL with taps of an rhigh divider of 49 equal units from VDDH: VALID at 17/49 or 16/49 of VDDH, switched by VALID for hysteresis, and BOOST at 31/49 (0.633 VDDH) with a small steered-current hysteresis. The BOOST comparator reads its tap through an RC filter of about 1 us, and a bleed holds BOOST low while the bias is off. PBIAS and NBIAS bring out the reference's bias lines. gl_bias mirrors NBIAS into the lanes' source line PBL and into the replica that sets VGP and VX. Each line carries eleven (PBL) or five (VGP, VX) reference units, and its diodes are as many units wide, so the lines sit at the levels of one unit and settle under the lanes' gate capacitance in a few us (doc/notes/bias-startup.md). VX, the gate line of the lanes' followers, also has 0.5 pF to VSS, because the followers take their gate charge from it as the lanes rise, and GP's return after a rising edge follows VX; eight lanes rising together then move it by about 12 mV rather than 62 mV (doc/notes/bank-switching.md). It also times the lanes' GA preset window (PRE). gl_bank delays BOOST's rise, about 40 ns at ff_hot, on its way to the lanes and the bias block, so that the offset stays off when VDDL collapses (doc/notes/collapse-offset-glitch.md). VCASP (tap 10/49) is the lanes' cascode gate voltage, with about 1 pF split between VDDH and VSS in the tap's own ratio.
+The detector compares VDDL with taps of an rhigh divider of 49 equal units from VDDH: VALID at 17/49 or 16/49 of VDDH, switched by VALID for hysteresis, and BOOST at 31/49 (0.633 VDDH) with a small steered-current hysteresis. The BOOST comparator reads its tap through an RC filter of about 1 us, and a bleed holds BOOST low while the bias is off. PBIAS and NBIAS bring out the reference's bias lines. gl_bias mirrors NBIAS into the lanes' source line PBL and into the replica that sets VGP and VX. Each line carries eleven (PBL) or five (VGP, VX) reference units, and its diodes are as many units wide, so the lines sit at the levels of one unit and settle under the lanes' gate capacitance in a few us (doc/notes/bias-startup.md). VX, the gate line of the lanes' followers, also has 0.5 pF to VSS, because the followers take their gate charge from it as the lanes rise, and GP's return after a rising edge follows VX; eight lanes rising together then move it by about 12 mV rather than 62 mV (bank_delay at fs_hot, VDDH 1.08 V, extracted lanes: the CI run of commit 8e487a7, and commit 96d2445 before the capacitor; doc/notes/bank-switching.md). It also times the lanes' GA preset window (PRE). gl_bank delays BOOST's rise, about 40 ns at ff_hot, on its way to the lanes and the bias block, so that the offset stays off when VDDL collapses (doc/notes/collapse-offset-glitch.md). VCASP (tap 10/49) is the lanes' cascode gate voltage, with about 1 pF split between VDDH and VSS in the tap's own ratio.
 
 ## Sequencer
 

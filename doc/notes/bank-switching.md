@@ -30,7 +30,7 @@ At ss_cold the input is the slow part: the inv_4 takes 4.4 ns to bring IN from h
 
 ## Which line
 
-Each run below restarted sample 5 at fs_hot, VDDH 1.08 V, from the operating point with the supplies up, with an ideal 5 pF from one line to VDDH in a copy of the run's deck. These were explorations and no such capacitor is in the design.
+Each run below restarted sample 5 at fs_hot, VDDH 1.08 V, from the operating point with the supplies up, with an ideal 5 pF from one line to VDDH in a copy of the run's deck (lanes and detector extracted, as in the run). These were explorations and no such capacitor is in the design.
 
 | Extra capacitance | Worst falling delay | VX move | PBL move | VGP move |
 |---|---|---|---|---|
