@@ -35,7 +35,7 @@ VL vddl 0 pwl(0 0 {settle + 250n} 0 {settle + 350n} 1.2 {settle + 750n} 1.2 {set
 + {settle + 3620n} 0)
 
 * Hold ISO high through the fast rise and 300 ns after it, as the sequencer does after VALID, because
-* the lanes are only specified live while VDDL moves at 1 V/us or slower. ISO stays low through the collapse.
+* the architecture has VDDL move at 1 V/us or slower while the lanes are live. ISO stays low through the collapse.
 VISO iso_src 0 pwl(0 0 200n {vdd} {settle + 650n} {vdd} {settle + 650.1n} 0)
 XISO iso iso_src vddh_bench 0 sg13g2_buf_1
 

@@ -15,14 +15,16 @@ Guelift is an eight-lane up-level-shifter hard macro on IHP SG13G2. Each lane ca
 
 Every figure below holds for the input drive of the benches: each IN is driven by an sg13g2_inv_4 powered from VDDL, whose own input switches in 100 ps, with no wire added on IN. Each lane loads that inverter with 12.3 to 17.6 fF over every corner and sample (15.1 to 15.7 fF at tt), the delay bench's input_ff on the extracted lane in the CI run that Results names, most of it the two coupling capacitors. A weaker drive makes the falling delay miss 5 ns at sf_cold: with an sg13g2_inv_1 in place of the inv_4, the delay bench's inv_1 lane falls in over 5 ns in 10 of 12 samples at sf_cold, VDDH 1.08 V, and loses a pulse in three of them (4.15 ns in the best, same run), and an inv_1 ahead of the inv_4 slows the inv_4's edge in the same way, so drive the inv_4 from a sharp edge; wire on IN slows the edge further.
 
+Hold the inputs steady while VDDL falls through the BOOST trip (0.64 to 0.86 V over the corners), and until the lanes have their offset back. At ss_cold the detector raises BOOST several hundred nanoseconds after VDDL passes its trip, because the follower that carries VDDL into its BOOST comparator lags a falling VDDL and the comparator then switches slowly, and until then the lanes run below the trip without GA's offset. On the stress bench's 1 V/us sweep down at ss_cold, VDDH 1.08 V, VDDL passed 0.698 V, the trip that delay_trip finds there, at 10.79 us; the follower's output crossed the comparator's reference 200 ns later, the comparator switched 275 ns after that, and BOOST reached the lanes at 11.34 us, after the bench's 120 ns at VDDL 0.5 V, with VDDL falling through 0.28 V on its way to 0 V. Every lane missed all five 10 ns pulses of that 0.5 V step (`signoff sim signoff/guelift.toml stress --corner ss_cold --at vdd=1.08`, extracted lanes and detector, commit 07dedd5). After BOOST rises, the bias block lifts GA in its preset window, about 300 ns at ss_cold. No bench judges the outputs while VDDL moves.
+
 ## Results
 
 Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 8e487a7, on 2026-12-21, with an empty HOME and the locked limits beside it. It ran for 4992 s on 8 cores, printed 641 CPU-minutes (638.0 user, 3.1 system) and exited 2. The lane and the detector are drawn, and every bench simulates their extractions; the kit's standard cells in the benches are simulated from their SPICE netlists, and signoff's own table calls every figure "on the schematic". gl_detector and gl_lane ended SIGNOFF PASS and guelift SIGNOFF OPEN. guelift_project ended SIGNOFF FAIL, because two release runs stopped in the power-up and release_low had no figure from them; that row is now on the pending list with its cause, and every other failed row was on it.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typ | 10% of VDDH | 0.0051% | tt, VDDL 1.2 V | met |
-| function | 10% of VDDH | 0.0085% | ss_cold, VDDH 1.08 V, VDDL 1.2 V | met |
+| function_typ | 10% of VDDH | 0.0051% without mismatch (pattern); with mismatch at VDDL 0.5 V, 0.027% or less (bank_delay_levels) | tt, VDDL 1.2 V | met |
+| function | 10% of VDDH | 0.0085% without mismatch (pattern); with mismatch, 100% in bank_delay_levels, where one lane of samples 7 and 11 loses the first 10 ns pulse after a 1 us low hold | ss_cold, VDDH 1.08 V, VDDL 1.2 V without mismatch; ss_cold, VDDH 1.08 V, VDDL 0.5 V with mismatch | met without mismatch; missed with mismatch at ss_cold, VDDL 0.5 V |
 | stress_peak | 1.45 V | 1.491 V across a lane's XMe1: EN's rising edge at the isolation release couples into enb and lifts it 0.17 V above VDDH; 1.273 V or less at VDDH 1.08 V | tt, VDDH 1.32 V | missed |
 | stress_sustained | 1 ns | 67.2 ns, the detector's bin below VSS at the end of the VDDH ramp; 0 ns at VDDH 1.08 V | ss_cold, VDDH 1.32 V | missed |
 | delay_rise | 5 ns | 4.15 ns | ss_cold, VDDH 1.32 V, 12 samples at each VDDH end, inv_4 drive | met |

@@ -11,7 +11,7 @@ Three causes were found.
 
 - At VDDL 1.2 V the VDDL edges take about 100 ps, and they couple through the limiter gates into the latch nodes. XB rose to 1.43 V while X fell below 0 V for a fraction of a nanosecond.
 - At VDDH 1.32 V every device that spans both rails sits at exactly 1.32 V, so a stack node lifted a few millivolts above VDDH by its gate's edge, with nothing to discharge it, stays above 1.321 V for microseconds.
-- An earlier version of the bench raised VDDL to 1.2 V in 100 ns with the lanes live. That is outside the macro's operating assumption (1 V/us while the lanes are live), and gave 1.69 V on a boosted gate. The bench now holds ISO high through that rise, as the sequencer does.
+- An earlier version of the bench raised VDDL to 1.2 V in 100 ns with the lanes live. That is faster than the 1 V/us at which the architecture lets VDDL move while the lanes are live, and gave 1.69 V on a boosted gate. The lanes also need steady inputs while VDDL falls through the BOOST trip (README, Input drive). The bench now holds ISO high through that rise, as the sequencer does.
 
 The first two are open. A fix needs the rail-spanning stack nodes driven from the side that stays on, and either slower VDDL edges into the limiters or more capacitance on the latch nodes.
 

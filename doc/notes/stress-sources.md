@@ -55,7 +55,7 @@ Three attempts were dropped. A mirror lifted about 100 mV on a resistor foot kep
 ## Other findings
 
 - VALID falls 148 ns (tt) and 211 ns (ss_cold) after VDDL reaches 0 V in the collapse, and at 0.29 V (tt) and 0.24 V (ss_cold) on the 1 V/us sweep down, against a threshold of 0.43 V. The brown-out target of the architecture is 100 ns. In 892376e these were 125 and 207 ns, and 0.27 and 0.18 V.
-- BOOST rises 206 ns (tt) and 385 ns (ss_cold) after VDDL passes its trip on the 1 V/us sweep down; 346 ns at ss_cold in 892376e.
+- BOOST rises 206 ns (tt) and 385 ns (ss_cold) after VDDL passes its trip on the 1 V/us sweep down; 346 ns at ss_cold in 892376e. These runs came before gl_bank's BOOST delay stage; README, Input drive, gives the figure for the design as it is.
 - The bench's measure counts the bulk pairs (gate-bulk, drain-bulk, source-bulk), while the row's text names gate-source, gate-drain and drain-source only. The first peak failure was a drain-bulk pair, but hold was then 0.8 V above VDDH, so it was mended all the same.
 
 ## Side effects
