@@ -19,7 +19,7 @@ Hold the inputs steady while VDDL falls through the BOOST trip (0.64 to 0.86 V o
 
 ## Results
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 8e487a7, on 2026-12-21, with an empty HOME and the locked limits beside it. It ran for 4992 s on 8 cores, printed 641 CPU-minutes (638.0 user, 3.1 system) and exited 2. The lane and the detector are drawn, and every bench simulates their extractions; the kit's standard cells in the benches are simulated from their SPICE netlists, and signoff's own table calls every figure "on the schematic". gl_detector and gl_lane ended SIGNOFF PASS and guelift SIGNOFF OPEN. guelift_project ended SIGNOFF FAIL, because two release runs stopped in the power-up and release_low had no figure from them; that row is now on the pending list with its cause, and every other failed row was on it.
+Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 8e487a7, on 2026-12-21, with an empty HOME and the locked limits beside it. It ran for 4992 s on 8 cores, printed 641 CPU-minutes (638.0 user, 3.1 system) and exited 2. The lane and the detector are drawn, and every bench simulates their extractions; the kit's standard cells in the benches are simulated from their SPICE netlists, and signoff's own table calls every figure "on the schematic". gl_detector and gl_lane ended SIGNOFF PASS and guelift SIGNOFF OPEN. guelift_project ended SIGNOFF FAIL, because two release runs stopped in the power-up and release_low had no figure from them; that row is now on the pending list with its cause, and every other failed row was on it. A run of `.ci/run` on a clean clone of commit 92ec0de, on 2026-12-22, with the same circuits and benches, gave the same figures in 2405 s and 307.8 CPU-minutes (305.9 user, 1.9 system) and exited 0, with guelift_project SIGNOFF OPEN and release_low on the pending list.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|

@@ -345,3 +345,32 @@ The run took 4992 s and 641 CPU-minutes (638.0 user, 3.1 system) on 8 cores and 
 | guelift | leak_macro | 2 | 0.4 |
 | guelift | leak_lane | 2 | 0.2 |
 | | Total | 698 | 635.6 |
+
+## CI run of commit 92ec0de
+
+The run took 2405 s and 307.8 CPU-minutes (305.9 user, 1.9 system) on 8 cores and exited 0. Its decks, runs and figures are those of the run of 8e487a7, and every bench took about half the minutes that it took there; the difference was not traced. The minutes are measured as before, and the planted start-up fault's reruns are listed as startup_pull_on_nbias. A 2-core machine would take about 154 minutes, past CI's 120-minute limit.
+
+| Configuration | Bench | Runs | CPU-minutes |
+|---|---|---|---|
+| guelift_project | bank_delay | 120 | 55.1 |
+| guelift | wake | 20 | 47.6 |
+| guelift | delay | 122 | 43.6 |
+| guelift | detector | 160 | 33.1 |
+| guelift | iso_ramp | 20 | 23.1 |
+| guelift_project | iso_ramp | 20 | 22.8 |
+| guelift_project | release | 120 | 20.0 |
+| guelift | pattern | 22 | 16.5 |
+| guelift | stress | 10 | 16.1 |
+| guelift | duty | 5 | 6.9 |
+| guelift | iso_off | 5 | 4.5 |
+| gl_detector | detector | 40 | 4.4 |
+| guelift_project | pattern_trip | 5 | 4.4 |
+| guelift | startup | 10 | 3.0 |
+| guelift | startup_pull_on_nbias | 10 | 2.7 |
+| guelift_project | delay_trip | 5 | 1.1 |
+| guelift_project | collapse | 5 | 1.0 |
+| guelift_project | iso_current | 4 | 0.7 |
+| gl_lane | delay | 1 | 0.2 |
+| guelift | leak_macro | 2 | 0.2 |
+| guelift | leak_lane | 2 | 0.1 |
+| | Total | 708 | 307.1 |
