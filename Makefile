@@ -44,6 +44,11 @@ test-sequencer:
 	tests/sequencer/run.sh bench
 	tests/sequencer/run.sh reset
 
+# Take the sequencer through the OpenROAD flow
+.PHONY: seq-flow
+seq-flow:
+	flow/run.sh
+
 # Run the sign-off on every configuration
 signoff: build
 	@for config in $(CONFIGS); do \

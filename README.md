@@ -41,7 +41,10 @@ Every figure in this section comes from one run of `.ci/run` on a clean clone of
 | detector_startup | 10 us | 6.67 us, with VX's 0.5 pF | ss_cold, VDDL 1.2 V | met |
 | sequencer_bench | 0 failures | 0 | Icarus | met |
 | sequencer_reset | 0 unknown outputs | 0 | Icarus | met |
-| model_delay, sequencer_setup, sequencer_hold, sequencer_route | | | | not built yet |
+| sequencer_setup | 0 ns or more | 15.15 ns | slow corner, 5% derate, routed (seq_flow) | met |
+| sequencer_hold | 0 ns or more | 0.124 ns, between the synchroniser's flops | fast corner, 5% derate, routed (seq_flow) | met |
+| sequencer_route | 0 violations | 0 | routed (seq_flow) | met |
+| model_delay | | | | not built yet |
 
 The worst delays at VDDL 0.5 V, over 12 samples at each VDDH end, extracted lane, with each IN driven by an inv_4 whose input switches in 100 ps and no wire on IN:
 
@@ -70,7 +73,7 @@ The project's own rows, from the same run (signoff/guelift_project.toml):
 
 VALID rises at 0.369 to 0.468 V and falls at 0.323 to 0.432 V over every corner and sample, and BOOST switches between 0.64 and 0.86 V (0.633 of VDDH, less its hysteresis). The BOOST trip found by delay_trip is 0.698 V at ss_cold and 0.849 V at ff_hot.
 
-The lane's falling delay at ss_cold is out of reach on this lane: doc/notes/lane-rebuild.md gives six recorded attempts and where the time of the edge goes. Eight lanes pulsed together after a 1 us low hold (bank_delay) no longer slow each other through VX; at ss_cold their rows miss for the same cause, and at VDDH 1.08 V one lane in each of two samples loses the first pulse after the hold; at a tight tolerance, the lane of sample 7 loses it when pulsed alone too (doc/notes/bank-switching.md). The isolation ramp and the wake at the cold corners are open: doc/notes/isolation-ramp.md gives the attempts at the first, and the second waits on the detector, which raises VALID 260 to 300 ns after VDDL at the cold corners. The stress pairs are in doc/notes/stress-sources.md. No output leaves low when the isolation is released with every input low (release_low); doc/notes/release-pulse.md gives the pulse that the pull-down's foot tie on N1 caused and its fix, and isolation_ramp_mismatch misses at ss_cold for the cause of isolation_ramp. The lane is 69.2 by 19.8 um (1372.5 um2) and the detector 23,859 um2 (signoff's area figures). Both planted faults were caught: the missing gate contacts by LVS, and the start-up device wired to NBIAS by detector_startup.
+The lane's falling delay at ss_cold is out of reach on this lane: doc/notes/lane-rebuild.md gives six recorded attempts and where the time of the edge goes. Eight lanes pulsed together after a 1 us low hold (bank_delay) no longer slow each other through VX; at ss_cold their rows miss for the same cause, and at VDDH 1.08 V one lane in each of two samples loses the first pulse after the hold; at a tight tolerance, the lane of sample 7 loses it when pulsed alone too (doc/notes/bank-switching.md). The isolation ramp and the wake at the cold corners are open: doc/notes/isolation-ramp.md gives the attempts at the first, and the second waits on the detector, which raises VALID 260 to 300 ns after VDDL at the cold corners. The stress pairs are in doc/notes/stress-sources.md. No output leaves low when the isolation is released with every input low (release_low); doc/notes/release-pulse.md gives the pulse that the pull-down's foot tie on N1 caused and its fix, and isolation_ramp_mismatch misses at ss_cold for the cause of isolation_ramp. The lane is 69.2 by 19.8 um (1372.5 um2) and the detector 23,859 um2 (signoff's area figures). Both planted faults were caught: the missing gate contacts by LVS, and the start-up device wired to NBIAS by detector_startup. The sequencer rows come from `signoff sim signoff/guelift.toml seq_flow` on the working tree of commit cc5172b with the flow added, not from the CI run above (doc/notes/sequencer-flow.md); the planted logic fault, a wake count that ends one clock early, gave 69 failures in the sequencer bench.
 
 doc/notes/bench-run-time.md gives what each bench costs.
 
@@ -107,7 +110,7 @@ Hold sleep_req high until you want the domain back. A controller that drops slee
 
 ## Build and test
 
-You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45, Icarus Verilog, Verilator 5 with a C++ compiler (the bank benches run the sequencer as a Verilator library), Python 3.11 with NumPy and pytest, and the sign-off command `signoff`, which the project uses and does not contain. The test command is:
+You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45, Icarus Verilog, Verilator 5 with a C++ compiler (the bank benches run the sequencer as a Verilator library), Python 3.11 with NumPy and pytest, OpenROAD-flow-scripts in $FLOW_HOME (default /opt/orfs/flow) with Yosys and OpenROAD, and the sign-off command `signoff`, which the project uses and does not contain. The test command is:
 
 ```
 make ci
@@ -124,6 +127,7 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 | ip/ | the circuits, one block a file |
 | layout/ | the KLayout scripts that draw the detector and the lane, and the one that draws the pictures of drawn cells |
 | rtl/ | the sequencer and its d_cosim wrapper |
+| flow/ | the sequencer's OpenROAD flow configuration, its constraints, and the script that runs it and reads its slacks |
 | benches/ | the ngspice decks, and the generator of the pattern sources |
 | measure/ | the measurements that the benches' post commands run |
 | signoff/ | the configuration, the locked limits and the pending list |
