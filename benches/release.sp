@@ -5,8 +5,10 @@ Guelift release of isolation with every input low
 .include loads.inc
 
 * solver
-* Keep the default truncation error: trtol=1 doubled the power-up's time points and the run's time, and the
-* release's edges set fine steps either way.
+* Tighten the truncation error a little: at the default, two mismatch runs at ss_cold, VDDH 1.08 V, stopped with
+* "timestep too small" as the delayed BOOST snapped high in the power-up; trtol=5 costs about a tenth more time
+* there, where trtol=1 doubled the power-up's time points.
+.option trtol=5
 
 * The release comes after the power-up and 10 us of settling, as in the other bank benches
 .param release_start=10u
