@@ -4,8 +4,9 @@ Guelift lane delay
 .include ../ip/gl_bias.sp
 
 * solver choice
-* The default sparse solver, not KLU: under KLU the operating point failed in 6 of 24 mismatch runs at ss_cold
-* once the GP follower drained to VDDL, and every run found it without KLU in about the same time.
+* KLU took about two thirds of the default solver's time per run, and found the operating point in all 24 mismatch
+* runs at ss_cold with the extracted lane, where the lane of an earlier version failed it in 6.
+.option klu
 
 * solver
 * Tighten the truncation error, because a step across a lane edge stopped the run at ss_cold with "timestep too small".

@@ -47,6 +47,12 @@ ccasp_wire vcasp 0 20f
 * The default 10 fC lets the step control miss edges on fF nodes, and some runs then stopped with a timestep too small.
 .option chgtol=1e-15
 
+* solver choice
+* KLU took about half the default solver's time. Leave the step to the solver's default: KLU under a 200 ns cap
+* took two fifths of the time, but 2 of 160 mismatch runs stopped with a timestep too small at VALID's fall (sf_cold,
+* VDDH 1.08 V, samples 2 and 6), which KLU alone and the cap alone each passed.
+.option klu
+
 .csparam half={vdd/2}
 
 .control

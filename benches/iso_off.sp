@@ -9,10 +9,13 @@ Guelift isolation with VDDL off
 
 * solver
 * Tighten the truncation error, because a latch flipping within one long step stopped runs at tt
-* with "timestep too small", whatever the step cap. Keep the project's relative tolerance of 1e-4 and the
-* default sparse solver, as iso_ramp and wake do: under KLU, and without it at 1e-3, the sf_cold run stopped with
-* a timestep too small as VALID rose (CI run of commit fb19b85).
+* with "timestep too small", whatever the step cap. Keep the project's relative tolerance of 1e-4, as iso_ramp
+* and wake do: at 1e-3, with and without KLU, the sf_cold run stopped with a timestep too small as VALID rose (CI run
+* of commit fb19b85).
 .option trtol=1
+
+* solver choice
+.option klu
 
 .csparam stop_time={live_start + 2800n}
 

@@ -9,13 +9,15 @@ Guelift isolation through a VDDL ramp
 
 * solver
 * Tighten the truncation error, because a latch flipping within one long step stopped runs at tt
-* with "timestep too small", whatever the step cap. Keep the project's relative tolerance of 1e-4 and the
-* default sparse solver: with 1e-3 the 10 us ramp to 1.2 V stopped with a timestep too small as VALID rose,
-* at ss_cold under KLU and at sf_cold without it (CI run of commit 510b6ad), as the wake runs did.
+* with "timestep too small", whatever the step cap. Keep the project's relative tolerance of 1e-4: with 1e-3 the
+* 10 us ramp to 1.2 V stopped with a timestep too small as VALID rose, at ss_cold under KLU and at sf_cold without
+* it (CI run of commit 510b6ad), as the wake runs did.
 .option trtol=1
 
 * solver choice
-* Ask for the default sparse solver by name, because signoff/guelift_project.toml sets KLU for its own decks.
+* Ask for the default sparse solver by name, because signoff/guelift_project.toml sets KLU for its own decks. Under
+* KLU at 1e-4, one of eight mismatch runs with the 10 us ramp stopped with a timestep too small as VALID rose
+* (sf_cold, VDDL 1.2 V, sample 1).
 .option sparse
 
 .param ramp_time={ramp_ns}

@@ -9,10 +9,15 @@ Guelift wake-up
 
 * solver
 * Tighten the truncation error, because a latch flipping within one long step stopped runs at tt
-* with "timestep too small", whatever the step cap. Keep the project's relative tolerance of 1e-4 and the
-* default sparse solver: with 1e-3, with or without KLU, the 10 us ramps at ss_cold stopped with a timestep too
-* small as VALID rose, in four of six runs at ss_cold, sf_cold and tt.
+* with "timestep too small", whatever the step cap. Keep the project's relative tolerance of 1e-4: with 1e-3, with
+* or without KLU, the 10 us ramps at ss_cold stopped with a timestep too small as VALID rose, in four of six runs at
+* ss_cold, sf_cold and tt.
 .option trtol=1
+
+* solver choice
+* KLU at 1e-4 ran every case at ss_cold and sf_cold with the same figures as the default solver, in about four
+* fifths of its time.
+.option klu
 
 .param ramp_time={ramp_ns}
 .param ramp_start={live_start + 2300n}

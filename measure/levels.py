@@ -83,29 +83,35 @@ def live_phase(plot, before, opposite):
         raise MeasureError(f"the live phase left lanes {', '.join(map(str, wrong))} in the state of their final input, not the opposite one")
 
 
-def isolation(plot, start):
-    """Largest |v(out)| after the start, in % of the final VDDH, up to the fall of ISO for lanes whose input ends high."""
+def isolation(plot, start, end=None):
+    """Largest |v(out)| from the start to the end, in % of the final VDDH, up to the fall of ISO for lanes whose input
+    is high at the end. The end is the end of the run unless given, and the inputs' levels are read there."""
     time, vectors = plot.time, plot.named(BANK + ["iso"])
     vddh = vectors["vddh"][-1]
     if vddh < 0.1:
         raise MeasureError(f"VDDH ends at {vddh:.4f} V, so no percentage of it can be given")
     if start > time[-1]:
         raise MeasureError(f"the run ends at {time[-1] * 1e9:g} ns, before the start at {start * 1e9:g} ns")
+    if end is None:
+        end = time[-1]
+    elif not start < end <= time[-1]:
+        raise MeasureError(f"the window {start * 1e9:g} to {end * 1e9:g} ns is empty or outside the run, "
+                           f"which ends at {time[-1] * 1e9:g} ns")
 
-    # Find the release of isolation after the start
+    # Find the release of isolation in the window
     edges, rising = crossings(time, vectors["iso"], vectors["vddh"] / 2)
-    falls = edges[~rising & (edges > start)]
-    release = falls[0] if len(falls) else time[-1]
-    say(f"isolation is released at {release * 1e9:.3f} ns" if len(falls) else "isolation is not released after the start")
-    vddl_end = float(vectors["vddl"][-1])
+    falls = edges[~rising & (edges > start) & (edges <= end)]
+    release = falls[0] if len(falls) else end
+    say(f"isolation is released at {release * 1e9:.3f} ns" if len(falls) else "isolation is not released in the window")
+    vddl_end = float(np.interp(end, time, vectors["vddl"]))
     worst = None
 
     for lane in range(LANES):
         signal_out = vectors[f"out{lane}"]
 
         # Take the window from the start, to the release for a high input
-        input_high = vddl_end > VDDL_ON and vectors[f"in{lane}"][-1] > vddl_end / 2
-        stop = release if input_high else time[-1]
+        input_high = vddl_end > VDDL_ON and float(np.interp(end, time, vectors[f"in{lane}"])) > vddl_end / 2
+        stop = release if input_high else end
         keep = (time >= start) & (time <= stop)
         window, times = np.abs(signal_out[keep]), time[keep]
         at_start = abs(float(np.interp(start, time, signal_out)))
@@ -138,7 +144,8 @@ def run(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m measure.levels", description="Output levels of the Guelift bank.")
     parser.add_argument("mode", choices=["pattern", "isolation"])
     parser.add_argument("--start", type=number, default=0.0, help="time from which to measure, in seconds (default 0)")
-    parser.add_argument("--stop", type=number, help="end of the pattern window, in seconds (default the end of the run)")
+    parser.add_argument("--stop", type=number, help="end of the window, in seconds (default the end of the run)")
+    parser.add_argument("--figure", default="worst_pct", help="name of the printed figure (default worst_pct)")
     parser.add_argument("--live-before", type=number, help="report the outputs at the last rise of ISO before this time")
     parser.add_argument("--opposite", type=lanes, default=set(), help="lanes whose live phase must end opposite to their final input")
     options = parser.parse_args(arguments)
@@ -148,12 +155,12 @@ def run(arguments):
         live_phase(plot, options.live_before, options.opposite)
     elif options.opposite:
         raise MeasureError("--opposite needs --live-before")
+    if not options.figure.isidentifier():
+        raise MeasureError(f"not a figure name: {options.figure!r}")
     if options.mode == "pattern":
-        figure("worst_pct", pattern(plot, options.start, options.stop))
-    elif options.stop is not None:
-        raise MeasureError("--stop applies to the pattern measurement only")
+        figure(options.figure, pattern(plot, options.start, options.stop))
     else:
-        figure("worst_pct", isolation(plot, options.start))
+        figure(options.figure, isolation(plot, options.start, options.stop))
 
 
 if __name__ == "__main__":

@@ -263,3 +263,44 @@ def test_live_phase_samples_before_the_clamp(tmp_path):
     code, _, stdout, stderr = run_measure("levels", tmp_path, "isolation", "--start", "150n", "--live-before", "150n", "--opposite", "0-7")
     assert code == 0, stderr
     assert "live: lane 3 out3 at 1.2000 V (high), input low" in stdout
+
+
+def test_isolation_window_stop(tmp_path):
+    """An excursion after the stop is not seen; one before it is, and the figure takes the given name."""
+    outputs = {lane: np.zeros_like(TIME) for lane in range(8)}
+    outputs[1], outputs[6] = pulse(150e-9, 0.3), pulse(350e-9, 0.6)
+    write_raw(tmp_path / "waves.raw", TIME, bank(outputs))
+    code, figures, _, _ = run_measure("levels", tmp_path, "isolation", "--start", "50n")
+    assert figures["worst_pct"] == pytest.approx(50.0, abs=1e-6)
+    code, figures, stdout, _ = run_measure("levels", tmp_path, "isolation", "--start", "50n", "--stop", "300n",
+                                           "--figure", "release_pct")
+    assert code == 0
+    assert figures == {"release_pct": pytest.approx(25.0, abs=1e-6)}
+    assert "worst: lane 1," in stdout
+
+
+def test_isolation_window_stop_reads_the_inputs_there(tmp_path):
+    """Lane 2's input is high at the stop and low at the end, so its rise after the release is function there."""
+    vectors = released_bank(200, {2: (202, VDDH)})
+    vectors["in2"] = np.where(TIME < 350e-9, VDDL, 0.0)
+    write_raw(tmp_path / "waves.raw", TIME, vectors)
+    code, figures, _, _ = run_measure("levels", tmp_path, "isolation", "--start", "50n")
+    assert figures["worst_pct"] == pytest.approx(100.0, abs=1e-6)
+    code, figures, _, _ = run_measure("levels", tmp_path, "isolation", "--start", "50n", "--stop", "300n")
+    assert code == 0
+    assert figures["worst_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("window", [("300n", "200n"), ("50n", "500n")])
+def test_isolation_window_outside_the_run_fails(tmp_path, window):
+    write_raw(tmp_path / "waves.raw", TIME, bank())
+    code, figures, _, stderr = run_measure("levels", tmp_path, "isolation", "--start", window[0], "--stop", window[1])
+    assert code != 0 and not figures
+    assert "outside the run" in stderr
+
+
+def test_garbled_figure_name_fails(tmp_path):
+    write_raw(tmp_path / "waves.raw", TIME, bank())
+    code, figures, _, stderr = run_measure("levels", tmp_path, "isolation", "--figure", "release pct")
+    assert code != 0 and not figures
+    assert "not a figure name" in stderr

@@ -118,7 +118,7 @@ make ci
 
 It builds the sequencer for d_cosim, the bench patterns and the layouts of the detector and the lane (KLayout), runs the measurement tests and the sequencer's Icarus benches, then runs `signoff run` whole on each configuration in signoff/. `.ci/run` installs pytest and NumPy, runs `make ci` and prints signoff/pending. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-There are four configurations. signoff/guelift.toml includes the locked limits and holds their benches. signoff/gl_detector.toml judges the drawn detector alone: DRC, LVS and one extracted row. signoff/gl_lane.toml does the same for the drawn lane, whose one row is its falling delay at tt; its LVS compares against ip/gl_lane.sp. doc/notes/lane-layout.md gives the lane's drawing and its extracted figures. Both macro configurations carry the layout keys of the lane and the detector, so every bench simulates their extractions. signoff/guelift_project.toml holds the project's own rows, which the locked limits do not cover: the VDDL and VDDH current of isolated lanes (iso_current), the outputs' response to a VDDL collapse (collapse), the pattern and the delay just above the BOOST trip (pattern_trip, delay_trip), the release of the isolation with every input low, with mismatch (release), the 10 us ramps of iso_ramp with mismatch, and the delays and levels of eight lanes pulsed together after a 1 us low hold, with mismatch (bank_delay).
+There are four configurations. signoff/guelift.toml includes the locked limits and holds their benches. signoff/gl_detector.toml judges the drawn detector alone: DRC, LVS and one extracted row. signoff/gl_lane.toml does the same for the drawn lane, whose one row is its falling delay at tt; its LVS compares against ip/gl_lane.sp. doc/notes/lane-layout.md gives the lane's drawing and its extracted figures. Both macro configurations carry the layout keys of the lane and the detector, so every bench simulates their extractions. signoff/guelift_project.toml holds the project's own rows, which the locked limits do not cover: the VDDL and VDDH current of isolated lanes (iso_current), the outputs' response to a VDDL collapse (collapse), the pattern and the delay just above the BOOST trip (pattern_trip, delay_trip), the 10 us ramps of iso_ramp with mismatch, and, from one bench with mismatch (bank_delay), the release of the isolation with every input low and the delays and levels of eight lanes pulsed together after the following 1 us low hold.
 
 While you design, run one bench at one corner, for example `signoff sim signoff/guelift.toml delay --corner tt`.
 

@@ -10,7 +10,7 @@ The measurements need Python 3.11 and NumPy, and nothing else.
 |---|---|---|---|---|
 | pattern, pattern_trip | `python3 -m measure.levels pattern --start T` | `worst_pct` | % of VDDH | Largest distance of a settled output from the rail that its input asks for |
 | iso_off, iso_ramp | `python3 -m measure.levels isolation --start T --live-before T --opposite 0-7` | `worst_pct` | % of VDDH | Largest excursion of any output from 0 V while it must stay low |
-| release | `python3 -m measure.levels isolation --start T` | `worst_pct` | % of VDDH | Largest excursion of any output from 0 V as the isolation is released with every input low |
+| bank_delay | `python3 -m measure.levels isolation --start T --stop T2 --figure release_pct` | `release_pct` | % of VDDH | Largest excursion of any output from 0 V as the isolation is released with every input low, up to the pulses |
 | stress | `python3 -m measure.stress --follow T1 T2` | `peak_v` | V | Highest voltage across any two terminals of any MOS device |
 | stress | `python3 -m measure.stress --follow T1 T2` | `over_1v32_ns` | ns | Longest continuous time that one terminal pair of one device stays above 1.321 V |
 | stress | `python3 -m measure.stress --follow T1 T2` | `follow_pct` | % of VDDH | The pattern figure of the outputs from T1 to T2, the pulses at VDDL 0.5 V after the sweep down |
@@ -57,7 +57,7 @@ An input is high while it is above half of the instantaneous VDDL, and an output
 
 For each lane, the pattern measurement finds the input edges after `--start`. It samples the output at the last time point before each next input edge and at the end of the run, where the output must have settled to the rail that the input asks for (VDDH for a high input, 0 V for a low one). The error of a sample is its distance from that rail as a percentage of VDDH at that instant, and `worst_pct` is the largest error over every lane and sample. A lane with fewer than three input edges after `--start` cannot be measured.
 
-The isolation measurement takes the largest |v(out)| over every output from `--start`, as a percentage of the final value of VDDH. A lane whose input is low at the end of the run is measured to the end, so a latch that comes out of isolation in the wrong state is caught. A lane whose input is high at the end is measured only until ISO first falls through VDDH/2 after `--start`, because from then on its output rightly rises.
+The isolation measurement takes the largest |v(out)| over every output from `--start`, as a percentage of the final value of VDDH. A lane whose input is low at the end of the window is measured to the end, so a latch that comes out of isolation in the wrong state is caught. A lane whose input is high at the end is measured only until ISO first falls through VDDH/2 after `--start`, because from then on its output rightly rises. The window ends at the end of the run, or at `--stop`, where the inputs' levels are then read; `--figure` gives the printed figure another name, so that one bench can print two level figures.
 
 With `--stop`, the pattern measurement ends its window there, takes its last sample at that time, and ignores later edges. The stress bench uses it for the pulses that follow the sweep down to 0.5 V.
 
@@ -118,7 +118,7 @@ Some measurement options depend on when a bench does what, so if you move a step
 | stress | sweep up at 1 V/us, all lanes switching around the BOOST trip, pulses at 1.2 V | 1000 to 2300 ns | |
 | stress | sweep down to 0.5 V, then 10 ns pulses | 2300 to 3000 ns, 3000 to 3100 ns | `--follow 2995n 3115n` |
 | collapse | VDDL from 1.2 V to 0 | 300 to 310 ns | `--live-at 295n` |
-| release, bank_delay | isolation released, every input low | 10 us | `--start 9900n` (release) |
+| bank_delay | isolation released, every input low | 10 us | `--start 9900n --stop 10990n` (release_pct) |
 | bank_delay | four 10 ns pulses on every input, after a 1 us low hold | 11 us to 11.08 us | `--start 10990n` |
 
 pattern_trip runs two transients in one deck. The first ramps VDDL from 0.55 VDDH to 0.72 VDDH at 0.05 V/us with the lanes isolated and finds `trip_v` where BOOST falls through VDDH/2. The second runs the pattern at `trip_v` plus 20 mV, and only that run is written to `waves.raw`.
