@@ -34,6 +34,22 @@ patterns: benches/patterns.inc
 benches/patterns.inc: benches/make_patterns.py
 	$(PYTHON) benches/make_patterns.py > $@
 
+# Fit the bank model at every corner
+# Each corner's laws land in build/model/CORNER/gl_bank_model_fit.svh, for simulations that compile
+# model/gl_bank_model.sv with -I build/model/CORNER.
+MODEL_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+
+.PHONY: model
+model: layout
+	@for corner in $(MODEL_CORNERS); do \
+		echo "signoff sim signoff/guelift.toml model --corner $$corner"; \
+		rm -rf build/model/$$corner; \
+		$(SIGNOFF) sim signoff/guelift.toml model --corner $$corner --out build/model/$$corner || exit 1; \
+		fits=$$(find build/model/$$corner/spec -name gl_bank_model_fit.svh); \
+		[ $$(echo "$$fits" | wc -w) -eq 1 ] || { echo "model: expected one fit at $$corner, found: $$fits" >&2; exit 1; }; \
+		cp $$fits build/model/$$corner/; \
+	done
+
 # Run the project's own tests
 test: test-measure test-sequencer
 

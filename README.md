@@ -44,7 +44,7 @@ Every figure in this section comes from one run of `.ci/run` on a clean clone of
 | sequencer_setup | 0 ns or more | 15.15 ns | slow corner, 5% derate, routed (seq_flow) | met |
 | sequencer_hold | 0 ns or more | 0.124 ns, between the synchroniser's flops | fast corner, 5% derate, routed (seq_flow) | met |
 | sequencer_route | 0 violations | 0 | routed (seq_flow) | met |
-| model_delay | | | | not built yet |
+| model_delay | within 15% | +2.50% (model 1.091 ns against the lane's 1.078 ns, rising); +0.64% or less elsewhere | ss_cold, VDDL 0.6 V (model bench) | met |
 
 The worst delays at VDDL 0.5 V, over 12 samples at each VDDH end, extracted lane, with each IN driven by an inv_4 whose input switches in 100 ps and no wire on IN:
 
@@ -73,7 +73,7 @@ The project's own rows, from the same run (signoff/guelift_project.toml):
 
 VALID rises at 0.369 to 0.468 V and falls at 0.323 to 0.432 V over every corner and sample, and BOOST switches between 0.64 and 0.86 V (0.633 of VDDH, less its hysteresis). The BOOST trip found by delay_trip is 0.698 V at ss_cold and 0.849 V at ff_hot.
 
-The lane's falling delay at ss_cold is out of reach on this lane: doc/notes/lane-rebuild.md gives six recorded attempts and where the time of the edge goes. Eight lanes pulsed together after a 1 us low hold (bank_delay) no longer slow each other through VX; at ss_cold their rows miss for the same cause, and at VDDH 1.08 V one lane in each of two samples loses the first pulse after the hold; at a tight tolerance, the lane of sample 7 loses it when pulsed alone too (doc/notes/bank-switching.md). The isolation ramp and the wake at the cold corners are open: doc/notes/isolation-ramp.md gives the attempts at the first, and the second waits on the detector, which raises VALID 260 to 300 ns after VDDL at the cold corners. The stress pairs are in doc/notes/stress-sources.md. No output leaves low when the isolation is released with every input low (release_low); doc/notes/release-pulse.md gives the pulse that the pull-down's foot tie on N1 caused and its fix, and isolation_ramp_mismatch misses at ss_cold for the cause of isolation_ramp. The lane is 69.2 by 19.8 um (1372.5 um2) and the detector 23,859 um2 (signoff's area figures). Both planted faults were caught: the missing gate contacts by LVS, and the start-up device wired to NBIAS by detector_startup. The sequencer rows come from `signoff sim signoff/guelift.toml seq_flow` on the working tree of commit cc5172b with the flow added, not from the CI run above (doc/notes/sequencer-flow.md); the planted logic fault, a wake count that ends one clock early, gave 69 failures in the sequencer bench.
+The lane's falling delay at ss_cold is out of reach on this lane: doc/notes/lane-rebuild.md gives six recorded attempts and where the time of the edge goes. Eight lanes pulsed together after a 1 us low hold (bank_delay) no longer slow each other through VX; at ss_cold their rows miss for the same cause, and at VDDH 1.08 V one lane in each of two samples loses the first pulse after the hold; at a tight tolerance, the lane of sample 7 loses it when pulsed alone too (doc/notes/bank-switching.md). The isolation ramp and the wake at the cold corners are open: doc/notes/isolation-ramp.md gives the attempts at the first, and the second waits on the detector, which raises VALID 260 to 300 ns after VDDL at the cold corners. The stress pairs are in doc/notes/stress-sources.md. No output leaves low when the isolation is released with every input low (release_low); doc/notes/release-pulse.md gives the pulse that the pull-down's foot tie on N1 caused and its fix, and isolation_ramp_mismatch misses at ss_cold for the cause of isolation_ramp. The lane is 69.2 by 19.8 um (1372.5 um2) and the detector 23,859 um2 (signoff's area figures). Both planted faults were caught: the missing gate contacts by LVS, and the start-up device wired to NBIAS by detector_startup. The sequencer rows come from `signoff sim signoff/guelift.toml seq_flow` on the working tree of commit cc5172b with the flow added, not from the CI run above (doc/notes/sequencer-flow.md); the planted logic fault, a wake count that ends one clock early, gave 69 failures in the sequencer bench. The model_delay figures come from `signoff sim signoff/guelift.toml model --corner CORNER` on the working tree of commit cc5172b with the model added, extracted lane and detector (doc/notes/model.md); the planted model fault, the BOOST comparator's mirror diode drawn a tenth as wide, moved model_delay to -87% at ss_cold and -72% at sf_cold in the same bench, because the detector then holds BOOST low at VDDL 0.6 V.
 
 doc/notes/bench-run-time.md gives what each bench costs.
 
@@ -87,6 +87,7 @@ doc/notes/bench-run-time.md gives what each bench costs.
 | gl_bank | ip/gl_bank.sp | IN0..IN7 ISO OUT0..OUT7 VALID VDDL VDDH VSS | top: eight lanes, the detector, the bias and the EN gate |
 | gl_sequencer | rtl/gl_sequencer.sv | clk rst_n sleep_req valid iso sleep_ack ready | VDDH logic |
 | gl_sequencer_cosim | ip/gl_sequencer_cosim.sp | CLK RST_N SLEEP_REQ VALID ISO SLEEP_ACK READY VDDH VSS | the sequencer inside ngspice through d_cosim |
+| gl_bank_model | model/gl_bank_model.sv | real vddl, real vddh, in[7:0], iso, out[7:0], valid | real-number model of gl_bank for chip simulations (doc/notes/model.md) |
 
 Each lane couples IN through a cap_cmim into GA, the gate of the pull-down on the latch node N1, and through another into GP, the gate of the pull-up on N1. GA rests one diode drop above IN, set by a few nA from the bias through a diode-connected NMOS to IN, so it sits just under the NMOS threshold with the input low and above VDDL with the input high. GP rests just under the PMOS threshold, at the level of a replica in gl_bias, through a source of a few nA and a follower to IN, and a diode from the rest line catches GP when a 1.2 V edge throws it far down. The pull-up has a cascode whose gate is the detector's VCASP tap (10/49 of VDDH), because GP rises about 0.7 V above its rest after a rising edge at VDDL 1.2 V. N2 is a VDDH inverter of N1, and OUT is IN AND EN, taken from N1 through N2, a NAND2 with EN and an inverter. A limited keeper holds N1 high, and a slow static path enabled by one small VDDL inverter pulls N1 high for a steady low input. While EN is low, a footer cuts the pull-down, a small device ties the pull-down's foot to VDDH, and a VDDH device sets N1 high, so no lane node is driven from two sides, an isolated lane draws no current from VDDH (doc/notes/isolated-vddh-current.md), and N1 has no path to ground at the release but the pull-downs that the input drives (doc/notes/release-pulse.md). GA's offset is on while BOOST and VALID are high; above the BOOST trip, or while VDDL is not valid, its source is switched off and a transmission gate holds GA at IN, and a small pull-down driven by IN itself keeps the lane fast just above the trip. When the offset is switched on, the bias block pulls PRE low for a timed window, about 300 ns at ss_cold, in which a stronger copy of the offset source lifts GA. doc/notes/lane-rebuild.md gives the versions tried and where the time of an edge goes, and doc/notes/lane-offset-preset.md the offset's cut and preset.
 
@@ -127,6 +128,7 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 | ip/ | the circuits, one block a file |
 | layout/ | the KLayout scripts that draw the detector and the lane, and the one that draws the pictures of drawn cells |
 | rtl/ | the sequencer and its d_cosim wrapper |
+| model/ | the real-number SystemVerilog model of the bank, and the bench that fits it to the extracted lane at each corner |
 | flow/ | the sequencer's OpenROAD flow configuration, its constraints, and the script that runs it and reads its slacks |
 | benches/ | the ngspice decks, and the generator of the pattern sources |
 | measure/ | the measurements that the benches' post commands run |
