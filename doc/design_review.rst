@@ -126,8 +126,11 @@ that held, with the change made and the test or run that now covers it. No limit
    * - DR14
      - rst_n releases straight into the sequencer's flip-flops.
      - Logic
-     - Not repaired yet: the reset synchroniser comes with the sequencer's flow.
-     - seq_reset, extended with the synchroniser (open)
+     - A two-flop reset synchroniser: rst_n resets every flip-flop at once, and its release reaches them on
+       the second clock; iso is high through reset and those two clocks.
+     - seq_bench times the release of reset while active and 1 ns and 19 ns before an edge (iso falls
+       after 2 + 10 clocks, against a reference with its own synchroniser); seq_reset for unknown outputs;
+       seq_flow times the synchroniser's recovery checks
    * - DR15
      - ss_cold, falling edge. With both boosted devices on N1, a buffer taken from N2 waits for a slow
        static pull-down behind a VDDL inverter.

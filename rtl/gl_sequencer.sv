@@ -17,14 +17,28 @@ module gl_sequencer #(
     localparam int COUNT_BITS = (WAKE_CYCLES > 1) ? $clog2(WAKE_CYCLES) : 1;
     localparam logic [COUNT_BITS-1:0] LAST_COUNT = COUNT_BITS'(WAKE_CYCLES - 1);
 
+    logic                  reset_meta;
+    logic                  reset_n;
     logic                  valid_meta;
     logic                  valid_sync;
     logic [COUNT_BITS-1:0] count;
     logic                  hold;
 
-    // Synchronise valid
+    // Synchronise the release of reset
+    // rst_n resets at once and is released on the clock, so no flip-flop leaves reset in the middle of an edge.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            reset_meta <= 1'b0;
+            reset_n    <= 1'b0;
+        end else begin
+            reset_meta <= 1'b1;
+            reset_n    <= reset_meta;
+        end
+    end
+
+    // Synchronise valid
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             valid_meta <= 1'b0;
             valid_sync <= 1'b0;
         end else begin
@@ -37,8 +51,8 @@ module gl_sequencer #(
     assign hold = sleep_req || !valid_sync;
 
     // Count the wake cycles, then release isolation
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             count <= '0;
             iso   <= 1'b1;
             ready <= 1'b0;
@@ -57,8 +71,8 @@ module gl_sequencer #(
     end
 
     // Acknowledge sleep one cycle after isolation
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             sleep_ack <= 1'b0;
         end else begin
             sleep_ack <= sleep_req && iso;

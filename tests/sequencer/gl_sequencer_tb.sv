@@ -6,6 +6,7 @@ module gl_sequencer_tb;
 
     localparam int WAKE_CYCLES = 8;
     localparam int WAKE_EDGES = WAKE_CYCLES + 2;
+    localparam int RESET_EDGES = 2;
     localparam int LOSS_EDGES = 3;
     localparam int RANDOM_CYCLES = 4000;
     localparam int EDGE_LIMIT = 64;
@@ -46,7 +47,9 @@ module gl_sequencer_tb;
     always #10 clk = ~clk;
 
     // Reference model
-    // It counts the run of edges on which the request was low and the twice-sampled valid was high.
+    // It counts the run of edges on which the request was low and the twice-sampled valid was high, and leaves
+    // reset two edges after rst_n is released.
+    logic [1:0] reference_reset;
     logic [1:0] reference_valid;
     int         reference_run;
     logic       reference_iso;
@@ -54,7 +57,14 @@ module gl_sequencer_tb;
     logic       reference_ready;
 
     always @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n)
+            reference_reset <= 2'b00;
+        else
+            reference_reset <= {reference_reset[0], 1'b1};
+    end
+
+    always @(posedge clk or negedge reference_reset[1]) begin
+        if (!reference_reset[1]) begin
             reference_valid <= 2'b00;
             reference_run   <= 0;
             reference_iso   <= 1'b1;
@@ -314,7 +324,18 @@ module gl_sequencer_tb;
         end
         mid_cycle();
         rst_n = 1'b1;
-        expect_edges("reset while active, released", ISO, 1'b0, WAKE_EDGES);
+        expect_edges("reset while active, released", ISO, 1'b0, RESET_EDGES + WAKE_EDGES);
+
+        // Release reset just before and just after an edge
+        for (int lead = 1; lead <= 19; lead += 18) begin
+            $display("reset released %0d ns before an edge, valid high", lead);
+            mid_cycle();
+            rst_n = 1'b0;
+            @(posedge clk);
+            #(20 - lead);
+            rst_n = 1'b1;
+            expect_edges("reset released near an edge", ISO, 1'b0, RESET_EDGES + WAKE_EDGES);
+        end
 
         // Random sequences against the reference
         $display("random sequences, %0d clocks", RANDOM_CYCLES);

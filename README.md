@@ -41,8 +41,8 @@ Every figure in this section comes from one run of `.ci/run` on a clean clone of
 | detector_startup | 10 us | 6.67 us, with VX's 0.5 pF | ss_cold, VDDL 1.2 V | met |
 | sequencer_bench | 0 failures | 0 | Icarus | met |
 | sequencer_reset | 0 unknown outputs | 0 | Icarus | met |
-| sequencer_setup | 0 ns or more | 15.15 ns | slow corner, 5% derate, routed (seq_flow) | met |
-| sequencer_hold | 0 ns or more | 0.124 ns, between the synchroniser's flops | fast corner, 5% derate, routed (seq_flow) | met |
+| sequencer_setup | 0 ns or more | 15.14 ns | slow corner, 5% derate, routed (seq_flow) | met |
+| sequencer_hold | 0 ns or more | 0.118 ns, between the valid synchroniser's flops | fast corner, 5% derate, routed (seq_flow) | met |
 | sequencer_route | 0 violations | 0 | routed (seq_flow) | met |
 | model_delay | within 15% | +2.50% (model 1.091 ns against the lane's 1.078 ns, rising); +0.64% or less elsewhere | ss_cold, VDDL 0.6 V (model bench) | met |
 
@@ -95,12 +95,12 @@ The detector compares VDDL with taps of an rhigh divider of 49 equal units from 
 
 ## Sequencer
 
-The sequencer runs from a 50 MHz clock in VDDH. Reset puts it in the isolated state. VALID passes a two-flop synchroniser, and after eight clocks of valid with no sleep request, iso falls and ready rises.
+The sequencer runs from a 50 MHz clock in VDDH. Reset puts it in the isolated state at once, and its release reaches the other flip-flops through a two-flop synchroniser, two clocks later. VALID passes a two-flop synchroniser, and after eight clocks of valid with no sleep request, iso falls and ready rises.
 
 | Port | Direction | Meaning |
 |---|---|---|
 | clk | in | 50 MHz bench clock |
-| rst_n | in | asynchronous reset, low active |
+| rst_n | in | reset, low active; asserted at once, released on the second clock after rst_n rises |
 | sleep_req | in | a level, synchronous to clk, held high from the sleep request until the domain is wanted back |
 | valid | in | the detector's VALID, asynchronous |
 | iso | out | isolation, high at reset, raised on the clock after sleep_req or the loss of valid |
@@ -121,7 +121,7 @@ It builds the sequencer for d_cosim, the bench patterns and the layouts of the d
 
 There are four configurations. signoff/guelift.toml includes the locked limits and holds their benches. signoff/gl_detector.toml judges the drawn detector alone: DRC, LVS and one extracted row. signoff/gl_lane.toml does the same for the drawn lane, whose one row is its falling delay at tt; its LVS compares against ip/gl_lane.sp. doc/notes/lane-layout.md gives the lane's drawing and its extracted figures. Both macro configurations carry the layout keys of the lane and the detector, so every bench simulates their extractions. signoff/guelift_project.toml holds the project's own rows, which the locked limits do not cover: the VDDL and VDDH current of isolated lanes (iso_current), the outputs' response to a VDDL collapse (collapse), the pattern and the delay just above the BOOST trip (pattern_trip, delay_trip), the 10 us ramps of iso_ramp with mismatch, and, from one bench with mismatch (bank_delay), the release of the isolation with every input low and the delays and levels of eight lanes pulsed together after the following 1 us low hold.
 
-While you design, run one bench at one corner, for example `signoff sim signoff/guelift.toml delay --corner tt`.
+While you design, run one bench at one corner, for example `signoff sim signoff/guelift.toml delay --corner tt`. `make model` fits the bank model at every corner and leaves each corner's laws in build/model/CORNER/ (doc/notes/model.md), and `make seq-flow` takes the sequencer through the OpenROAD flow alone (doc/notes/sequencer-flow.md). The datasheet is doc/datasheet.md.
 
 | Folder | Contents |
 |---|---|

@@ -35,6 +35,8 @@ Each corner's session loads 6_final.odb, 6_final.sdc (the flow's copy of flow/gl
 | slow (1.08 V, 125 C) | 15.153 ns | 0.293 ns |
 | fast (1.32 V, -40 C) | 15.642 ns | 0.124 ns |
 
+With the reset synchroniser added (two flops that rst_n resets at once and the clock releases), `signoff sim signoff/guelift.toml seq_flow` on the working tree of commit 875fc35 gave a setup slack of 15.139 ns at the slow corner and 15.636 ns at the fast one, and a hold slack of 0.280 ns at the slow corner and 0.118 ns at the fast one, with no routing or antenna violation. The block then has 37 cells, 10 of them flops, in 725.8 um2, and still no hold buffer; the worst hold path is still in the valid synchroniser.
+
 The worst setup path is iso's flop to the iso port, against the 4 ns output budget; the worst hold path at both corners runs from the synchroniser's first flop into its second. The router ended with no DRC error (10 after its first iteration) and no antenna violation. The flow's own figures for the same run, which time both corners in one session, agree: 15.153 ns setup and 0.123 ns hold in 6_report.json. The block has 34 cells, 8 of them flops, and no hold buffer.
 
 No design failure was met in bringing the flow up.
