@@ -19,7 +19,7 @@ Hold the inputs steady while VDDL falls through the BOOST trip (0.64 to 0.86 V o
 
 ## Results
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 8e487a7, on 2026-12-21, with an empty HOME and the locked limits beside it. It ran for 4992 s on 8 cores, printed 641 CPU-minutes (638.0 user, 3.1 system) and exited 2. The lane and the detector are drawn, and every bench simulates their extractions; the kit's standard cells in the benches are simulated from their SPICE netlists, and signoff's own table calls every figure "on the schematic". gl_detector and gl_lane ended SIGNOFF PASS and guelift SIGNOFF OPEN. guelift_project ended SIGNOFF FAIL, because two release runs stopped in the power-up and release_low had no figure from them; that row is now on the pending list with its cause, and every other failed row was on it. A run of `.ci/run` on a clean clone of commit 92ec0de, on 2026-12-22, with the same circuits and benches, gave the same figures in 2405 s and 307.8 CPU-minutes (305.9 user, 1.9 system) and exited 0, with guelift_project SIGNOFF OPEN and release_low on the pending list.
+Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 8e487a7, on 2026-12-21, with an empty HOME and the locked limits beside it. It ran for 4992 s on 8 cores, printed 641 CPU-minutes (638.0 user, 3.1 system) and exited 2. The lane and the detector are drawn, and every bench simulates their extractions; the kit's standard cells in the benches are simulated from their SPICE netlists, and signoff's own table calls every figure "on the schematic". gl_detector and gl_lane ended SIGNOFF PASS and guelift SIGNOFF OPEN. guelift_project ended SIGNOFF FAIL, because two release runs stopped in the power-up and release_low had no figure from them; that row is now on the pending list with its cause, and every other failed row was on it. A run of `.ci/run` on a clean clone of commit 92ec0de, on 2026-12-22, with the same circuits and benches, gave the same figures in 2405 s and 307.8 CPU-minutes (305.9 user, 1.9 system) and exited 0, with guelift_project SIGNOFF OPEN and release_low on the pending list. A run of `.ci/run` on a clean clone of commit 875fc35, on 2026-12-22, with the same circuits, the model and the sequencer's flow added, release_low read from the bank_delay bench and five benches under KLU, exited 0 after 3717 s and 459.1 CPU-minutes on a slower machine: gl_detector and gl_lane ended SIGNOFF PASS, guelift and guelift_project SIGNOFF OPEN, the planted faults were all caught, release_low had a figure from all 120 runs, and every other figure below was the same.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -44,7 +44,7 @@ Every figure in this section comes from one run of `.ci/run` on a clean clone of
 | sequencer_setup | 0 ns or more | 15.14 ns | slow corner, 5% derate, routed (seq_flow) | met |
 | sequencer_hold | 0 ns or more | 0.118 ns, between the valid synchroniser's flops | fast corner, 5% derate, routed (seq_flow) | met |
 | sequencer_route | 0 violations | 0 | routed (seq_flow) | met |
-| model_delay | within 15% | +2.50% (model 1.091 ns against the lane's 1.078 ns, rising); +0.64% or less elsewhere | ss_cold, VDDL 0.6 V (model bench) | met |
+| model_delay | within 15% | +2.50%; -0.32 to +0.64% at the other corners (run of 875fc35) | ss_cold, VDDL 0.6 V (model bench) | met |
 
 The worst delays at VDDL 0.5 V, over 12 samples at each VDDH end, extracted lane, with each IN driven by an inv_4 whose input switches in 100 ps and no wire on IN:
 
@@ -65,7 +65,7 @@ The project's own rows, from the same run (signoff/guelift_project.toml):
 | collapse_response | 100 ns | 2.61 ns | ss_cold | met |
 | function_boost_trip | 10% of VDDH | 0.0034% | fs_hot | met |
 | delay_boost_trip_rise, delay_boost_trip_fall | 5 ns | 1.87 ns, 0.61 ns | ss_cold | met |
-| release_low | 10% of VDDH | 0.0060% in 118 runs; two runs at ss_cold, VDDH 1.08 V, stopped in the power-up | ff_hot, VDDH 1.32 V, 12 samples at each VDDH end | no figure from two runs |
+| release_low | 10% of VDDH | 0.0060%, read from the bank_delay runs (run of 875fc35) | ff_hot, VDDH 1.32 V, 12 samples at each VDDH end | met |
 | isolation_ramp_mismatch | 10% of VDDH | 100.9%; 0.006% or less in the runs at the other corners and with the ramp to 1.2 V | ss_cold, 10 us ramp to 0.5 V, 2 samples | missed |
 | bank_delay_rise | 5 ns | 4.71 ns at ss_cold; 2.72 ns or less elsewhere; 23.3 ns in the two samples that lose a pulse | ss_cold, VDDH 1.32 V, 12 samples at each VDDH end, inv_4 drive | missed at ss_cold, VDDH 1.08 V |
 | bank_delay_fall | 5 ns | 6.04 ns at ss_cold, VDDH 1.08 V, 5.58 ns at 1.32 V; 4.31 ns or less elsewhere; 25.5 ns where a pulse is lost | ss_cold | missed at ss_cold (out of reach) |
@@ -73,9 +73,9 @@ The project's own rows, from the same run (signoff/guelift_project.toml):
 
 VALID rises at 0.369 to 0.468 V and falls at 0.323 to 0.432 V over every corner and sample, and BOOST switches between 0.64 and 0.86 V (0.633 of VDDH, less its hysteresis). The BOOST trip found by delay_trip is 0.698 V at ss_cold and 0.849 V at ff_hot.
 
-The lane's falling delay at ss_cold is out of reach on this lane: doc/notes/lane-rebuild.md gives six recorded attempts and where the time of the edge goes. Eight lanes pulsed together after a 1 us low hold (bank_delay) no longer slow each other through VX; at ss_cold their rows miss for the same cause, and at VDDH 1.08 V one lane in each of two samples loses the first pulse after the hold; at a tight tolerance, the lane of sample 7 loses it when pulsed alone too (doc/notes/bank-switching.md). The isolation ramp and the wake at the cold corners are open: doc/notes/isolation-ramp.md gives the attempts at the first, and the second waits on the detector, which raises VALID 260 to 300 ns after VDDL at the cold corners. The stress pairs are in doc/notes/stress-sources.md. No output leaves low when the isolation is released with every input low (release_low); doc/notes/release-pulse.md gives the pulse that the pull-down's foot tie on N1 caused and its fix, and isolation_ramp_mismatch misses at ss_cold for the cause of isolation_ramp. The lane is 69.2 by 19.8 um (1372.5 um2) and the detector 23,859 um2 (signoff's area figures). Both planted faults were caught: the missing gate contacts by LVS, and the start-up device wired to NBIAS by detector_startup. The sequencer rows come from `signoff sim signoff/guelift.toml seq_flow` on the working tree of commit cc5172b with the flow added, not from the CI run above (doc/notes/sequencer-flow.md); the planted logic fault, a wake count that ends one clock early, gave 69 failures in the sequencer bench. The model_delay figures come from `signoff sim signoff/guelift.toml model --corner CORNER` on the working tree of commit cc5172b with the model added, extracted lane and detector (doc/notes/model.md); the planted model fault, the BOOST comparator's mirror diode drawn a tenth as wide, moved model_delay to -87% at ss_cold and -72% at sf_cold in the same bench, because the detector then holds BOOST low at VDDL 0.6 V.
+The lane's falling delay at ss_cold is out of reach on this lane: doc/notes/lane-rebuild.md gives six recorded attempts and where the time of the edge goes. Eight lanes pulsed together after a 1 us low hold (bank_delay) no longer slow each other through VX; at ss_cold their rows miss for the same cause, and at VDDH 1.08 V one lane in each of two samples loses the first pulse after the hold; at a tight tolerance, the lane of sample 7 loses it when pulsed alone too (doc/notes/bank-switching.md). The isolation ramp and the wake at the cold corners are open: doc/notes/isolation-ramp.md gives the attempts at the first, and the second waits on the detector, which raises VALID 260 to 300 ns after VDDL at the cold corners. The stress pairs are in doc/notes/stress-sources.md. No output leaves low when the isolation is released with every input low (release_low); doc/notes/release-pulse.md gives the pulse that the pull-down's foot tie on N1 caused and its fix, and isolation_ramp_mismatch misses at ss_cold for the cause of isolation_ramp. The lane is 69.2 by 19.8 um (1372.5 um2) and the detector 23,859 um2 (signoff's area figures). Both planted faults were caught: the missing gate contacts by LVS, and the start-up device wired to NBIAS by detector_startup. The sequencer rows come from `signoff sim signoff/guelift.toml seq_flow` on the working tree of commit cc5172b with the flow added, not from the CI run above (doc/notes/sequencer-flow.md); the planted logic fault, a wake count that ends one clock early, gave 69 failures in the sequencer bench. The model_delay figures come from the run of 875fc35, extracted lane and detector, and equal those of doc/notes/model.md; the planted model fault, the BOOST comparator's mirror diode drawn a tenth as wide, moved model_delay to -87% at ss_cold and -72% at sf_cold in the same bench, because the detector then holds BOOST low at VDDL 0.6 V.
 
-doc/notes/bench-run-time.md gives what each bench costs.
+doc/notes/bench-run-time.md gives what each bench costs. doc/datasheet.md gives the macro's figures for a user, with its area and the delay against VDDL.
 
 ## Blocks
 

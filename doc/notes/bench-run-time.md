@@ -374,3 +374,42 @@ The run took 2405 s and 307.8 CPU-minutes (305.9 user, 1.9 system) on 8 cores an
 | guelift | leak_macro | 2 | 0.2 |
 | guelift | leak_lane | 2 | 0.1 |
 | | Total | 708 | 307.1 |
+
+## CI run of commit 875fc35
+
+The run took 3717 s and 459.1 CPU-minutes (456.4 user, 2.7 system) on 8 cores and exited 0. The machine ran slower than for the run of 92ec0de: the benches whose decks did not change (pattern, stress, both iso_ramp benches, bank_delay but for two measures, startup and the small project benches) took 1.7 to 2.0 times their minutes there. The table gives each bench's minutes as before, beside those of the run of 92ec0de; the planted faults' reruns (138 s of wall time in all) are left out. A 2-core machine at this speed would take about 230 minutes, and at the speed of the run of 92ec0de about 130 minutes, past CI's 120-minute limit either way.
+
+| Configuration | Bench | Runs | CPU-minutes | Run of 92ec0de | Ratio |
+|---|---|---|---|---|---|
+| guelift_project | bank_delay | 120 | 109.1 | 55.1 | 1.98 |
+| guelift | wake | 20 | 63.7 | 47.6 | 1.34 |
+| guelift | delay | 122 | 55.5 | 43.6 | 1.27 |
+| guelift_project | iso_ramp | 20 | 43.5 | 22.8 | 1.91 |
+| guelift | iso_ramp | 20 | 39.9 | 23.1 | 1.73 |
+| guelift | detector | 160 | 35.8 | 33.1 | 1.08 |
+| guelift | pattern | 22 | 29.8 | 16.5 | 1.81 |
+| guelift | stress | 10 | 26.9 | 16.1 | 1.67 |
+| gl_detector | detector | 40 | 9.2 | 4.4 | 2.09 |
+| guelift | duty | 5 | 8.8 | 6.9 | 1.28 |
+| guelift_project | pattern_trip | 5 | 8.3 | 4.4 | 1.89 |
+| guelift | iso_off | 5 | 6.3 | 4.5 | 1.40 |
+| guelift | startup | 10 | 5.6 | 3.0 | 1.87 |
+| guelift | model | 5 | 2.6 | new | |
+| guelift_project | delay_trip | 5 | 2.0 | 1.1 | 1.82 |
+| guelift_project | collapse | 5 | 1.7 | 1.0 | 1.70 |
+| guelift_project | iso_current | 4 | 1.3 | 0.7 | 1.86 |
+| guelift | seq_flow | 1 | 1.2 | new | |
+| gl_lane | delay | 1 | 0.4 | 0.2 | 2.00 |
+| guelift | leak_macro | 2 | 0.4 | 0.2 | 2.00 |
+| guelift | leak_lane | 2 | 0.2 | 0.1 | 2.00 |
+| | Total | 584 | 452.2 | | |
+
+What changed, and what it saved against the benches that did not change (a ratio of about 1.8):
+
+- release: gone. The bank_delay bench powers up, settles and releases the bank with every input low exactly as the release bench did, so release_low now reads its outputs from 100 ns before the release to 10 ns before the pulses (`--stop 10990n`), the same 120 runs with mismatch and a 1 us window in place of 80 ns. That removed 120 runs, 20.0 CPU-minutes in the run of 92ec0de.
+- delay, duty, wake, iso_off and detector: KLU. Their ratios of 1.08 to 1.40 against about 1.8 put KLU at two thirds to three fifths of the default solver's time. Before CI, KLU ran every ss_cold delay run (24, with mismatch), every wake and iso_off case at every corner, and all 160 detector runs, with the figures of the default solver.
+- iso_ramp: kept on the default solver. Under KLU at 1e-4 one of eight mismatch runs with the 10 us ramp stopped with a timestep too small as VALID rose (sf_cold, VDDL 1.2 V, sample 1), and both iso_ramp benches share the deck.
+- detector: no step cap. KLU under a 200 ns cap took two fifths of the default solver's time on one run (1029 time points against 1949, thresholds within 0.1 mV), but 2 of 160 mismatch runs then stopped with a timestep too small at VALID's fall (sf_cold, VDDH 1.08 V, samples 2 and 6); KLU alone and the cap alone each passed those two.
+- model and seq_flow: new, 2.6 and 1.2 CPU-minutes.
+
+Tried and left: trtol of 1, 3 and 7 gave the same 2717 time points on an iso_ramp run and 6418 on a 10 us wake run, so the truncation error does not set their steps; the power-up, the live phase and the input edges do (about 550, 1440 and 30 points an edge). A VDDH ramp of 1 us in place of 40 ns moved the power-up's 550 points without removing them. Starting the bench clock only 200 ns before the live phase removed 23 points of 2717, because the digital clock sets no analog steps. In bank_delay, reltol=1e-3 halved the points (515 against 1151) but moved the delays by up to 0.09 ns, and was left. The 100 ns of pulses take 706 of bank_delay's 1151 points.
