@@ -167,9 +167,11 @@ def test_pattern_window_stop(tmp_path):
     assert "lane 0: 14 samples" in stdout
 
 
-def test_pattern_window_outside_the_run_fails(tmp_path):
+@pytest.mark.parametrize("mode, window", [("pattern", ("0", "500n")), ("isolation", ("300n", "200n")),
+                                          ("isolation", ("50n", "500n"))])
+def test_window_outside_the_run_fails(tmp_path, mode, window):
     write_raw(tmp_path / "waves.raw", TIME, bank())
-    code, figures, _, stderr = run_measure("levels", tmp_path, "pattern", "--stop", "500n")
+    code, figures, _, stderr = run_measure("levels", tmp_path, mode, "--start", window[0], "--stop", window[1])
     assert code != 0 and not figures
     assert "outside the run" in stderr
 
@@ -289,14 +291,6 @@ def test_isolation_window_stop_reads_the_inputs_there(tmp_path):
     code, figures, _, _ = run_measure("levels", tmp_path, "isolation", "--start", "50n", "--stop", "300n")
     assert code == 0
     assert figures["worst_pct"] == pytest.approx(0.0, abs=1e-9)
-
-
-@pytest.mark.parametrize("window", [("300n", "200n"), ("50n", "500n")])
-def test_isolation_window_outside_the_run_fails(tmp_path, window):
-    write_raw(tmp_path / "waves.raw", TIME, bank())
-    code, figures, _, stderr = run_measure("levels", tmp_path, "isolation", "--start", window[0], "--stop", window[1])
-    assert code != 0 and not figures
-    assert "outside the run" in stderr
 
 
 def test_garbled_figure_name_fails(tmp_path):
