@@ -73,7 +73,7 @@ The project's own rows, from the same run (signoff/guelift_project.toml):
 
 VALID rises at 0.369 to 0.468 V and falls at 0.323 to 0.432 V over every corner and sample, and BOOST switches between 0.64 and 0.86 V (0.633 of VDDH, less its hysteresis). The BOOST trip found by delay_trip is 0.698 V at ss_cold and 0.849 V at ff_hot.
 
-The lane's falling delay at ss_cold is out of reach on this lane: doc/notes/lane-rebuild.md gives six recorded attempts and where the time of the edge goes. Eight lanes pulsed together after a 1 us low hold (bank_delay) no longer slow each other through VX; at ss_cold their rows miss for the same cause, and at VDDH 1.08 V one lane in each of two samples loses the first pulse after the hold; at a tight tolerance, the lane of sample 7 loses it when pulsed alone too (doc/notes/bank-switching.md). The isolation ramp and the wake at the cold corners are open: doc/notes/isolation-ramp.md gives the attempts at the first, and the second waits on the detector, which raises VALID 260 to 300 ns after VDDL at the cold corners. The stress pairs are in doc/notes/stress-sources.md. No output leaves low when the isolation is released with every input low (release_low); doc/notes/release-pulse.md gives the pulse that the pull-down's foot tie on N1 caused and its fix, and isolation_ramp_mismatch misses at ss_cold for the cause of isolation_ramp. The lane is 69.2 by 19.8 um (1372.5 um2) and the detector 23,859 um2 (signoff's area figures). Both planted faults were caught: the missing gate contacts by LVS, and the start-up device wired to NBIAS by detector_startup. The sequencer rows come from `signoff sim signoff/guelift.toml seq_flow` on the working tree of commit cc5172b with the flow added, not from the CI run above (doc/notes/sequencer-flow.md); the planted logic fault, a wake count that ends one clock early, gave 69 failures in the sequencer bench. The model_delay figures come from the run of 875fc35, extracted lane and detector, and equal those of doc/notes/model.md; the planted model fault, the BOOST comparator's mirror diode drawn a tenth as wide, moved model_delay to -87% at ss_cold and -72% at sf_cold in the same bench, because the detector then holds BOOST low at VDDL 0.6 V.
+The lane's falling delay at ss_cold is out of reach on this lane: doc/notes/lane-rebuild.md gives six recorded attempts and where the time of the edge goes. Eight lanes pulsed together after a 1 us low hold (bank_delay) no longer slow each other through VX; at ss_cold their rows miss for the same cause, and at VDDH 1.08 V one lane in each of two samples loses the first pulse after the hold; at a tight tolerance, the lane of sample 7 loses it when pulsed alone too (doc/notes/bank-switching.md). The isolation ramp and the wake at the cold corners are open: doc/notes/isolation-ramp.md gives the attempts at the first, and the second waits on the detector, which raises VALID 260 to 300 ns after VDDL at the cold corners. The stress pairs are in doc/notes/stress-sources.md. No output leaves low when the isolation is released with every input low (release_low); doc/notes/release-pulse.md gives the pulse that the pull-down's foot tie on N1 caused and its fix, and isolation_ramp_mismatch misses at ss_cold for the cause of isolation_ramp. The lane is 69.2 by 19.8 um (1372.5 um2) and the detector 23,859 um2 (signoff's area figures). Both planted faults were caught: the missing gate contacts by LVS, and the start-up device wired to NBIAS by detector_startup. The sequencer rows come from the CI run of commit d821453, the first with the reset synchroniser, whose other figures were those of the run of 875fc35 (routed layout; doc/notes/sequencer-flow.md); the planted logic fault, a wake count that ends one clock early, was caught by the sequencer bench in both runs. The model_delay figures come from the run of 875fc35, extracted lane and detector, and equal those of doc/notes/model.md; the planted model fault, the BOOST comparator's mirror diode drawn a tenth as wide, moved model_delay to -87% at ss_cold and -72% at sf_cold in the same bench, because the detector then holds BOOST low at VDDL 0.6 V.
 
 doc/notes/bench-run-time.md gives what each bench costs. doc/datasheet.md gives the macro's figures for a user, with its area and the delay against VDDL.
 

@@ -30,7 +30,7 @@ The sequencer (rtl/gl_sequencer.sv) is a separate SystemVerilog block in VDDH. I
 
 ## Input drive
 
-Drive each IN from an sg13g2_inv_4 powered from VDDL, with a sharp edge at its input and no added wire. Each lane loads that inverter with 12.3 to 17.6 fF over every corner and sample (15.1 to 15.7 fF at tt), most of it the two coupling capacitors; the plan's target was 6 fF. A weaker driver makes the falling delay miss 5 ns at sf_cold (README, Input drive). Hold the inputs steady while VDDL falls through the BOOST trip, and until the lanes have their offset back.
+Drive each IN from an sg13g2_inv_4 powered from VDDL, with a sharp edge at its input and no added wire. Each lane loads that inverter with 12.3 to 17.6 fF over every corner and sample (15.1 to 15.7 fF at tt; the delay bench's input_ff, extracted lane, in the run under Sources), most of it the two coupling capacitors; the plan's target was 6 fF. A weaker driver makes the falling delay miss 5 ns at sf_cold (README, Input drive). Hold the inputs steady while VDDL falls through the BOOST trip, and until the lanes have their offset back.
 
 ## Timing
 
@@ -100,7 +100,7 @@ These figures miss the specification in the run under Sources; signoff/pending g
 
 | Figures | Run | Netlist |
 |---|---|---|
-| Timing, isolation, static current, detector, the unmet rows | `.ci/run` on a clean clone of commit 875fc35, 2026-12-22 (README, Results) | lane and detector extracted |
+| Timing, input capacitance, isolation, static current, detector, the unmet rows | `.ci/run` on a clean clone of commit 875fc35, 2026-12-22 (README, Results); the run of d821453 gave the same figures | lane and detector extracted |
 | Delay against VDDL (plot) | the model bench's runs of that same CI run, drawn by doc/plot_delay.py | lane and detector extracted |
-| Sequencer area | `signoff sim signoff/guelift.toml seq_flow` on the working tree of commit 875fc35 with the reset synchroniser | routed with the stock OpenROAD flow |
+| Sequencer area | `signoff sim signoff/guelift.toml seq_flow` on the working tree of commit 875fc35 with the reset synchroniser, the sequencer of commit d821453 | routed with the stock OpenROAD flow |
 | Lane and detector area | signoff's area figures of the drawn cells | drawn |

@@ -108,5 +108,5 @@ The bench keeps the project's tolerance: trtol=1 read the falling delays 0.05 to
 ## Power-up with VX on VSS
 
 In the CI run of commit 8e487a7, two release runs at ss_cold, VDDH 1.08 V (samples 2 and 10) stopped with a timestep too small 138 ns into the power-up, at a load buffer's internal node, and gave no figure; the other 118 gave 0.0060% or less. Those benches raise VDDL from 50 to 150 ns, 10 ns after VDDH is up and microseconds before the reference has started. In sample 2, IN0 sat at 0.40 V from 124 ns, about VDDL, while its inv_4 held its input at VDDL and should have held IN low. The likely cause, not yet shown because VX is not saved in those runs: with its capacitor to VSS, VX starts at 0 V and rises only as its diode charges 0.5 pF, so the followers are on and pass current from GP into IN, as the GA preset does in isolation_ramp (doc/notes/isolation-ramp.md); with the capacitor to VDDH, VX started high and the followers were off. The stop itself was not traced further. The bank_delay bench's sample 11 at the same corner stopped the same way before its inputs followed VDDL, so that change did not remove the cause. release_low stays on the pending list until the power-up is mended and rerun.
-The cause was found on a rerun of the same runs (`signoff sim signoff/guelift_project.toml release --corner ss_cold --at vdd=1.08 --samples 11`, extracted lanes and detector, on commit cc5172b), with every node saved in sample 2 by hand. VX was not the cause: IN0 sat at 0.36 V from 40 ns, while VDDL was still 0 V, because its inv_4 has no supply then, and GP's rest source in each lane (XMsp, from PBL) passes its nA through the follower into IN; that is so in every run and with either connection of VX's capacitor, and no output moved. Both runs stopped as the delayed BOOST snapped high in gl_bank (BOOST at the lanes went from 0.27 to 0.44 V in the last 14 ns), with VDDL at 0.44 V and VALID already high; no node was moving fast at the last time point, and the node named in the message, a load buffer's internal node, sat at VDDH. The same runs with a tighter truncation error passed: trtol=5 (samples 2 and 10), trtol=3 and trtol=1 (sample 2), and so did chgtol=1e-15 and rshunt=1e12 on sample 2. trtol=5 took sample 1 from 19.6 to 21.4 s by hand, where trtol=3 took it to 25.8 s. The release bench now sets trtol=5, and all 11 runs at ss_cold, VDDH 1.08 V, gave 0.0033% or less with it.
+The cause was found on a rerun of the same runs (`signoff sim signoff/guelift_project.toml release --corner ss_cold --at vdd=1.08 --samples 11`, extracted lanes and detector, on commit cc5172b), with every node saved in sample 2 by hand. VX was not the cause: IN0 sat at 0.36 V from 40 ns, while VDDL was still 0 V, because its inv_4 has no supply then, and GP's rest source in each lane (XMsp, from PBL) passes its nA through the follower into IN; that is so in every run and with either connection of VX's capacitor, and no output moved. Both runs stopped as the delayed BOOST snapped high in gl_bank (BOOST at the lanes went from 0.27 to 0.44 V in the last 14 ns), with VDDL at 0.44 V and VALID already high; no node was moving fast at the last time point, and the node named in the message, a load buffer's internal node, sat at VDDH. The same runs with a tighter truncation error passed: trtol=5 (samples 2 and 10), trtol=3 and trtol=1 (sample 2), and so did chgtol=1e-15 and rshunt=1e12 on sample 2. trtol=5 took sample 1 from 19.6 to 21.4 s by hand, where trtol=3 took it to 25.8 s. With trtol=5 all 11 runs at ss_cold, VDDH 1.08 V, gave 0.0033% or less. The release bench was then taken out: the bank_delay bench powers up and releases the bank in the same way, at the default truncation error, and release_low now reads its outputs there. In the CI runs of commits 875fc35 and d821453 all 120 of those runs gave a figure, 0.0060% at worst, samples 2 and 10 at ss_cold, VDDH 1.08 V, among them.
 

@@ -412,4 +412,9 @@ What changed, and what it saved against the benches that did not change (a ratio
 - detector: no step cap. KLU under a 200 ns cap took two fifths of the default solver's time on one run (1029 time points against 1949, thresholds within 0.1 mV), but 2 of 160 mismatch runs then stopped with a timestep too small at VALID's fall (sf_cold, VDDH 1.08 V, samples 2 and 6); KLU alone and the cap alone each passed those two.
 - model and seq_flow: new, 2.6 and 1.2 CPU-minutes.
 
-Tried and left: trtol of 1, 3 and 7 gave the same 2717 time points on an iso_ramp run and 6418 on a 10 us wake run, so the truncation error does not set their steps; the power-up, the live phase and the input edges do (about 550, 1440 and 30 points an edge). A VDDH ramp of 1 us in place of 40 ns moved the power-up's 550 points without removing them. Starting the bench clock only 200 ns before the live phase removed 23 points of 2717, because the digital clock sets no analog steps. In bank_delay, reltol=1e-3 halved the points (515 against 1151) but moved the delays by up to 0.09 ns, and was left. The 100 ns of pulses take 706 of bank_delay's 1151 points.
+Tried and left, by hand on run folders that `signoff sim` wrote from commit 8f557f3's benches (extracted lane and detector, nominal): trtol of 1, 3 and 7 gave the same 2717 time points on the iso_ramp run at ss_cold with the 100 ns ramp to 1.2 V, and 6418 on the wake run at tt with the 10 us ramp to 1.2 V, so the truncation error does not set their steps; the power-up, the live phase and the input edges do (about 550, 1440 and 30 points an edge). A VDDH ramp of 1 us in place of 40 ns moved the power-up's 550 points without removing them. Starting the bench clock only 200 ns before the live phase removed 23 points of 2717, because the digital clock sets no analog steps. In bank_delay at tt, VDDH 1.08 V, sample 1, reltol=1e-3 halved the points (515 against 1151) but moved the delays by up to 0.09 ns, and was left. The 100 ns of pulses take 706 of bank_delay's 1151 points.
+
+## CI run of commit d821453
+
+The run, with the reset synchroniser and the datasheet added to the run of 875fc35, took 3712 s and 462.8 CPU-minutes (460.2 user, 2.7 system) on 8 cores, on the same slow machine, and exited 0 with the same figures.
+
